@@ -1,0 +1,139 @@
+import dataclasses
+from pathlib import Path
+
+from .corners import ROOT, StaveError
+
+RAILS = ("PHI", "PHI_B", "VDDP", "VSSP", "VDD", "VSS")
+LENGTH = 0.13
+
+
+def series(*parts):
+    return ("series", parts)
+
+
+def parallel(*parts):
+    return ("parallel", parts)
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    """A Boost gate: two separate pull-down networks, header, footer and boost stage.
+
+    `true_network` pulls Y_N down when the function is true; `false_network` pulls Y down
+    when it is false. Each is a series-parallel tree of input literals.
+    """
+    name: str
+    function: str
+    inputs: tuple
+    true_network: object
+    false_network: object
+    tree_width: float
+    footer_width: float
+    header_width: float = 0.30
+    boost_p_width: float = 0.50
+    boost_n_width: float = 0.50
+
+    @property
+    def ports(self):
+        data = [port for name in self.inputs for port in (name, f"{name}_N")]
+        return (*data, "Y", "Y_N", *RAILS)
+
+
+@dataclasses.dataclass(frozen=True)
+class Tap:
+    name: str
+
+    @property
+    def ports(self):
+        return RAILS
+
+
+GATES = {
+    "boost_buf": Gate("boost_buf", "A", ("A",), "A", "A_N", tree_width=1.0, footer_width=1.0),
+    "boost_pp": Gate("boost_pp", "A & B", ("A", "B"), series("A", "B"), parallel("A_N", "B_N"),
+                     tree_width=1.5, footer_width=1.5),
+}
+TAPS = {"slice_tap": Tap("slice_tap")}
+CELLS = {**GATES, **TAPS}
+
+
+def cell(name):
+    if name not in CELLS:
+        raise StaveError(f"unknown cell {name!r}; the cells are {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+def literals(network):
+    if isinstance(network, str):
+        return [network]
+    return [name for part in network[1] for name in literals(part)]
+
+
+def devices(gate):
+    """(name, kind, drain, gate, source, bulk, width) for every transistor of a Boost gate."""
+    found = []
+
+    def place(network, top, bottom, prefix, counter):
+        if isinstance(network, str):
+            counter[0] += 1
+            found.append((f"{prefix}{counter[0]}", "nmos", top, network, bottom, "VSS", gate.tree_width))
+            return
+        kind, parts = network
+        if kind == "parallel":
+            for part in parts:
+                place(part, top, bottom, prefix, counter)
+            return
+        nodes = [top] + [f"{prefix.lower()}n{counter[0] + index + 1}" for index in range(len(parts) - 1)] + [bottom]
+        for part, upper, lower in zip(parts, nodes, nodes[1:]):
+            place(part, upper, lower, prefix, counter)
+
+    for output, network in (("Y_N", gate.true_network), ("Y", gate.false_network)):
+        suffix = output.lower()
+        foot = f"foot_{suffix}"
+        place(network, output, foot, f"tree_{suffix}_", [0])
+        found.append((f"footer_{suffix}", "nmos", foot, "PHI_B", "VSSP", "VSS", gate.footer_width))
+        found.append((f"header_{suffix}", "pmos", output, "PHI", "VDDP", "VDDP", gate.header_width))
+    for output, other in (("Y", "Y_N"), ("Y_N", "Y")):
+        suffix = output.lower()
+        found.append((f"boost_p_{suffix}", "pmos", output, other, "PHI", "VDDP", gate.boost_p_width))
+        found.append((f"boost_n_{suffix}", "nmos", output, other, "PHI_B", "VSS", gate.boost_n_width))
+    return found
+
+
+def circuit(name):
+    """The PDKMaster circuit of a cell."""
+    from c4m.pdk import ihpsg13g2 as kit
+
+    spec = cell(name)
+    circuit_ = kit.cktfab.new_circuit(name=name)
+    nets = {port: [] for port in spec.ports}
+    if isinstance(spec, Gate):
+        primitives = kit.tech.primitives
+        kinds = {"nmos": primitives["sg13g2_lv_nmos"], "pmos": primitives["sg13g2_lv_pmos"]}
+        for device, kind, drain, gate_, source, bulk, width in devices(spec):
+            instance = circuit_.instantiate(kinds[kind], name=device, w=width, l=LENGTH)
+            for port, net in (("sourcedrain1", drain), ("gate", gate_), ("sourcedrain2", source), ("bulk", bulk)):
+                nets.setdefault(net, []).append(instance.ports[port])
+    for net, children in nets.items():
+        circuit_.new_net(name=net, external=net in spec.ports, childports=children)
+    return circuit_
+
+
+def netlist(name):
+    """SPICE text of a cell's schematic, with the ports in the cell's own order."""
+    from c4m.pdk.ihpsg13g2.spice import netlistfab
+
+    spec = cell(name)
+    lines = netlistfab.export_circuit(circuit(name)).strip().splitlines()
+    if not lines or not lines[0].lower().startswith(".subckt"):
+        raise StaveError(f"PDKMaster wrote no subcircuit for {name}")
+    body = [line for line in lines[1:] if not line.lower().startswith(".ends")]
+    return "\n".join([f"* {name}: written by stave.circuits from its PDKMaster circuit",
+                      f".subckt {name} {' '.join(spec.ports)}", *body, f".ends {name}", ""])
+
+
+def write_netlist(name, folder=ROOT / "spice"):
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(name))
+    return path

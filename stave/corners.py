@@ -1,0 +1,93 @@
+import dataclasses
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS_FILE = ROOT / "signoff" / "corners.toml"
+
+
+class StaveError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vphi: float
+    temp: float
+    kit_liberty: str
+
+    @property
+    def section(self):
+        return f"mos_{self.process}"
+
+
+CORNERS = {
+    "typ": Corner("typ", "tt", 1.20, 25.0, "sg13g2_stdcell_typ_1p20V_25C"),
+    "slow": Corner("slow", "ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise StaveError(f"unknown corner {name!r}; the corners are {', '.join(CORNERS)}")
+    return CORNERS[name]
+
+
+def corner_list(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names:
+        raise StaveError("no corner given")
+    return [corner(name) for name in names]
+
+
+def vdd_prime(vphi, vth):
+    return (vphi + vth) / 2
+
+
+def vss_prime(vphi, vth):
+    return (vphi - vth) / 2
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "ihp-sg13g2"
+    if not path.is_dir():
+        raise StaveError(f"no ihp-sg13g2 kit under PDK_ROOT ({root})")
+    return path
+
+
+def model_lines(corner_):
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models}/cornerMOSlv.lib {corner_.section}"]
+
+
+def osdi_lines():
+    folder = pdk_root() / "libs.tech" / "ngspice" / "osdi"
+    return [f"osdi {path}" for path in sorted(folder.glob("psp103*.osdi"))]
+
+
+def thresholds(path=CORNERS_FILE):
+    """Vth of each corner from the generated corner file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise StaveError(f"cannot read {path}: {error}") from None
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = float(entry["params"]["vth"])
+        except (KeyError, TypeError, ValueError):
+            raise StaveError(f"{path}: corner entry without params.vth: {entry}") from None
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        raise StaveError(f"{path} has no Vth for {', '.join(missing)}")
+    return found
+
+
+def rails(corner_, path=CORNERS_FILE):
+    vth = thresholds(path)[corner_.name]
+    return {"vphi": corner_.vphi, "vth": vth,
+            "vddp": vdd_prime(corner_.vphi, vth), "vssp": vss_prime(corner_.vphi, vth)}
