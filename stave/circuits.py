@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from .corners import ROOT, StaveError
+from .corners import BUILD, StaveError
 
 RAILS = ("PHI", "PHI_B", "VDDP", "VSSP", "VDD", "VSS")
 LENGTH = 0.13
@@ -29,8 +29,8 @@ class Gate:
     false_network: object
     tree_width: float
     footer_width: float
-    header_width: float = 0.30
-    boost_p_width: float = 0.50
+    header_width: float = 0.40
+    boost_p_width: float = 0.60
     boost_n_width: float = 0.50
 
     @property
@@ -49,9 +49,9 @@ class Tap:
 
 
 GATES = {
-    "boost_buf": Gate("boost_buf", "A", ("A",), "A", "A_N", tree_width=1.0, footer_width=1.0),
+    "boost_buf": Gate("boost_buf", "A", ("A",), "A", "A_N", tree_width=0.6, footer_width=2.0),
     "boost_pp": Gate("boost_pp", "A & B", ("A", "B"), series("A", "B"), parallel("A_N", "B_N"),
-                     tree_width=1.5, footer_width=1.5),
+                     tree_width=1.0, footer_width=4.0),
 }
 TAPS = {"slice_tap": Tap("slice_tap")}
 CELLS = {**GATES, **TAPS}
@@ -132,8 +132,42 @@ def netlist(name):
                       f".subckt {name} {' '.join(spec.ports)}", *body, f".ends {name}", ""])
 
 
-def write_netlist(name, folder=ROOT / "spice"):
+def write_netlist(name, folder=BUILD / "spice"):
     path = Path(folder) / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(netlist(name))
     return path
+
+
+def transistors(text):
+    """(name, model, drain, gate, source, bulk) of every transistor line of a SPICE netlist."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        if words[0][0] not in "XxMm":
+            continue
+        if len(words) < 6:
+            raise StaveError(f"line {number}: a transistor needs four nodes and a model: {line.strip()}")
+        found.append((words[0], words[5].lower(), *words[1:5]))
+    return found
+
+
+def joined_outputs(text, outputs=("Y", "Y_N"), rails=RAILS):
+    """Nodes that both outputs reach through nMOS channels, rails excluded; empty when the networks are apart."""
+    devices_ = [device for device in transistors(text) if "nmos" in device[1]]
+    if not devices_:
+        raise StaveError("the netlist holds no nMOS transistor")
+    reached = []
+    for output in outputs:
+        seen, todo = {output}, [output]
+        while todo:
+            node = todo.pop()
+            for _, _, drain, _, source, _ in devices_:
+                for here, there in ((drain, source), (source, drain)):
+                    if here == node and there not in seen and there not in rails:
+                        seen.add(there)
+                        todo.append(there)
+        reached.append(seen)
+    return reached[0] & reached[1]

@@ -4,6 +4,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
 CORNERS_FILE = ROOT / "signoff" / "corners.toml"
 
 

@@ -1,0 +1,84 @@
+Cells
+=====
+
+Every Boost gate contains a dual-rail logic stage and a boost stage. The logic stage has two separate
+pull-down networks of sg13_lv_nmos devices, each with its own footer clocked by PHI_B, and a pMOS header
+clocked by PHI on each output. The network on Y_N conducts when the function is true and the network on
+Y conducts when it is false. The boost stage is a cross-coupled pMOS pair sourced from PHI and a
+cross-coupled nMOS pair sourced from PHI_B. The gate evaluates while PHI is low and amplifies the
+difference to the full clock amplitude while PHI is high ("Boost Logic: A High Speed Energy Recovery
+Circuit Family", Section 2.2). A gate of phase B is the same cell with PHI and PHI_B exchanged at the
+row rails.
+
+The two networks share no node. During the boost phase the low output follows PHI_B down to 0 V while
+the inputs still sit at their fan-in's levels, so a device between a shared node and the low output
+would join Y to Y_N.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer
+     - Meaning
+   * - A, A_N, B, B_N
+     - input
+     - Metal2
+     - dual-rail data inputs, true and complement
+   * - Y, Y_N
+     - output
+     - Metal2
+     - dual-rail outputs
+   * - PHI, PHI_B
+     - input (clock and supply)
+     - Metal3 rail
+     - sinusoidal power clocks, 180 degrees apart
+   * - VDDP
+     - supply
+     - Metal3 rail
+     - Vdd', header sources and NWell
+   * - VSSP
+     - supply
+     - Metal3 rail
+     - Vss', footer sources
+   * - VDD
+     - supply
+     - Metal3 rail
+     - static supply of the interface cells, passed through
+   * - VSS
+     - ground
+     - Metal1 rails
+     - ground and substrate
+
+Cell list
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Transistors
+     - 2n + 8
+     - Kit equivalent
+   * - boost_buf
+     - Y = A
+     - 10
+     - 10
+     - sg13g2_dlhq_1
+   * - boost_pp
+     - Y = A & B
+     - 12
+     - 12
+     - sg13g2_and2_1 with sg13g2_dlhq_1
+   * - slice_tap
+     - one ntap1 on VDDP and one ptap1 on VSS
+     - 0
+     -
+     - none
+
+The transistor sizes are held in ``stave/circuits.py`` and the schematics in ``spice/`` are written
+from those circuits.

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the request and the plan. Each
+finding below was shown with a failing case. Findings DR-1 to DR-14 come from the first review; DR-15 to
+DR-18 come from a second reading of the plan and the specification, in which nothing was simulated, and
+each was then checked here by the shortest run that shows it. A finding whose part is not built yet
+names the row of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - VDDP, VSSP and VDD ran only along each row on Metal3, so the supplies of a 9-row array were 9
+       separate pieces and LVS of the array found opens.
+     - high
+     - ``slice_end`` carries the four supplies as vertical Metal4 straps with vias to every row's
+       rails. Nothing but phi and phi_b goes into ``slice_clkstrap``, whose mirror would swap a pair.
+       The strap positions are reserved in the slice template.
+     - ``slice_end:cell`` and ``array4:routed`` (pending).
+   * - DR-2
+     - While PHI is low a Boost output moves only between VSSP and VDDP (31 % to 69 % of Vphi at typ),
+       so 20 % and 80 % slew thresholds are never crossed.
+     - high
+     - The slew thresholds follow what the ``arcs`` check measures on outputs with a stated swing, and
+       are 40 % and 60 %, which the stated swing crosses with margin.
+     - ``arcs`` of boost_buf and boost_pp at typ and slow; ``tests/test_char.py``.
+   * - DR-3
+     - The Liberty model had no setup or hold, which fails ``liberty`` for kind cells.
+     - high
+     - Setup and hold of every data pin against PHI rising, bisected with a fixed step count in one
+       ngspice session.
+     - ``liberty`` and ``arcs``; the bisection test in ``tests/test_char.py``.
+   * - DR-4
+     - 200 signature cycles of the array at both corners and the phi-swap fault did not fit a 60-minute
+       CI on two cores.
+     - high
+     - CI runs a short fixed count at both corners, the swap fault uses a typ-only short row, and each
+       bench's time limit comes from a measured run.
+     - The measured CI budget in the README; ``array4:signature/typ`` and ``fault:phi_swap`` (pending).
+   * - DR-5
+     - Deep trees cannot evaluate inside the header and footer window at 1 GHz typ, because the footer
+       conducts only while PHI_B is above Vss' + Vth at Vsb = Vss'.
+     - high
+     - No frequency is promised in advance. Every gate's evaluation time is a characterised figure
+       held against the window at a stated fclk, and sizing uses Vth at Vsb = Vss'.
+     - The window bench rows of boost_buf and boost_pp.
+   * - DR-6
+     - The array needs half adders and a boost_xor3 with a tied input cannot be made.
+     - medium
+     - boost_xor2 joins the first release.
+     - ``boost_xor2:cell`` (pending).
+   * - DR-7
+     - A boost_maj3 with one cross-coupled gate connection cut still passes ``logic``, because the stated
+       swing must accept the good cell's Vdd' level while PHI is low.
+     - medium
+     - The fault names the swing bench row of boost_maj3.
+     - ``fault:maj3_cut_gate`` (pending); the swing bench exists for boost_buf and boost_pp.
+   * - DR-8
+     - boost_d2s capturing on its own row's PHI rising samples the trailing edge of its data.
+     - medium
+     - CK is tied to the rail that carries the fan-in row's clock.
+     - ``boost_d2s:cell`` (pending).
+   * - DR-9
+     - Eight boost_d2s on one phase put about 24 fF on phi alone, 9 % to 13 % imbalance.
+     - medium
+     - boost_d2s carries CK_B with a dummy gate of equal area.
+     - ``boost_d2s:cell`` and ``array4:balance`` (pending).
+   * - DR-10
+     - A sampled logic walk over the extracted array costs about 9 core-minutes a corner.
+     - medium
+     - The array's cell entry gets a short explicit vector list stepped at one phi period.
+     - ``array4:tile`` (pending).
+   * - DR-11
+     - The extracted netlist holds no device capacitance, so equations (6) and (7) cannot be evaluated
+       from it.
+     - low
+     - C from charge integrals over one cycle, R from a DC run of the boost device.
+     - ``report:energy`` (pending).
+   * - DR-12
+     - No kit model contains the parasitic vertical PNP, so a substrate-current bench would read zero.
+     - low
+     - The junction bench reports forward junction current only, at slow.
+     - ``bench:junction`` (pending).
+   * - DR-13
+     - A gm-max cross-check of Vth reads about 21 % above the constant-current figure.
+     - low
+     - The cross-check is an operating point at the measured Vth, which must give 100 nA x W/L within
+       2 %. The gm-max figure is printed for information.
+     - ``stave rails``; ``tests/test_rails.py``.
+   * - DR-14
+     - A DCVSL-style tree shared between Y and Y_N joins the outputs during the boost phase.
+     - high
+     - Two separate pull-down networks with their own footers.
+     - ``stave.circuits`` builds them apart; ``tests/test_circuits.py`` shows that no tree node
+       reaches both outputs; ``lvs`` of every cell.
+   * - DR-15
+     - The array is limited by its slowest gate, and no row requires it to be faster than static CMOS.
+       The registered sg13g2_stdcell 4-bit multiplier reaches 673 MHz at typ and 425 MHz at slow
+       (``make static-fmax``), while pre-design runs put boost_xor3 near 250 MHz typ.
+     - high
+     - The array's stated fclk must lie above the static multiplier's fmax at each corner. The case
+       holds for the plan and stays open until the sum and carry cells are sized against it.
+     - ``array4:fclk_floor`` (pending); ``report:static_fmax``.
+   * - DR-16
+     - The routed harness block is never judged, so CI passes when it fails.
+     - high
+     - The harness gets its own block configuration that CI runs, and a gated signature on the
+       extracted routed block with a budget line.
+     - ``harness:signoff`` and ``harness:signature`` (pending).
+   * - DR-17
+     - Setup and hold tables indexed on clock slew only accept late data on a slow data edge, because
+       the tree device conducts only above Vss' + Vth.
+     - high
+     - Every setup and hold table is indexed on both the clock slew and the data slew.
+     - ``liberty`` and ``arcs`` of boost_buf and boost_pp.
+   * - DR-18
+     - The array has no Liberty view, so its inputs and outputs are not timed in any block.
+     - medium
+     - ``stave tile`` writes a Liberty file per corner for the array.
+     - ``array4:liberty`` (pending).

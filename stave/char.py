@@ -1,0 +1,864 @@
+import concurrent.futures
+import dataclasses
+import itertools
+import os
+import re
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import circuits
+from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails
+
+CONFIG = ROOT / "signoff" / "stave.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+RUNS = ROOT / "build" / "char"
+
+# the evaluated low level of boost_buf is 40.4 % of Vphi at typ, so the slew is taken between 45 % and 55 %
+LOWER, MIDDLE, UPPER = 0.45, 0.5, 0.55
+LOADS = (1e-15, 2.5e-15, 5e-15, 10e-15, 20e-15)
+CLOCK_RATES = (1.5e9, 0.1e9)
+LONGEST_SLEW = 0.9e-9
+QUICK_SLEW = 50e-12
+BISECTION_STEPS = 10
+WORKERS = int(os.environ.get("STAVE_JOBS") or os.cpu_count() or 1)
+SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
+CLOCKS = ("PHI", "PHI_B")
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|no such command|undefined parameter|could not find", re.I | re.M)
+
+
+def waveform(path=CONFIG):
+    """The driver edge of the sign-off configuration as (times, shares)."""
+    try:
+        points = np.array(tomllib.loads(Path(path).read_text())["models"]["waveform"], float)
+    except (OSError, ValueError, KeyError) as error:
+        raise StaveError(f"{path}: no [models] waveform ({error})") from None
+    if points.ndim != 2 or points.shape[1] != 2 or (np.diff(points, axis=0) <= 0).any() \
+            or tuple(points[[0, -1], 1]) != (0.0, 1.0):
+        raise StaveError(f"{path}: [models] waveform must rise from share 0 to share 1")
+    return points[:, 0], points[:, 1]
+
+
+@dataclasses.dataclass(frozen=True)
+class Shape:
+    times: tuple
+    shares: tuple
+
+    @classmethod
+    def read(cls, path=CONFIG):
+        times, shares = waveform(path)
+        return cls(tuple(times), tuple(shares))
+
+    def marks(self):
+        return np.interp([LOWER, MIDDLE, UPPER], self.shares, self.times)
+
+    def scale(self, slew):
+        lower, _, upper = self.marks()
+        return slew / (upper - lower)
+
+    def ramp(self, slew):
+        return self.scale(slew) * (self.times[-1] - self.times[0])
+
+    def offsets(self, slew):
+        """Times of the edge points relative to the 50 % crossing."""
+        middle = self.marks()[1]
+        return (np.array(self.times) - middle) * self.scale(slew)
+
+    def points(self, at, slew, rising, low, high):
+        shares = np.array(self.shares)
+        volts = low + (high - low) * (shares if rising else 1 - shares)
+        return at + self.offsets(slew), volts
+
+    def slew_of_rate(self, rate):
+        """Slew between the thresholds of a sinusoidal edge lasting half a period."""
+        return 0.5 / rate / self.ramp(1.0)
+
+
+def slews(shape):
+    """From the edge of the fastest clock to beyond both the slowest clock's and the longest output slew."""
+    fast, slow = (shape.slew_of_rate(rate) for rate in CLOCK_RATES)
+    if not fast < slow < LONGEST_SLEW:
+        raise StaveError("the slew index does not cover the clock edges")
+    return tuple(float(value) for value in np.geomspace(fast, LONGEST_SLEW, 5))
+
+
+# netlists
+
+def netlist_path(cell, netlist=None):
+    """build/extracted/CELL.spice unless another netlist is named."""
+    if netlist is None:
+        return EXTRACTED / f"{cell}.spice"
+    if netlist == "schematic":
+        return BUILD / "spice" / f"{cell}.spice"
+    return Path(netlist)
+
+
+def check_netlist(cell, path):
+    ports = circuits.cell(cell).ports
+    path = Path(path)
+    if not path.is_file():
+        raise StaveError(f"{path} is missing; run `signoff extract signoff/stave.toml {cell}` first")
+    text = path.read_text(errors="replace")
+    header = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b((?:[^\n]*)(?:\n\+[^\n]*)*)", text)
+    if not header:
+        raise StaveError(f"{path} holds no .subckt {cell}")
+    found = [word for word in header[1].replace("\n+", " ").split() if "=" not in word]
+    if [port.upper() for port in found] != [port.upper() for port in ports]:
+        raise StaveError(f"{path}: .subckt {cell} has ports {' '.join(found)}, expected {' '.join(ports)}")
+    body = text[header.end():]
+    end = re.search(r"(?im)^\.ends\b", body)
+    if not end:
+        raise StaveError(f"{path}: .subckt {cell} has no .ends")
+    for line in body[:end.start()].splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+", "$")):
+            continue
+        if words[0][0].upper() in "XMCRD" and len(words) < 3:
+            raise StaveError(f"{path}: cannot read the line {line.strip()!r}")
+        if words[0][0].upper() not in "XMCRDL.":
+            raise StaveError(f"{path}: cannot read the line {line.strip()!r}")
+    return path
+
+
+# ngspice
+
+def environment(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi_lines(), ""]))
+    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+
+
+def simulate(folder, stem, body, minutes=30):
+    """Run one ngspice session in its own folder; return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    deck.write_text(body)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise StaveError(f"ngspice ran past {minutes} minutes on {deck}") from None
+    except FileNotFoundError:
+        raise StaveError("ngspice is not installed") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = ERRORS.search(text)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise StaveError(f"ngspice failed on {deck} ({reason}); see {log}")
+    return text
+
+
+def node(pin):
+    return pin.lower()
+
+
+@dataclasses.dataclass
+class Drive:
+    start: int
+    edges: list = dataclasses.field(default_factory=list)
+
+    def toggle(self, at, slew):
+        self.edges.append((at, slew))
+
+
+@dataclasses.dataclass
+class Run:
+    drives: dict
+    load: float
+    end: float
+
+
+class Bench:
+    """One cell at one corner: its supplies, sources and loads."""
+
+    def __init__(self, cell, corner, netlist, shape):
+        self.cell, self.corner, self.netlist, self.shape = cell, corner, Path(netlist).resolve(), shape
+        self.spec = circuits.cell(cell)
+        self.levels = rails(corner)
+        self.vphi = self.levels["vphi"]
+        self.fixed = {"VDDP": self.levels["vddp"], "VSSP": self.levels["vssp"], "VDD": self.vphi, "VSS": 0.0}
+        self.outputs = [port for port in self.spec.ports if port in ("Y", "Y_N")]
+        self.inputs = [port for port in self.spec.ports if port not in self.outputs and port not in SUPPLIES]
+        self.sources = [*self.inputs, *SUPPLIES]
+
+    def pwl(self, drive):
+        low, high = 0.0, self.vphi
+        level = drive.start
+        times, volts = [0.0], [high if level else low]
+        for at, slew in sorted(drive.edges):
+            edge_times, edge_volts = self.shape.points(at, slew, not level, low, high)
+            if edge_times[0] <= times[-1]:
+                raise StaveError(f"{self.cell}: driver edges overlap at {at * 1e9:.4g} ns")
+            times += list(edge_times)
+            volts += list(edge_volts)
+            level = 1 - level
+        return " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, volts))
+
+    def head(self, title):
+        return [f"* {title}", *model_lines(self.corner), f".temp {self.corner.temp}",
+                f'.include "{self.netlist}"',
+                f"xdut {' '.join(node(port) for port in self.spec.ports)} {self.cell}",
+                *(f"v{node(port)} {node(port)} 0 {volts:.9g}" for port, volts in self.fixed.items())]
+
+    def deck(self, title, runs, stem):
+        first = runs[0]
+        lines = self.head(title)
+        lines += [f"v{node(pin)} {node(pin)} 0 pwl({self.pwl(first.drives[pin])})" for pin in self.inputs]
+        lines += [f"cload_{node(pin)} {node(pin)} 0 {first.load:.6g}" for pin in self.outputs]
+        lines += [OPTIONS, ".control", "set wr_singlescale"]
+        probes = " ".join([*(f"v({node(pin)})" for pin in [*self.inputs, *self.outputs]),
+                           *(f"i(v{node(pin)})" for pin in self.sources)])
+        for index, run in enumerate(runs):
+            if index:
+                lines += [f"alter @v{node(pin)}[pwl] = [ {self.pwl(run.drives[pin])} ]" for pin in self.inputs]
+                lines += [f"alter cload_{node(pin)} = {run.load:.6g}" for pin in self.outputs]
+            lines += [f"tran {min(1e-12, run.end / 2000):.4g} {run.end:.6e} 0 {run.end / 400:.4g}",
+                      f"wrdata {stem}.{index}.txt {probes}", "destroy all"]
+        return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+    def simulate(self, folder, stem, title, runs):
+        simulate(folder, stem, self.deck(title, runs, stem))
+        return [self.read(Path(folder) / f"{stem}.{index}.txt", run) for index, run in enumerate(runs)]
+
+    def read(self, path, run):
+        names = [*[f"v:{pin}" for pin in [*self.inputs, *self.outputs]], *[f"i:{pin}" for pin in self.sources]]
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise StaveError(f"cannot read {path}: {error}") from None
+        if data.shape[1] != 1 + len(names) or not np.isfinite(data).all() or data[-1, 0] < 0.9999 * run.end:
+            raise StaveError(f"{path} is short or broken")
+        waves = Waves(data[:, 0], {name[2:]: data[:, 1 + k] for k, name in enumerate(names) if name[0] == "v"},
+                      {name[2:]: -data[:, 1 + k] for k, name in enumerate(names) if name[0] == "i"})
+        waves.volts |= {pin: np.full_like(waves.time, volts) for pin, volts in self.fixed.items()}
+        return waves
+
+
+class Waves:
+    def __init__(self, time_, volts, amperes):
+        self.time, self.volts, self.amperes = time_, volts, amperes
+
+    def at(self, pin, when):
+        return float(np.interp(when, self.time, self.volts[pin]))
+
+    def energy(self, pins, start, stop):
+        """Energy the sources deliver between two times, less their power at stop."""
+        return sum(window_energy(self.time, self.volts[pin], self.amperes[pin], start, stop) for pin in pins)
+
+    def charge(self, pin, start, stop):
+        return window_charge(self.time, self.amperes[pin], start, stop)
+
+
+# measurements
+
+def crossings(times, volts, level, rising, start=-np.inf, stop=np.inf):
+    over = (np.asarray(volts) - level) * (1 if rising else -1)
+    at = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
+    found = times[at] + (times[at + 1] - times[at]) * over[at] / (over[at] - over[at + 1])
+    return [float(t) for t in found if start <= t < stop]
+
+
+def edge(times, volts, rising, vphi, reference, start, stop):
+    """(delay, slew) of the last crossings of 50 % and of 40 % and 60 % of vphi after reference."""
+    marks = {share: crossings(times, volts, share * vphi, rising, start, stop) for share in (LOWER, MIDDLE, UPPER)}
+    if not all(marks.values()):
+        missing = [f"{share:.0%}" for share, found in marks.items() if not found]
+        raise StaveError(f"the output never crosses {', '.join(missing)} of {vphi:g} V")
+    return marks[MIDDLE][-1] - reference, abs(marks[UPPER][-1] - marks[LOWER][-1])
+
+
+def window_charge(times, amperes, start, stop):
+    inside = (times >= start) & (times <= stop)
+    grid = np.concatenate([[start], times[inside], [stop]])
+    current = np.interp(grid, times, amperes)
+    standing = current[-1]
+    return float(np.trapezoid(current - standing, grid))
+
+
+def window_energy(times, volts, amperes, start, stop):
+    inside = (times >= start) & (times <= stop)
+    grid = np.concatenate([[start], times[inside], [stop]])
+    power = np.interp(grid, times, np.asarray(volts) * np.asarray(amperes))
+    return float(np.trapezoid(power - power[-1], grid))
+
+
+def worst(found):
+    """The (key, value) pair with the greatest first element of value."""
+    if not found:
+        raise StaveError("nothing was measured")
+    return max(found.items(), key=lambda item: item[1][0])
+
+
+def settle(load):
+    return 1e-9 + load * 1e5
+
+
+# functions
+
+def evaluate(function, levels):
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(text.replace("^", " != "), {"__builtins__": {}}, dict(levels))))
+
+
+def sensitising(spec, pin):
+    """Side levels of the other inputs under which pin sets the output."""
+    others = [name for name in spec.inputs if name != pin]
+    found = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, values))
+        if evaluate(spec.function, side | {pin: 1}) != evaluate(spec.function, side | {pin: 0}):
+            found.append(side)
+    return found
+
+
+def data_drives(spec, levels):
+    drives = {}
+    for name, level in levels.items():
+        drives[name] = Drive(level)
+        drives[f"{name}_N"] = Drive(1 - level)
+    return drives
+
+
+def toggle_data(drives, name, at, slew):
+    drives[name].toggle(at, slew)
+    drives[f"{name}_N"].toggle(at, slew)
+
+
+def clock_drives(high=False):
+    return {"PHI": Drive(int(high)), "PHI_B": Drive(int(not high))}
+
+
+def toggle_clock(drives, at, slew):
+    drives["PHI"].toggle(at, slew)
+    drives["PHI_B"].toggle(at, slew)
+
+
+# stated swing
+
+def arithmetic(text, names):
+    words = re.sub(r"[A-Za-z_]\w*", lambda match: f"({names[match[0].lower()]})" if match[0].lower() in names else "?", str(text))
+    if not re.fullmatch(r"[-+*/().\deE\s]+", words):
+        raise StaveError(f"cannot evaluate {text!r}")
+    return float(eval(words, {"__builtins__": {}}))
+
+
+def stated_levels(cell, bench, path=CONFIG):
+    """[highest 0, lowest 1] of each output, from the cell's levels in the sign-off configuration."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise StaveError(f"cannot read {path}: {error}") from None
+    entry = next((item for item in data.get("cell", []) if item.get("name") == cell), {})
+    given = {**data.get("library", {}).get("levels", {}), **entry.get("levels", {})}
+    names = {"vdd": bench.vphi, "vth": bench.levels["vth"]}
+    found = {}
+    for pin in bench.outputs:
+        if pin not in given:
+            raise StaveError(f"{path}: {cell} states no levels for {pin}")
+        low, high = (arithmetic(value, names) for value in given[pin])
+        if not low < high:
+            raise StaveError(f"{path}: levels of {cell} {pin} do not rise")
+        found[pin] = (low, high)
+    return found
+
+
+# tables
+
+@dataclasses.dataclass
+class Arc:
+    pin: str
+    related: str
+    kind: str
+    sense: str = ""
+    delay: dict = dataclasses.field(default_factory=dict)
+    slew: dict = dataclasses.field(default_factory=dict)
+    energy: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Constraint:
+    pin: str
+    related: str
+    kind: str
+    tables: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Result:
+    cell: str
+    corner: object
+    levels: dict
+    slews: tuple
+    loads: tuple
+    netlist: Path
+    arcs: list = dataclasses.field(default_factory=list)
+    constraints: list = dataclasses.field(default_factory=list)
+    capacitance: dict = dataclasses.field(default_factory=dict)
+    leakage: list = dataclasses.field(default_factory=list)
+    clock_energy: dict = dataclasses.field(default_factory=dict)
+    seconds: float = 0.0
+    area: float = None
+
+
+class Characterisation:
+    def __init__(self, cell, corner, netlist, folder=None, shape=None, config=CONFIG):
+        self.cell, self.corner = cell, corner
+        self.shape = shape or Shape.read(config)
+        self.bench = Bench(cell, corner, netlist, self.shape)
+        self.spec = self.bench.spec
+        self.levels = stated_levels(cell, self.bench, config)
+        self.slews = slews(self.shape)
+        self.loads = LOADS
+        self.folder = Path(folder or RUNS / cell / corner.name).resolve()
+        self.vphi = self.bench.vphi
+
+    def level(self, levels):
+        return evaluate(self.spec.function, levels)
+
+    def outputs_for(self, value):
+        return {"Y": value, "Y_N": 1 - value}
+
+    # data to output while PHI is low
+
+    def data_runs(self, pin):
+        sides = sensitising(self.spec, pin)
+        runs, events = [], []
+        for slew, load in itertools.product(self.slews, self.loads):
+            ramp = self.shape.ramp(slew)
+            current = sides[0] | {pin: 0}
+            drives = clock_drives(high=False) | data_drives(self.spec, current)
+            at, marks = 0.2e-9 + ramp / 2, []
+            for number, side in enumerate(sides):
+                if number:
+                    for name, value in side.items():
+                        if current[name] != value:
+                            toggle_data(drives, name, at, QUICK_SLEW)
+                            current[name] = value
+                    at += self.shape.ramp(QUICK_SLEW) / 2 + settle(load) + ramp / 2
+                for new in (1, 0):
+                    toggle_data(drives, pin, at, slew)
+                    before = self.level(current)
+                    current[pin] = new
+                    marks.append((at, ramp, before, self.level(current), tuple(sorted(side.items())), new))
+                    at += ramp + settle(load)
+            runs.append(Run(drives, load, at))
+            events.append(marks)
+        return runs, events
+
+    def measure_data(self, pin, waves_list, events):
+        moved = {pin, f"{pin}_N"}
+        sources = [name for name in self.bench.sources if name not in moved]
+        return self.measure(waves_list, events, sources, pin)
+
+    def measure(self, waves_list, events, sources, related):
+        arcs = {}
+        grid = list(itertools.product(range(len(self.slews)), range(len(self.loads))))
+        for (i, j), waves, marks in zip(grid, waves_list, events):
+            load = self.loads[j]
+            for number, (at, ramp, before, after, side, new) in enumerate(marks):
+                if before == after:
+                    continue
+                stop = marks[number + 1][0] - marks[number + 1][1] / 2 if number + 1 < len(marks) else waves.time[-1]
+                start = at - ramp / 2
+                energy = waves.energy(sources, start, stop) - len(self.bench.outputs) * 0.5 * load * self.vphi ** 2
+                for pin in self.bench.outputs:
+                    value = self.outputs_for(after)[pin]
+                    delay, slew = edge(waves.time, waves.volts[pin], bool(value), self.vphi, at, start, stop)
+                    found = arcs.setdefault((pin, value, new), {}).setdefault((i, j), {})
+                    found[side] = (delay, slew, energy / len(self.bench.outputs))
+        tables = {}
+        for (pin, value, new), points in arcs.items():
+            shape = (len(self.slews), len(self.loads))
+            delay, slew, energy = (np.full(shape, np.nan) for _ in range(3))
+            for (i, j), sides in points.items():
+                _, (delay[i, j], slew[i, j], energy[i, j]) = worst(sides)
+            if np.isnan(delay).any():
+                raise StaveError(f"{self.cell}: {related} to {pin} was not measured at every point")
+            tables[pin, value, new] = (delay, slew, energy)
+        return tables
+
+    # clock to output
+
+    def clock_runs(self):
+        quick = self.shape.slew_of_rate(CLOCK_RATES[0])
+        assignments = [dict(zip(self.spec.inputs, values)) for values in itertools.product((0, 1), repeat=len(self.spec.inputs))]
+        targets = []
+        for value in (1, 0):
+            old = next(item for item in assignments if self.level(item) != value)
+            targets += [(old, new) for new in assignments if self.level(new) == value]
+        runs, events = [], []
+        for slew, load in itertools.product(self.slews, self.loads):
+            ramp = self.shape.ramp(slew)
+            drives = clock_drives(high=False) | data_drives(self.spec, targets[0][0])
+            current, at, marks = dict(targets[0][0]), 0.2e-9, []
+            for old, new in targets:
+                for name in self.spec.inputs:
+                    if current[name] != old[name]:
+                        toggle_data(drives, name, at, QUICK_SLEW)
+                        current[name] = old[name]
+                at += self.shape.ramp(QUICK_SLEW) + settle(load)
+                toggle_clock(drives, at, quick)
+                at += self.shape.ramp(quick) + 0.6e-9
+                for name in self.spec.inputs:
+                    if current[name] != new[name]:
+                        toggle_data(drives, name, at, QUICK_SLEW)
+                        current[name] = new[name]
+                at += self.shape.ramp(QUICK_SLEW) + 0.3e-9 + ramp / 2
+                side = tuple(sorted(new.items()))
+                marks.append((at, ramp, self.level(old), self.level(new), side, 0))
+                toggle_clock(drives, at, slew)
+                at += ramp / 2 + settle(load)
+            runs.append(Run(drives, load, at))
+            events.append(marks)
+        return runs, events
+
+    def measure_clock(self, waves_list, events):
+        grid = list(itertools.product(range(len(self.slews)), range(len(self.loads))))
+        arcs = {}
+        for (i, j), waves, marks in zip(grid, waves_list, events):
+            load = self.loads[j]
+            for at, ramp, before, after, side, _ in marks:
+                start, stop = at - ramp / 2, at + ramp / 2 + settle(load)
+                energy = waves.energy(self.bench.sources, start, stop) - len(self.bench.outputs) * 0.5 * load * self.vphi ** 2
+                for pin in self.bench.outputs:
+                    value = self.outputs_for(after)[pin]
+                    delay, slew = edge(waves.time, waves.volts[pin], bool(value), self.vphi, at, start, stop)
+                    arcs.setdefault((pin, value), {}).setdefault((i, j), {})[side] = (delay, slew, energy / len(self.bench.outputs))
+        tables = {}
+        shape = (len(self.slews), len(self.loads))
+        for key, points in arcs.items():
+            delay, slew, energy = (np.full(shape, np.nan) for _ in range(3))
+            for (i, j), sides in points.items():
+                _, (delay[i, j], slew[i, j], energy[i, j]) = worst(sides)
+            tables[key] = (delay, slew, energy)
+        return tables
+
+    # setup and hold
+
+    def constraint_deck(self, pin, rising, kind, stem, grid=None, bounds=None):
+        sides = sensitising(self.spec, pin)
+        load = self.loads[0]
+        old = 0 if rising else 1
+        points, blocks = [], []
+        for number, side in enumerate(sides):
+            before = self.level(side | {pin: old})
+            after = self.level(side | {pin: 1 - old})
+            expected = self.outputs_for(after if kind == "setup" else before)
+            for i, j in grid or itertools.product(range(len(self.slews)), repeat=2):
+                clock_ramp, data_ramp = (self.shape.ramp(self.slews[k]) for k in (i, j))
+                span = (clock_ramp + data_ramp) / 2
+                if bounds:
+                    fail, passing = bounds
+                elif kind == "setup":
+                    fail, passing = -span, span + 1e-9
+                else:
+                    fail, passing = -span - 1e-9, span + 0.2e-9
+                if kind == "setup":
+                    clock_at = 0.1e-9 + max(data_ramp / 2 + passing, clock_ramp / 2)
+                    end = clock_at - fail + data_ramp / 2 + 1e-9
+                else:
+                    clock_at = 0.1e-9 + max(data_ramp / 2 - fail, clock_ramp / 2)
+                    end = clock_at + passing + data_ramp / 2 + 1e-9
+                end = max(end, clock_at + clock_ramp / 2 + 1e-9)
+                points.append((number, i, j, fail, passing))
+                drives = clock_drives(high=False) | data_drives(self.spec, side | {pin: old})
+                toggle_clock(drives, clock_at, self.slews[i])
+                data_times, data_volts = self.shape.points(0.0, self.slews[j], bool(1 - old), 0.0, self.vphi)
+                sign = "-" if kind == "setup" else "+"
+                lines = [f"alter @v{node(name)}[pwl] = [ {self.bench.pwl(drives[name])} ]"
+                         for name in self.bench.inputs if name not in (pin, f"{pin}_N")]
+                lines += [f"let lo = {fail:.6e}", f"let hi = {passing:.6e}", "let passes = 0", "let k = 0",
+                          f"while k < {BISECTION_STEPS}", "let gap = (lo + hi) / 2", f"let td = {clock_at:.6e} {sign} gap"]
+                lines += [f"let p{k} = td + {offset:.6e}" for k, offset in enumerate(data_times)]
+                for name, volts in ((pin, data_volts), (f"{pin}_N", self.vphi - data_volts)):
+                    pairs = " ".join(f"$&p{k} {value:.6g}" for k, value in enumerate(volts))
+                    lines.append(f"alter @v{node(name)}[pwl] = [ 0 {volts[0]:.6g} {pairs} ]")
+                lines += [f"tran {min(1e-12, end / 2000):.4g} {end + 20e-12:.6e} 0 {end / 500:.4g}"]
+                tests = []
+                for output in self.bench.outputs:
+                    low, high = self.levels[output]
+                    lines.append(f"meas tran end_{node(output)} find v({node(output)}) at={end:.6e}")
+                    if expected[output]:
+                        tests.append(f"(end_{node(output)} gt {high - 0.3 * (high - low):.6g})")
+                    else:
+                        tests.append(f"(end_{node(output)} lt {low + 0.3 * (high - low):.6g})")
+                    if kind == "hold":
+                        # an output that holds its value must not move past half its stated swing on the way
+                        extreme = "min" if expected[output] else "max"
+                        lines.append(f"meas tran far_{node(output)} {extreme} v({node(output)}) from=0 to={end:.6e}")
+                        if expected[output]:
+                            tests.append(f"(far_{node(output)} gt {high - 0.5 * (high - low):.6g})")
+                        else:
+                            tests.append(f"(far_{node(output)} lt {low + 0.5 * (high - low):.6g})")
+                lines += [f"let good = {' * '.join(tests)}", "if good", "let hi = gap", "let passes = passes + 1",
+                          "else", "let lo = gap", "end", "destroy all", "let k = k + 1", "end",
+                          f"echo BISECT {number} {i} {j} $&hi $&passes"]
+                blocks.append(lines)
+        first = clock_drives(high=False) | data_drives(self.spec, sides[0] | {pin: old})
+        body = self.bench.head(f"{kind} of {pin} {'rising' if rising else 'falling'} against PHI rising, {self.cell} at {self.corner.name}")
+        body += [f"v{node(name)} {node(name)} 0 pwl({self.bench.pwl(first[name])})" for name in self.bench.inputs]
+        body += [f"cload_{node(name)} {node(name)} 0 {load:.6g}" for name in self.bench.outputs]
+        body += [OPTIONS, ".control", *itertools.chain.from_iterable(blocks), "quit", ".endc", ".end", ""]
+        return "\n".join(body), points, sides
+
+    def constraint(self, pin, rising, kind, grid=None, bounds=None):
+        """Setup or hold of one data pin and edge over the grid of clock and data slews; the worst side state."""
+        stem = f"{kind}_{node(pin)}_{'rise' if rising else 'fall'}"
+        deck, points, sides = self.constraint_deck(pin, rising, kind, stem, grid, bounds)
+        text = simulate(self.folder / stem, stem, deck)
+        found = {(int(a), int(b), int(c)): (float(d), int(float(e)))
+                 for a, b, c, d, e in re.findall(r"^BISECT (\d+) (\d+) (\d+) (\S+) (\S+)\s*$", text, re.M)}
+        values = np.full((len(sides), len(self.slews), len(self.slews)), np.nan)
+        for number, i, j, fail, passing in points:
+            if (number, i, j) not in found:
+                raise StaveError(f"{self.cell}: the {kind} run of {pin} gave no result at point {i}, {j}; see {self.folder / stem}")
+            value, passes = found[number, i, j]
+            values[number, i, j] = bisection_result(fail, passing, BISECTION_STEPS, value, passes)
+        return values.max(axis=0)
+
+    # capacitance, leakage and clock energy
+
+    def extras_run(self):
+        spec, load = self.spec, self.loads[0]
+        quick = QUICK_SLEW
+        ramp = self.shape.ramp(quick)
+        script = Script(self, sensitising(spec, spec.inputs[0])[0] | {spec.inputs[0]: 0})
+        pause = settle(load) + ramp
+
+        # pin charge
+        for name in spec.inputs:
+            side = sensitising(spec, name)[0]
+            script.data(side | {name: 0}, pause)
+            for phi in (0, 1):
+                script.clock(phi, self.shape.slew_of_rate(CLOCK_RATES[0]), pause)
+                for value in (1, 0):
+                    script.data(side | {name: value}, pause, mark=("charge", name, phi))
+            script.clock(0, self.shape.slew_of_rate(CLOCK_RATES[0]), pause)
+        for value in (1, 0):
+            script.data({name: value for name in spec.inputs}, pause)
+            script.clock(1, quick, pause, mark=("charge", "PHI", 0))
+            script.data({name: 1 - value for name in spec.inputs}, pause)
+            script.clock(0, quick, pause, mark=("charge", "PHI", 1))
+            script.clock(1, quick, pause, mark=("charge", "PHI", 0))
+            script.data({name: value for name in spec.inputs}, pause)
+            script.clock(0, quick, pause, mark=("charge", "PHI", 0))
+
+        # clock energy with no output change
+        for slew in self.slews:
+            script.clock(1, slew, settle(load) + self.shape.ramp(slew) / 2, mark=("clock", "rise", slew))
+            script.clock(0, slew, settle(load) + self.shape.ramp(slew) / 2, mark=("clock", "fall", slew))
+
+        # leakage states
+        assignments = [dict(zip(spec.inputs, values)) for values in itertools.product((0, 1), repeat=len(spec.inputs))]
+        for levels in assignments:
+            script.data(levels, 2e-9, mark=("leak", 0, self.level(levels), tuple(levels.items())))
+        for stored, levels in itertools.product((0, 1), assignments):
+            script.data(next(item for item in assignments if self.level(item) == stored), pause)
+            script.clock(1, quick, pause)
+            script.data(levels, 2e-9, mark=("leak", 1, stored, tuple(levels.items())))
+            script.clock(0, quick, pause)
+        return script
+
+    def extras(self):
+        script = self.extras_run()
+        stem = "extras"
+        run = Run(script.drives, self.loads[0], script.at + 0.2e-9)
+        waves, = self.bench.simulate(self.folder / stem, stem, f"capacitance, leakage and clock energy of {self.cell}", [run])
+        charges, clock, leakage = {}, {}, []
+        for kind, start, stop, key in script.marks:
+            if kind == "charge":
+                name, phi = key[1], key[2]
+                pins = [name, "PHI_B" if name == "PHI" else f"{name}_N"]
+                for pin in pins:
+                    charges.setdefault(pin, []).append(abs(waves.charge(pin, start, stop)) / self.vphi)
+            elif kind == "clock":
+                clock.setdefault(key[1], []).append(waves.energy(self.bench.sources, start, stop))
+            else:
+                outputs = {pin: waves.at(pin, stop) for pin in self.bench.outputs}
+                leakage.append((key[1], key[2], dict(key[3]), outputs))
+        capacitance = {pin: float(np.mean(values)) for pin, values in charges.items()}
+        return capacitance, {edge: np.array(values) for edge, values in clock.items()}, self.leakage(leakage)
+
+    def leakage(self, states):
+        """Power of every source at the operating point of each state, started from the levels the transient left."""
+        bench = self.bench
+        lines = [f"* leakage of {self.cell} at {self.corner.name}", *model_lines(self.corner), f".temp {self.corner.temp}",
+                 f'.include "{bench.netlist}"']
+        prints = []
+        for number, (phi, _, levels, outputs) in enumerate(states):
+            volts = {"PHI": phi * self.vphi, "PHI_B": (1 - phi) * self.vphi}
+            for name, value in levels.items():
+                volts[name], volts[f"{name}_N"] = value * self.vphi, (1 - value) * self.vphi
+            volts |= bench.fixed
+            lines += [f".subckt state{number}", f"xdut {' '.join(node(port) for port in self.spec.ports)} {self.cell}",
+                      *(f"v{node(pin)} {node(pin)} 0 {value:.9g}" for pin, value in volts.items()),
+                      *(f"cload_{node(pin)} {node(pin)} 0 {self.loads[0]:.6g}" for pin in bench.outputs),
+                      ".ends", f"xstate{number} state{number}"]
+            lines += [f".nodeset v(xstate{number}.{node(pin)})={value:.6g}" for pin, value in outputs.items()]
+            terms = " ".join(f"- ({value:.9g}) * i(v.xstate{number}.v{node(pin)})" for pin, value in volts.items())
+            prints += [f"let watts{number} = {terms}", f"print watts{number}"]
+            prints += [f"print v(xstate{number}.{node(pin)})" for pin in bench.outputs]
+        lines += [OPTIONS, ".control", "op", *prints, "quit", ".endc", ".end", ""]
+        text = simulate(self.folder / "leakage", "leakage", "\n".join(lines))
+        found = []
+        for number, (phi, stored, levels, outputs) in enumerate(states):
+            match = re.search(rf"^watts{number}\s*=\s*(\S+)", text, re.M)
+            if not match:
+                raise StaveError(f"{self.cell}: no operating point for leakage state {number}; see {self.folder / 'leakage'}")
+            for pin, value in outputs.items():
+                held = re.search(rf"^v\(xstate{number}\.{node(pin)}\)\s*=\s*(\S+)", text, re.M)
+                if not held or abs(float(held[1]) - value) > 0.1 * self.vphi:
+                    raise StaveError(f"{self.cell}: leakage state {number} lost its level on {pin}")
+            found.append((phi, stored, levels, float(match[1])))
+        return found
+
+
+class Script:
+    """A sequence of input moves on one transient run, with the windows to measure."""
+
+    def __init__(self, owner, levels):
+        self.owner = owner
+        self.drives = clock_drives(high=False) | data_drives(owner.spec, levels)
+        self.current, self.phi, self.at, self.marks = dict(levels), 0, 0.2e-9, []
+
+    def data(self, levels, pause, mark=None):
+        moved = [name for name, value in levels.items() if self.current[name] != value]
+        ramp = self.owner.shape.ramp(QUICK_SLEW)
+        at = self.at + ramp / 2
+        for name in moved:
+            toggle_data(self.drives, name, at, QUICK_SLEW)
+            self.current[name] = levels[name]
+        self.at = at + ramp / 2 + pause
+        if mark and (moved or mark[0] == "leak"):
+            self.marks.append((mark[0], at - ramp / 2, self.at, mark))
+
+    def clock(self, high, slew, pause, mark=None):
+        if self.phi == high:
+            return
+        ramp = self.owner.shape.ramp(slew)
+        at = self.at + ramp / 2
+        toggle_clock(self.drives, at, slew)
+        self.phi = high
+        self.at = at + ramp / 2 + pause
+        if mark:
+            self.marks.append((mark[0], at - ramp / 2, self.at, mark))
+
+
+def bisection_result(fail, passing, steps, found, passes):
+    """The passing end of a bisection that saw both outcomes; anything else is an error."""
+    if not fail < passing or steps < 1:
+        raise StaveError("a bisection needs a failing end below its passing end and one step or more")
+    if passes == 0:
+        raise StaveError(f"no trial passed between {fail * 1e12:.4g} ps and {passing * 1e12:.4g} ps")
+    if passes == steps:
+        raise StaveError(f"every trial passed down to {fail * 1e12:.4g} ps, so the limit lies outside the search")
+    step = (passing - fail) / 2 ** steps
+    if not fail + step - 1e-15 <= found <= passing + 1e-15:
+        raise StaveError(f"the bisection ended at {found * 1e12:.4g} ps, outside its range")
+    return found
+
+
+# jobs
+
+def characterise(cell, corner, netlist, folder=None, workers=WORKERS, config=CONFIG):
+    started = time.monotonic()
+    work = Characterisation(cell, corner, netlist, folder, config=config)
+    spec = work.spec
+    jobs = {("clock",): lambda: work.measure_clock(*simulate_runs(work, "clock", work.clock_runs())),
+            ("extras",): work.extras}
+    for pin in spec.inputs:
+        jobs["data", pin] = lambda pin=pin: work.measure_data(pin, *simulate_runs(work, f"data_{node(pin)}", work.data_runs(pin)))
+        for rising, kind in itertools.product((True, False), ("setup", "hold")):
+            jobs["constraint", pin, rising, kind] = lambda pin=pin, rising=rising, kind=kind: work.constraint(pin, rising, kind)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(job) for key, job in jobs.items()}
+        found = {key: future.result() for key, future in futures.items()}
+    result = Result(cell, corner, work.levels, work.slews, work.loads, Path(netlist))
+    clock = found["clock",]
+    for output in work.bench.outputs:
+        arc = Arc(output, "PHI", "falling_edge")
+        for value in (1, 0):
+            arc.delay[value], arc.slew[value], arc.energy[value] = clock[output, value]
+        result.arcs.append(arc)
+        for pin in spec.inputs:
+            tables = found["data", pin]
+            for value in (1, 0):
+                keys = [key for key in tables if key[:2] == (output, value)]
+                if len(keys) != 1:
+                    raise StaveError(f"{cell}: {pin} sets {output} {'high' if value else 'low'} in {len(keys)} ways")
+            positive = all(key[2] == key[1] for key in tables if key[0] == output)
+            for name, inverted in ((pin, False), (f"{pin}_N", True)):
+                sense = "positive_unate" if positive != inverted else "negative_unate"
+                arc = Arc(output, name, "combinational", sense)
+                for value in (1, 0):
+                    key, = [key for key in tables if key[:2] == (output, value)]
+                    arc.delay[value], arc.slew[value], arc.energy[value] = tables[key]
+                result.arcs.append(arc)
+    for pin in spec.inputs:
+        for kind in ("setup", "hold"):
+            tables = {rising: found["constraint", pin, rising, kind] for rising in (True, False)}
+            result.constraints.append(Constraint(pin, "PHI", kind, {1: tables[True], 0: tables[False]}))
+            result.constraints.append(Constraint(f"{pin}_N", "PHI", kind, {1: tables[False], 0: tables[True]}))
+    result.capacitance, result.clock_energy, result.leakage = found["extras",]
+    result.seconds = time.monotonic() - started
+    return result
+
+
+def simulate_runs(work, stem, planned):
+    runs, events = planned
+    waves = work.bench.simulate(work.folder / stem, stem, f"{stem} of {work.cell} at {work.corner.name}", runs)
+    return waves, events
+
+
+def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BUILD / "verilog", config=CONFIG, area=None):
+    """Characterise a cell at each corner and write its Liberty files and Verilog model."""
+    from . import liberty, verilog
+
+    spec = circuits.cell(cell)
+    path = netlist_path(cell, netlist)
+    area = liberty.lef_area(cell) if area is None else area
+    results = []
+    if isinstance(spec, circuits.Tap):
+        check_netlist(cell, path)
+        for corner in corners:
+            started = time.monotonic()
+            capacitance = tap_capacitance(cell, corner, path)
+            results.append(liberty.write_tap(cell, corner, capacitance, path, Path(lib_folder) / corner.name / f"{cell}.lib", area))
+            print(f"{cell} at {corner.name}: {time.monotonic() - started:.1f} s")
+        verilog.write_tap(cell, Path(verilog_folder) / f"{cell}.v")
+        return results
+    check_netlist(cell, path)
+    # work on a copy, because extraction of the same cell may rewrite the file during the run
+    copy = RUNS / cell / f"{cell}.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text(path.read_text())
+    check_netlist(cell, copy)
+    for corner in corners:
+        result = characterise(cell, corner, copy, config=config)
+        result.area, result.netlist = area, path
+        liberty.write(result, Path(lib_folder) / corner.name / f"{cell}.lib")
+        print(f"{cell} at {corner.name}: {result.seconds:.1f} s")
+        results.append(result)
+    verilog.write(results, Path(verilog_folder) / f"{cell}.v")
+    return results
+
+
+def tap_capacitance(cell, corner, netlist, folder=None):
+    """Charge over swing of the clock rails of a cell that has no devices on them."""
+    shape = Shape.read()
+    bench = Bench(cell, corner, netlist, shape)
+    ramp = shape.ramp(QUICK_SLEW)
+    drives = clock_drives(high=False)
+    toggle_clock(drives, 0.2e-9 + ramp / 2, QUICK_SLEW)
+    stop = 0.4e-9 + ramp
+    folder = Path(folder or RUNS / cell / corner.name)
+    waves, = bench.simulate(folder, "rails", f"rail capacitance of {cell}", [Run(drives, 0.0, stop)])
+    return {pin: abs(waves.charge(pin, 0.0, stop)) / bench.vphi for pin in CLOCKS}

@@ -1,0 +1,194 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from stave import char, circuits
+from stave.corners import ROOT, StaveError, corner, model_lines, rails
+
+CASES = Path(__file__).parent / "cases"
+TYP = corner("typ")
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlists") / "boost_buf.spice"
+    path.write_text(circuits.netlist("boost_buf"))
+    return path
+
+
+def small(netlist, folder):
+    work = char.Characterisation("boost_buf", TYP, netlist, folder)
+    work.slews, work.loads = work.slews[:1], work.loads[:1]
+    return work
+
+
+# netlists
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(StaveError, match="signoff extract"):
+        char.run("boost_buf", [TYP], netlist=tmp_path / "boost_buf.spice", area=1.0)
+
+
+def test_default_netlist_is_the_extracted_one():
+    assert char.netlist_path("boost_buf") == ROOT / "build" / "extracted" / "boost_buf.spice"
+
+
+@pytest.mark.parametrize("name", ["char_ports_boost_buf.spice", "char_truncated_boost_buf.spice", "char_garbled_boost_buf.spice"])
+def test_garbled_netlist_fails(name):
+    with pytest.raises(StaveError):
+        char.check_netlist("boost_buf", CASES / name)
+
+
+def test_netlist_of_another_cell_fails():
+    with pytest.raises(StaveError, match="no .subckt boost_buf"):
+        char.check_netlist("boost_buf", CASES / "shared_tree_xor2.spice")
+
+
+# hand calculations
+
+def test_ramp_of_the_raised_cosine():
+    shape = char.Shape.read()
+    lower = 0.4 + 0.1 * (0.45 - 0.3455) / (0.5 - 0.3455)
+    assert shape.ramp(1.0) == pytest.approx(1 / (2 * (0.5 - lower)), rel=1e-6)
+    assert shape.slew_of_rate(1e9) == pytest.approx(0.5e-9 * 2 * (0.5 - lower), rel=1e-6)
+
+
+def test_slew_and_delay_of_a_straight_ramp():
+    times = np.linspace(0, 1e-9, 1001)
+    volts = np.clip((times - 0.2e-9) / 0.5e-9, 0, 1) * 1.2
+    delay, slew = char.edge(times, volts, True, 1.2, 0.3e-9, 0, 1e-9)
+    assert delay == pytest.approx(0.15e-9, abs=1e-14)
+    assert slew == pytest.approx(0.05e-9, abs=1e-14)
+    delay, slew = char.edge(times, 1.2 - volts, False, 1.2, 0.3e-9, 0, 1e-9)
+    assert delay == pytest.approx(0.15e-9, abs=1e-14)
+
+
+def test_output_that_never_reaches_the_slew_threshold_fails():
+    times = np.linspace(0, 1e-9, 101)
+    volts = 0.3734 + (0.52 - 0.3734) * times / 1e-9
+    with pytest.raises(StaveError, match="never crosses"):
+        char.edge(times, volts, True, 1.2, 0.0, 0, 1e-9)
+
+
+def test_charge_and_energy_of_a_known_capacitor(tmp_path):
+    bench = char.Bench("boost_buf", TYP, CASES / "char_passive_boost_buf.spice", char.Shape.read())
+    drives = char.clock_drives() | char.data_drives(bench.spec, {"A": 0})
+    char.toggle_data(drives, "A", 0.5e-9, 50e-12)
+    waves, = bench.simulate(tmp_path, "passive", "passive stand-in", [char.Run(drives, 1e-15, 1.5e-9)])
+    assert waves.charge("A", 0, 1.5e-9) / 1.2 == pytest.approx(2e-15, rel=0.01)
+    assert waves.charge("A_N", 0, 1.5e-9) / 1.2 == pytest.approx(-2e-15, rel=0.01)
+    assert waves.energy(["A"], 0, 1.5e-9) == pytest.approx(0.5 * 2e-15 * 1.2 ** 2, rel=0.01)
+
+
+# second simulation
+
+def plain_deck(netlist, at, slew, load, stop, start):
+    shape = char.Shape.read()
+    vddp, vssp = rails(TYP)["vddp"], rails(TYP)["vssp"]
+    times, volts = shape.points(at, slew, True, 0.0, 1.2)
+    rise = " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, volts))
+    fall = " ".join(f"{t:.6e} {1.2 - v:.6g}" for t, v in zip(times, volts))
+    return "\n".join([
+        "* plain transient of boost_buf, A rising while PHI is low",
+        *model_lines(TYP), ".temp 25", f'.include "{netlist}"',
+        "xdut a a_n y y_n phi phi_b vddp vssp vdd vss boost_buf",
+        f"vvddp vddp 0 {vddp}", f"vvssp vssp 0 {vssp}", "vvdd vdd 0 1.2", "vvss vss 0 0",
+        "vphi phi 0 0", "vphi_b phi_b 0 1.2", "va_n a_n 0 pwl(0 1.2 " + fall + ")", "va a 0 pwl(0 0 " + rise + ")",
+        f"cy y 0 {load}", f"cy_n y_n 0 {load}",
+        ".option klu method=gear reltol=1e-4",
+        ".control", f"tran 0.1p {stop + 10e-12}",
+        f"let p = -({vddp} * i(vvddp) + {vssp} * i(vvssp) + 1.2 * i(vvdd) + v(phi) * i(vphi) + v(phi_b) * i(vphi_b))",
+        f"meas tran standing find p at={stop}", f"meas tran total integ p from={start} to={stop}",
+        "meas tran delay trig v(a) val=0.6 rise=1 targ v(y) val=0.6 rise=1",
+        "meas tran slew trig v(y) val=0.54 rise=1 targ v(y) val=0.66 rise=1",
+        "quit", ".endc", ".end", ""])
+
+
+def test_one_point_against_a_plain_transient(schematic, tmp_path):
+    work = small(schematic, tmp_path / "char")
+    runs, events = work.data_runs("A")
+    tables = work.measure_data("A", *char.simulate_runs(work, "one", (runs, events)))
+    delay, slew, energy = (value[0, 0] for value in tables["Y", 1, 1])
+
+    at, ramp = events[0][0][:2]
+    start, stop = at - ramp / 2, at + ramp / 2 + char.settle(work.loads[0])
+    deck = plain_deck(schematic, at, work.slews[0], work.loads[0], stop, start)
+    text = char.simulate(tmp_path / "plain", "plain", deck)
+    found = {name: float(value) for name, value in
+             re.findall(r"^(delay|slew|standing|total)\s*=\s*(\S+)", text, re.M)}
+    assert delay == pytest.approx(found["delay"], rel=0.01, abs=0.5e-12)
+    assert slew == pytest.approx(found["slew"], rel=0.01, abs=0.5e-12)
+    expected = (found["total"] - found["standing"] * (stop - start) - 2 * 0.5 * work.loads[0] * 1.2 ** 2) / 2
+    assert energy == pytest.approx(expected, rel=0.03, abs=0.02e-15)
+
+
+# worst of several side states
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_worst_picks_the_greatest_delay_in_either_order(order):
+    values = {"low": (100e-12, 40e-12, 1e-15), "high": (130e-12, 35e-12, 2e-15)}
+    key, picked = char.worst({name: values[name] for name in order})
+    assert key == "high" and picked == values["high"]
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(StaveError):
+        char.worst({})
+
+
+# bisection
+
+def test_bisection_accepts_a_limit_inside_its_range():
+    assert char.bisection_result(-1e-9, 1e-9, 10, 0.25e-9, 4) == 0.25e-9
+
+
+@pytest.mark.parametrize("passes", [0, 10])
+def test_bisection_that_sees_one_outcome_only_fails(passes):
+    with pytest.raises(StaveError):
+        char.bisection_result(-1e-9, 1e-9, 10, 0.5e-9, passes)
+
+
+def test_bisection_result_outside_its_range_fails():
+    with pytest.raises(StaveError, match="outside"):
+        char.bisection_result(-1e-9, 1e-9, 10, 1.5e-9, 3)
+
+
+def test_setup_search_one_step_past_its_limit(schematic, tmp_path):
+    work = small(schematic, tmp_path)
+    found = work.constraint("A", True, "setup", grid=[(0, 0)])[0, 0]
+    step = 2e-9 / 2 ** char.BISECTION_STEPS
+    inside = work.constraint("A", True, "setup", grid=[(0, 0)], bounds=(found - 1e-9, found + 1e-9))[0, 0]
+    assert inside == pytest.approx(found, abs=2 * step)
+    with pytest.raises(StaveError, match="every trial passed"):
+        work.constraint("A", True, "setup", grid=[(0, 0)], bounds=(found + step, found + step + 2e-9))
+    with pytest.raises(StaveError, match="no trial passed"):
+        work.constraint("A", True, "setup", grid=[(0, 0)], bounds=(found - 2e-9 - 2 * step, found - 2 * step))
+
+
+# configuration
+
+def test_missing_levels_fail(tmp_path):
+    config = tmp_path / "stave.toml"
+    config.write_text((ROOT / "signoff" / "stave.toml").read_text().replace("levels = ", "# levels = "))
+    with pytest.raises(StaveError, match="levels"):
+        char.Characterisation("boost_buf", TYP, CASES / "char_passive_boost_buf.spice", tmp_path, config=config)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    config = tmp_path / "stave.toml"
+    config.write_text("[models]\nwaveform = [[0.0, 0.0], [0.5, 0.7], [0.4, 1.0]]\n")
+    with pytest.raises(StaveError, match="waveform"):
+        char.Shape.read(config)
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(StaveError, match="ngspice failed"):
+        char.simulate(tmp_path, "broken", "* broken\nxnothing a b nosuchcell\n.end\n")
+
+
+def test_tap_rail_capacitance_is_the_sum_of_its_capacitors(tmp_path):
+    found = char.tap_capacitance("slice_tap", TYP, CASES / "char_tap.spice", tmp_path)
+    assert found["PHI"] == pytest.approx(1.5e-15, rel=0.01)
+    assert found["PHI_B"] == pytest.approx(0.25e-15, rel=0.01)

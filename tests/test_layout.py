@@ -1,0 +1,141 @@
+import functools
+import math
+
+import pytest
+
+from stave import circuits, layout, lef, template as tp
+from stave.corners import StaveError
+
+DRAWN = [*circuits.GATES, *circuits.TAPS]
+
+
+@functools.lru_cache(maxsize=None)
+def drawn(name):
+    return layout.draw(name)
+
+
+def device(name, drain, gate, source):
+    return (name, "nmos", drain, gate, source, "VSS", 1.0)
+
+
+@pytest.mark.parametrize("name", list(circuits.GATES))
+def test_networks_share_no_node(name):
+    assert layout.shared_nodes(circuits.devices(circuits.cell(name))) == set()
+
+
+def test_shared_foot_is_found():
+    devices = [device("tree_y_1", "Y", "A_N", "foot"), device("footer_y", "foot", "PHI_B", "VSSP"),
+               device("tree_y_n_1", "Y_N", "A", "foot"), device("footer_y_n", "foot", "PHI_B", "VSSP")]
+    assert layout.shared_nodes(devices) == {"foot"}
+
+
+def test_one_network_missing_fails():
+    with pytest.raises(StaveError):
+        layout.shared_nodes([device("tree_y_1", "Y", "A_N", "foot_y")])
+
+
+def test_garbled_device_fails():
+    with pytest.raises(StaveError):
+        layout.shared_nodes([("tree_y_1", "nmos", "Y")])
+
+
+def test_series_walk_is_one_string():
+    walk = layout.row_walks(circuits.cell("boost_pp"))[layout.UPPER]
+    first = layout.segments(walk)[0]
+    assert [step[0][3] for step in first[:4]] == ["Y", "A", "B", "PHI_B"]
+
+
+def test_parallel_pair_returns_to_its_top():
+    walk = layout.oriented(("parallel", ("A", "B")), "Y", "foot", iter([device("a", "Y", "A", "foot"), device("b", "Y", "B", "foot")]))
+    assert [(start, end) for _, start, end in walk] == [("Y", "foot"), ("foot", "Y")]
+    assert len(layout.segments(walk + [(device("f", "foot", "PHI_B", "VSSP"), "foot", "VSSP")])) == 2
+
+
+def test_tree_gate_mismatch_fails():
+    with pytest.raises(StaveError):
+        layout.oriented("A", "Y", "foot", iter([device("a", "Y", "B", "foot")]))
+
+
+@pytest.mark.parametrize("width, limit, count", [(1.6, 1.6, 1), (1.61, 1.6, 2), (3.2, 1.6, 2), (3.21, 1.6, 3)])
+def test_fingers(width, limit, count):
+    found = layout.fingers(width, limit)
+    assert len(found) == count
+    assert math.isclose(sum(found), width)
+    assert max(found) <= limit + 1e-9
+
+
+def test_narrowest_in_both_orders():
+    wide, narrow = (layout.Slice("x", width, tp.HEIGHT, {}, {}, []) for width in (4.8, 4.32))
+    assert layout.narrowest([wide, narrow]) is narrow
+    assert layout.narrowest([narrow, wide]) is narrow
+
+
+def test_narrowest_of_nothing_fails():
+    with pytest.raises(StaveError):
+        layout.narrowest([])
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(StaveError):
+        layout.draw("nokit_inv")
+
+
+def test_width_just_under_the_kit_minimum_fails(monkeypatch):
+    import dataclasses
+    narrow = dataclasses.replace(circuits.GATES["boost_buf"], header_width=round(tp.MIN_WIDTH - 0.01, 2))
+    monkeypatch.setitem(circuits.CELLS, "boost_buf", narrow)
+    with pytest.raises(StaveError):
+        layout.draw("boost_buf")
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_width_is_whole_sites(name):
+    slices = drawn(name).width / tp.SITE_WIDTH
+    assert math.isclose(slices, round(slices))
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_every_rail_lies_on_its_track(name):
+    pins = drawn(name).pins
+    for net, track in tp.RAIL_TRACKS.items():
+        (layer, left, bottom, right, top), = pins[net]
+        assert layer == "Metal3"
+        assert math.isclose((bottom + top) / 2, tp.track_y(track))
+        assert left == 0 and math.isclose(right, drawn(name).width)
+    assert {round((bottom + top) / 2, 3) for _, _, bottom, _, top in pins["VSS"]} == {0, tp.HEIGHT}
+
+
+@pytest.mark.parametrize("name", list(circuits.GATES))
+def test_data_pins_on_their_tracks(name):
+    slice_ = drawn(name)
+    for port in circuits.cell(name).ports:
+        if port in circuits.RAILS:
+            continue
+        (layer, _, bottom, _, top), = slice_.pins[port]
+        low, high = tp.OUTPUT_TRACKS if port in layout.DATA_OUTPUTS else tp.INPUT_TRACKS
+        assert layer == "Metal2"
+        assert math.isclose(bottom + tp.PIN_END, tp.track_y(low))
+        assert math.isclose(top - tp.PIN_END, tp.track_y(high))
+
+
+def test_gds_labels_every_port(tmp_path):
+    import klayout.db as db
+
+    path = layout.write_gds("boost_buf", tmp_path / "boost_buf.gds")
+    read = db.Layout()
+    read.read(str(path))
+    cell = read.cell("boost_buf")
+    labels = set()
+    for index in read.layer_indexes():
+        if read.get_info(index).datatype == 25:
+            labels |= {text.string for text in db.Texts(cell.shapes(index)).each()}
+    assert labels == set(circuits.cell("boost_buf").ports)
+
+
+def test_lef_says_it_is_generated(tmp_path):
+    site = lef.write_site(tmp_path / "site.lef").read_text()
+    cell = lef.write_cell("slice_tap", tmp_path / "slice_tap.lef").read_text()
+    for text in (site, cell):
+        assert text.startswith("# generated by stave.lef")
+    assert f"SIZE {tp.SITE_WIDTH:g} BY {tp.HEIGHT:g} ;" in site
+    assert f"SITE {tp.SITE} ;" in cell

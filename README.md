@@ -1,0 +1,51 @@
+# stave
+
+stave builds Boost Logic cells for IHP SG13G2. A Boost gate is a dual-rail pseudo-nMOS logic stage
+followed by a cross-coupled boost stage whose supply is the sinusoidal power clock pair PHI and PHI_B
+("Boost Logic: A High Speed Energy Recovery Circuit Family", Section 2.2). The cells are drawn as
+pitch-matched slices on one template so that they tile into a carry-save array multiplier, and every
+view is rebuilt from source and signed off after extraction.
+
+The first cells are boost_buf, boost_pp and slice_tap. The rest of the request (the sum, carry and
+interface cells, the array, the routed block, the signature proof and the report) is not built yet and
+stands as rows of `signoff/pending`.
+
+## Set-up
+
+The project needs the tools of the chip machine: ngspice 45, Magic, Netgen, KLayout, Yosys, OpenSTA
+(`sta`), the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`.
+`signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. A run
+that ends `SIGNOFF OPEN` has failed items, every one of them listed with its reason in
+`signoff/pending`.
+
+Python 3.11 is required. PDKMaster and c4m-pdk-ihpsg13g2 install from PyPI into the project's own
+virtual environment.
+
+```
+make setup      # .venv with stave, PDKMaster, c4m-pdk-ihpsg13g2, klayout, numpy, pytest
+make test       # the main job and the tests: rails, cells, extraction, characterisation, pytest, signoff run
+```
+
+`make test` is the command that CI runs (`.ci/run`).
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes the corner file with the rails |
+| `stave cell CELL --corner typ` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract` |
+| `stave char CELL --corners typ,slow` | characterises the extracted netlist and writes Liberty per corner and the Verilog model |
+
+Built files go under `build/`. `make views` copies the built views over the committed ones in
+`spice/`, `lef/`, `lib/`, `verilog/` and `signoff/corners.toml`, and the sign-off run checks that the
+committed views equal the rebuilt ones.
+
+## Corners and rails
+
+| corner | process | Vphi | temperature |
+|---|---|---|---|
+| typ | tt | 1.20 V | 25 °C |
+| slow | ss | 1.08 V | 125 °C |
+
+Vdd' and Vss' follow equations (2) and (3) of the Boost Logic report from the Vth that `stave rails`
+measures at each corner.
