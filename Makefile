@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 STAVE := $(VENV)/bin/stave
@@ -20,13 +21,13 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 rails: setup
-	$(STAVE) rails --corners $(CORNERS) --out build/rails/corners.toml
+	time $(STAVE) rails --corners $(CORNERS) --out build/rails/corners.toml
 
 cells: setup
-	for cell in $(CELLS); do $(STAVE) cell $$cell || exit 1; done
+	time for cell in $(CELLS); do $(STAVE) cell $$cell || exit 1; done
 
-char: cells
-	for cell in $(CELLS); do $(STAVE) char $$cell --corners $(CORNERS) || exit 1; done
+char: setup
+	time for cell in $(CELLS); do $(STAVE) char $$cell --corners $(CORNERS) || exit 1; done
 
 # copy freshly built views over the committed ones
 views:
@@ -38,12 +39,12 @@ views:
 	cp build/verilog/*.v verilog/
 
 signoff:
-	signoff run signoff/stave.toml
+	time signoff run signoff/stave.toml
 
 pytest: setup
-	$(VENV)/bin/python -m pytest -q
+	time $(VENV)/bin/python -m pytest -q
 
-test: rails char pytest signoff
+test: setup rails cells char pytest static-fmax signoff
 
 static-fmax:
 	$(MAKE) -C benches/static OUT=$(CURDIR)/build/static

@@ -60,7 +60,7 @@ All sizes are in um. Tracks are numbered from the lower edge and lie at y = trac
      - tallest nMOS finger
    * - ``FINGER_LIMITS``
      - 1.60, 1.30, 1.00
-     - finger heights tried; the narrowest clean result is kept
+     - finger heights tried; the narrowest clean result is kept (see Drawing)
    * - ``PMOS_CENTRE``, ``PMOS_MAX``
      - 3.78, 0.60
      - pMOS row centre and tallest pMOS finger
@@ -166,6 +166,11 @@ and one contact. The wiring is routed on the column and track grid, Metal1 prefe
 Metal2 vertical runs, with nets negotiating shared places until none are left. A Via2 joins a net to
 its Metal3 rail. Devices, contacts and wires are drawn with PDKMaster's layouter; klayout.db only
 clips wells and implants to the slice outline and writes the GDS.
+
+Every finger limit and string order is tried, and the narrowest drawing that routes is kept. Of
+drawings of equal width the one with the least Metal1 and Metal2 area on nets other than the rails is
+kept, because the wiring on Y, Y_N and the inputs is comparable to a gate's whole fanout load and
+sets its speed on the extracted netlist.
 
 Height budget of boost_xor3
 ---------------------------

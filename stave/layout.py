@@ -313,7 +313,7 @@ def plan(name):
         tried.add(key)
         span = max(item[2] for place in rows.values() for item in place.items)
         width = tp.sites_for(2 * tp.EDGE + span * tp.COLUMN) * tp.SITE_WIDTH
-        if found and width >= narrowest(found).width:
+        if found and width > narrowest(found).width:
             continue
         for extra, attempt in itertools.product(range(3), range(3)):
             try:
@@ -327,10 +327,16 @@ def plan(name):
 
 
 def narrowest(drawn):
-    """The narrowest of several drawings of one cell; the first of equal ones."""
+    """The narrowest of several drawings of one cell, and of equal ones the one with least signal metal."""
     if not drawn:
         raise StaveError("no drawing to choose from")
-    return min(drawn, key=lambda one: one.width)
+    return min(drawn, key=lambda one: (one.width, round(signal_metal(one), 3)))
+
+
+def signal_metal(drawn):
+    """Metal1 and Metal2 area on every net but the rails, in um2."""
+    return sum((shape.right - shape.left) * (shape.top - shape.bottom) for shape in drawn.shapes
+               if shape.layer in ("Metal1", "Metal2") and shape.net and shape.net not in circuits.RAILS)
 
 
 class RoutingError(Exception):

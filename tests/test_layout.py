@@ -70,6 +70,29 @@ def test_narrowest_in_both_orders():
     assert layout.narrowest([narrow, wide]) is narrow
 
 
+def test_equal_widths_keep_least_signal_metal_in_both_orders():
+    def drawing(net, length):
+        return layout.Slice("x", 4.32, tp.HEIGHT, {}, {}, [layout.Rect("Metal2", 0, 0, 0.2, length, net)])
+
+    light, heavy = drawing("Y", 1.0), drawing("Y", 1.01)
+    assert layout.narrowest([heavy, light]) is light
+    assert layout.narrowest([light, heavy]) is light
+
+
+def test_width_comes_before_signal_metal():
+    wide = layout.Slice("x", 4.8, tp.HEIGHT, {}, {}, [])
+    narrow = layout.Slice("x", 4.32, tp.HEIGHT, {}, {}, [layout.Rect("Metal1", 0, 0, 0.16, 3.0, "Y")])
+    assert layout.narrowest([wide, narrow]) is narrow
+    assert layout.narrowest([narrow, wide]) is narrow
+
+
+def test_rail_metal_is_not_signal_metal():
+    rail = layout.Slice("x", 4.32, tp.HEIGHT, {}, {}, [layout.Rect("Metal2", 0, 0, 0.2, 5.0, "VSSP")])
+    signal = layout.Slice("x", 4.32, tp.HEIGHT, {}, {}, [layout.Rect("Metal2", 0, 0, 0.2, 1.0, "Y_N")])
+    assert layout.narrowest([signal, rail]) is rail
+    assert layout.narrowest([rail, signal]) is rail
+
+
 def test_narrowest_of_nothing_fails():
     with pytest.raises(StaveError):
         layout.narrowest([])

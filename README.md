@@ -26,7 +26,14 @@ make setup      # .venv with stave, PDKMaster, c4m-pdk-ihpsg13g2, klayout, numpy
 make test       # the main job and the tests: rails, cells, extraction, characterisation, pytest, signoff run
 ```
 
-`make test` is the command that CI runs (`.ci/run`).
+`make test` is the command that CI runs (`.ci/run`). It measures the rails, builds every cell from
+source, extracts it with `signoff extract`, characterises the extracted netlist, runs the tests,
+measures the static multiplier used for comparison and ends with a whole `signoff run
+signoff/stave.toml`. It fails when that run fails.
+
+PDKMaster 0.12.1 and c4m-pdk-ihpsg13g2 0.1.3 install from PyPI as named. Extraction is Magic's, through
+`signoff extract`, because the characterisation must simulate the very netlist that sign-off simulates;
+klayout-pex is not used.
 
 ## Commands
 
@@ -49,3 +56,25 @@ committed views equal the rebuilt ones.
 
 Vdd' and Vss' follow equations (2) and (3) of the Boost Logic report from the Vth that `stave rails`
 measures at each corner.
+
+## Sign-off
+
+`signoff/stave.toml` configures the library (kind cells, kit ihp-sg13g2) and includes the
+specification's part, `signoff/stave.limits.toml`, and the generated corner file,
+`signoff/corners.toml`. VDDP and VSSP are `bias` supplies computed from the corner's Vth. The
+committed views in `spice/`, `lef/`, `lib/`, `verilog/` and the corner file are compared with the ones
+just built.
+
+Every unmet item, and every cell, row and fault of the request that is not built yet, is a row of
+`signoff/pending`, which CI prints first. A row whose reason starts with `tool:` marks a place where the
+sign-off command cannot judge the design, with the project's own check named beside it.
+
+## Own benches
+
+| bench | deck | what it prints | bound |
+|---|---|---|---|
+| swing | `benches/swing.sp` | boost-phase output levels of boost_buf and boost_pp with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
+| window | `benches/window.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
+
+The stated fclk of both benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
+START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
