@@ -14,13 +14,13 @@ module boost_buf (A, A_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.3535, 0.3455);
-    (A => Y) = (0.0231, 0.3195);
-    (A_N => Y) = (0.0231, 0.3195);
-    (negedge PHI => (Y_N +: A)) = (0.3588, 0.3476);
-    (A => Y_N) = (0.0121, 0.3170);
-    (A_N => Y_N) = (0.0121, 0.3170);
-    $setuphold(posedge PHI, A, 0.1077, -0.0664);
-    $setuphold(posedge PHI, A_N, 0.1077, -0.0664);
+    (negedge PHI => (Y +: A)) = (0.3229, 0.2590);
+    (A => Y) = (0.0459, 0.2304);
+    (A_N => Y) = (0.0459, 0.2304);
+    (negedge PHI => (Y_N +: A)) = (0.3077, 0.2494);
+    (A => Y_N) = (0.0182, 0.2175);
+    (A_N => Y_N) = (0.0182, 0.2175);
+    $setuphold(posedge PHI, A, 0.1143, -0.0044);
+    $setuphold(posedge PHI, A_N, 0.1143, -0.0044);
   endspecify
 endmodule

@@ -14,19 +14,19 @@ module boost_pp (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.4056, 0.2129);
-    (A => Y) = (0.1119, 0.2038);
-    (A_N => Y) = (0.1119, 0.2038);
-    (B => Y) = (0.1148, 0.2045);
-    (B_N => Y) = (0.1148, 0.2045);
-    (negedge PHI => (Y_N +: A)) = (0.4348, 0.3524);
-    (A => Y_N) = (0.0289, 0.3082);
-    (A_N => Y_N) = (0.0289, 0.3082);
-    (B => Y_N) = (0.0591, 0.3259);
-    (B_N => Y_N) = (0.0591, 0.3259);
-    $setuphold(posedge PHI, A, 0.0671, -0.0044);
-    $setuphold(posedge PHI, A_N, 0.0671, -0.0044);
-    $setuphold(posedge PHI, B, 0.1094, -0.0500);
-    $setuphold(posedge PHI, B_N, 0.1094, -0.0500);
+    (negedge PHI => (Y +: A)) = (0.3805, 0.2147);
+    (A => Y) = (0.1067, 0.2019);
+    (A_N => Y) = (0.1067, 0.2019);
+    (B => Y) = (0.1050, 0.2017);
+    (B_N => Y) = (0.1050, 0.2017);
+    (negedge PHI => (Y_N +: A)) = (0.4110, 0.3574);
+    (A => Y_N) = (0.0433, 0.3120);
+    (A_N => Y_N) = (0.0433, 0.3120);
+    (B => Y_N) = (0.0635, 0.3268);
+    (B_N => Y_N) = (0.0635, 0.3268);
+    $setuphold(posedge PHI, A, 0.1208, -0.0026);
+    $setuphold(posedge PHI, A_N, 0.1208, -0.0026);
+    $setuphold(posedge PHI, B, 0.1305, -0.0409);
+    $setuphold(posedge PHI, B_N, 0.1305, -0.0409);
   endspecify
 endmodule
