@@ -80,5 +80,61 @@ Cell list
      -
      - none
 
-The transistor sizes are held in ``stave/circuits.py`` and the schematics in ``spice/`` are written
-from those circuits.
+Sizes and area
+--------------
+
+All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. Widths are in um and are held in
+``stave/circuits.py``, from which the schematics in ``spice/`` are written. boost_buf was sized on its
+extracted netlist against the swing and window benches at 350 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tree
+     - Footer
+     - Header
+     - Boost pMOS
+     - Boost nMOS
+   * - boost_buf
+     - 1.00
+     - 2.60
+     - 0.50
+     - 0.60
+     - 0.60
+   * - boost_pp
+     - 1.00
+     - 4.00
+     - 0.40
+     - 0.60
+     - 0.50
+
+Every slice is 7.56 um high (18 tracks). The area is the ``lvs`` figure of ``signoff run
+signoff/stave.toml`` at commit 34e231a, and the kit's area is its LEF size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Area
+     - Kit equivalent
+     - Kit area
+   * - boost_buf
+     - 4.32 um (9 sites)
+     - 32.66 um2
+     - sg13g2_dlhq_1
+     - 30.84 um2
+   * - boost_pp
+     - 6.72 um (14 sites)
+     - 50.80 um2
+     - sg13g2_and2_1 with sg13g2_dlhq_1
+     - 39.92 um2
+   * - slice_tap
+     - 1.44 um (3 sites)
+     - 10.89 um2
+     - none
+     -
+
+Delay and energy against the kit cells, and the truth-table proof of each equivalence, are not built
+yet (``open/report:kit_compare`` in ``signoff/pending``).
