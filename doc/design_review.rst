@@ -29,7 +29,9 @@ names the row of ``signoff/pending`` that holds it.
        so 20 % and 80 % slew thresholds are never crossed.
      - high
      - The slew thresholds follow what the ``arcs`` check measures on outputs with a stated swing, and
-       are 40 % and 60 %, which the stated swing crosses with margin.
+       lie where the stated swing crosses them with margin. The plan's 40 % and 60 % are not crossed
+       with margin by the sized boost_pp (its low level while PHI is low is 39.8 % of Vphi at typ), so
+       45 % and 55 % are used.
      - ``arcs`` of boost_buf and boost_pp at typ and slow; ``tests/test_char.py``.
    * - DR-3
      - The Liberty model had no setup or hold, which fails ``liberty`` for kind cells.
@@ -50,7 +52,8 @@ names the row of ``signoff/pending`` that holds it.
      - high
      - No frequency is promised in advance. Every gate's evaluation time is a characterised figure
        held against the window at a stated fclk, and sizing uses Vth at Vsb = Vss'.
-     - The window bench rows of boost_buf and boost_pp.
+     - The window bench rows of boost_buf and boost_pp at 350 MHz; the highest frequency of each cell
+       is in the bench frequency report. boost_pp misses 350 MHz at slow (``stave:spec:window_pp``).
    * - DR-6
      - The array needs half adders and a boost_xor3 with a tied input cannot be made.
      - medium
@@ -103,7 +106,9 @@ names the row of ``signoff/pending`` that holds it.
    * - DR-15
      - The array is limited by its slowest gate, and no row requires it to be faster than static CMOS.
        The registered sg13g2_stdcell 4-bit multiplier reaches 673 MHz at typ and 425 MHz at slow
-       (``make static-fmax``), while pre-design runs put boost_xor3 near 250 MHz typ.
+       (``make static-fmax``), while pre-design runs put boost_xor3 near 250 MHz typ. The extracted
+       boost_pp, a two-device network, already stops at 400 MHz typ and 200 MHz slow on the swing
+       bench.
      - high
      - The array's stated fclk must lie above the static multiplier's fmax at each corner. The case
        holds for the plan and stays open until the sum and carry cells are sized against it.

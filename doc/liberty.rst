@@ -51,9 +51,10 @@ Conventions
    * - supplies
      - pg_pins VDD and VDDP (power), VSS and VSSP (ground), with ``voltage_map`` from the corner rails
 
-The slew thresholds lie between the levels that a Boost output reaches while PHI is low. The
-low level of boost_buf while PHI is low is 0.485 V at typ (40.4 % of Vphi), so the 40 % and 60 %
-thresholds of the plan are not crossed with margin by the present sizes, and 45 % and 55 % are used.
+The slew thresholds lie between the levels that a Boost output reaches while PHI is low. The low
+level of the series network of boost_pp while PHI is low is 39.8 % of Vphi at typ (an operating point
+on its extracted netlist at commit 34e231a), so the plan's 40 % and 60 % are not crossed with margin,
+and 45 % and 55 % are used.
 
 Energy from the power clocks is part of the Liberty energy. The sign-off ``arcs`` check counts only the
 fixed supplies, so its energy items are listed as open in ``signoff/pending`` and one energy point is

@@ -55,7 +55,17 @@ committed views equal the rebuilt ones.
 | slow | ss | 1.08 V | 125 °C |
 
 Vdd' and Vss' follow equations (2) and (3) of the Boost Logic report from the Vth that `stave rails`
-measures at each corner.
+measures at each corner. Vth is the gate voltage of sg13_lv_nmos (W = 1 um, L = 0.13 um) at which
+Id = 100 nA x W/L with Vds = 50 mV and Vsb = 0. An operating point at the measured Vth must give that
+current within 2 %, or the run fails. Vth at Vsb = Vss', which the tree and footer see, and the
+threshold extrapolated from the gm peak are printed for information.
+
+| corner | Vth | Vth at Vsb = Vss' | gm-peak threshold | Vdd' | Vss' |
+|---|---|---|---|---|---|
+| typ | 0.4532 V | 0.4989 V | 0.5476 V | 0.8266 V | 0.3734 V |
+| slow | 0.4475 V | 0.4893 V | 0.5359 V | 0.7638 V | 0.3163 V |
+
+The table is the output of `stave rails` at commit 34e231a.
 
 ## Sign-off
 
