@@ -114,7 +114,9 @@ def deck(name, corner, fclk=None, gates=None, vth=None, extracted=None):
     else:
         cells = [cell_netlist(gates[cell]) if cell in gates else circuits.netlist(cell) for cell in CELLS]
     vth = thresholds()[corner.name] if vth is None else vth
-    params = [f".param vdd={corner.vphi:g} vth={vth:g}"] + [f".param fclk={fclk:g}"] * (fclk is not None)
+    params = [f".param vdd={corner.vphi:g} vth={vth:g}"]
+    if fclk is not None:
+        params.append(f".param fclk={fclk:g}")
     return "\n".join([title, *model_lines(corner), f".temp {corner.temp:g}", *cells, *body, *params, ".end", ""])
 
 

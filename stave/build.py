@@ -50,8 +50,9 @@ def swing(name, corner):
     found, failed = benches.run("swing", corner, extracted=BUILD / "extracted")
     if failed:
         raise StaveError(f"swing bench at {corner.name}: no value for {', '.join(failed)}")
-    prefix = benches.PREFIXES[name]
-    for figure in sorted(found):
-        if figure.startswith(prefix):
-            values = found[figure]
-            print(f"{name:12s} {figure:10s} {min(values):.3f} to {max(values):.3f} of Vphi at {corner.name}")
+    rows = benches.limits()["swing"]
+    for figure in sorted(figure for figure, row in rows.items() if row[2] == name):
+        if figure not in found:
+            raise StaveError(f"swing bench at {corner.name}: no value for {figure}")
+        values = found[figure]
+        print(f"{name:12s} {figure:10s} {min(values):.3f} to {max(values):.3f} of Vphi at {corner.name}")

@@ -110,3 +110,9 @@ def test_failed_common_measure_breaks_every_cell():
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(StaveError):
         benches.deck("swing", CORNERS["typ"], vth=0.45, extracted=tmp_path)
+
+
+def test_deck_keeps_its_own_fclk_when_none_is_given():
+    text = benches.deck("swing", CORNERS["typ"])
+    assert ".param fclk=" not in text
+    assert ".param vdd=1.2 " in text
