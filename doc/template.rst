@@ -167,10 +167,19 @@ Metal2 vertical runs, with nets negotiating shared places until none are left. A
 its Metal3 rail. Devices, contacts and wires are drawn with PDKMaster's layouter; klayout.db only
 clips wells and implants to the slice outline and writes the GDS.
 
-Every finger limit and string order is tried, and the narrowest drawing that routes is kept. Of
-drawings of equal width the one with the least Metal1 and Metal2 area on nets other than the rails is
-kept, because the wiring on Y, Y_N and the inputs is comparable to a gate's whole fanout load and
-sets its speed on the extracted netlist.
+The wiring on Y, Y_N and the inputs is comparable to a gate's whole fanout load and sets its speed on
+the extracted netlist. Much of it is sidewall coupling between wires one track apart, so the router
+charges a data net for every grid place next to another net on the same layer, the VSS rails
+included. An input is charged four times as much as an output (``FANOUT``), because every driver sees
+the input wiring of each gate it drives. Once the nets are apart, each net is routed once more with
+the others in place and keeps the new route if it is free. Pins are placed away from the pins of other
+nets where the distance allows.
+
+Every finger limit and string order is tried, each with ten routing attempts (``ATTEMPTS``) and three
+more without the coupling charge, and the narrowest drawing that routes is kept. Of drawings of equal
+width the one with the least wiring load is kept: every grid place of a data net counts once, plus
+1.7 (Metal1) or 3.0 (Metal2) for each other net next to it, and inputs again count four times. The
+least Metal1 and Metal2 area on nets other than the rails decides between equal loads.
 
 Height budget of boost_xor3
 ---------------------------

@@ -52,7 +52,7 @@ GATES = {
     "boost_buf": Gate("boost_buf", "A", ("A",), "A", "A_N", tree_width=1.0, footer_width=2.6,
                       header_width=0.5, boost_n_width=0.6),
     "boost_pp": Gate("boost_pp", "A & B", ("A", "B"), series("A", "B"), parallel("A_N", "B_N"),
-                     tree_width=1.0, footer_width=4.0),
+                     tree_width=1.0, footer_width=4.8),
 }
 TAPS = {"slice_tap": Tap("slice_tap")}
 CELLS = {**GATES, **TAPS}

@@ -13,6 +13,12 @@ LOWER, PMOS, UPPER = "lower", "pmos", "upper"
 METAL1, METAL2 = 1, 2
 DATA_OUTPUTS = ("Y", "Y_N")
 
+# sidewall coupling to a neighbour one track away, in units of a lone wire's own capacitance
+COUPLING = {METAL1: 1.7, METAL2: 3.0}
+
+# an input's wiring is loaded onto its driver once for each of the gates that it drives
+FANOUT = 4
+
 
 @dataclasses.dataclass
 class Rect:
@@ -315,22 +321,50 @@ def plan(name):
         width = tp.sites_for(2 * tp.EDGE + span * tp.COLUMN) * tp.SITE_WIDTH
         if found and width > narrowest(found).width:
             continue
-        for extra, attempt in itertools.product(range(3), range(3)):
-            try:
-                found.append(draw_gate(gate, rows, round(width + extra * tp.SITE_WIDTH, 3), attempt))
+        for extra in range(3):
+            for attempt, coupled in [(attempt, True) for attempt in range(ATTEMPTS)] + [(attempt, False) for attempt in range(3)]:
+                try:
+                    found.append(draw_gate(gate, rows, round(width + extra * tp.SITE_WIDTH, 3), attempt, coupled))
+                except RoutingError as error:
+                    failure = error
+            if found and narrowest(found).width <= width + extra * tp.SITE_WIDTH + 1e-9:
                 break
-            except RoutingError as error:
-                failure = error
     if not found:
         raise StaveError(f"{name} could not be drawn: {failure}")
     return narrowest(found)
 
 
 def narrowest(drawn):
-    """The narrowest of several drawings of one cell, and of equal ones the one with least signal metal."""
+    """The narrowest of several drawings of one cell, and of equal ones the one with least wiring load."""
     if not drawn:
         raise StaveError("no drawing to choose from")
-    return min(drawn, key=lambda one: (one.width, round(signal_metal(one), 3)))
+    return min(drawn, key=lambda one: (one.width, round(wiring_load(one), 3), round(signal_metal(one), 3)))
+
+
+def wiring_load(drawn):
+    """Grid places of the data ports on Metal1 and Metal2, each with the coupling to other nets next to it."""
+    columns_count = int(round((drawn.width - 2 * tp.EDGE) / tp.COLUMN)) + 1
+    occupied = {}
+    for shape in drawn.shapes:
+        if shape.layer not in ("Metal1", "Metal2") or not shape.net:
+            continue
+        layer = METAL1 if shape.layer == "Metal1" else METAL2
+        for k in range(columns_count):
+            if shape.left <= tp.column_x(k) <= shape.right:
+                for j in range(tp.TRACKS + 1):
+                    if shape.bottom <= tp.track_y(j) <= shape.top:
+                        occupied.setdefault((layer, k, j), set()).add(shape.net)
+    weights = {"INPUT": FANOUT, "OUTPUT": 1}
+    total = 0.0
+    for (layer, k, j), nets in occupied.items():
+        for net in nets:
+            if drawn.directions.get(net) not in weights:
+                continue
+            neighbours = set()
+            for step_k, step_j in ((-1, 0), (1, 0), (0, -1), (0, 1)):
+                neighbours |= occupied.get((layer, k + step_k, j + step_j), set())
+            total += weights[drawn.directions[net]] * (1 + COUPLING[layer] * len(neighbours - {net}))
+    return total
 
 
 def signal_metal(drawn):
@@ -339,11 +373,14 @@ def signal_metal(drawn):
                if shape.layer in ("Metal1", "Metal2") and shape.net and shape.net not in circuits.RAILS)
 
 
+ATTEMPTS = 10
+
+
 class RoutingError(Exception):
     pass
 
 
-def draw_gate(gate, rows, width, attempt):
+def draw_gate(gate, rows, width, attempt, coupled=True):
     drawer = Drawer(gate.name)
     drawer.start(width)
     count = int(round((width - 2 * tp.EDGE) / tp.COLUMN)) + 1
@@ -493,7 +530,8 @@ def draw_gate(gate, rows, width, attempt):
     order = sorted(inputs, key=lambda port: sum(k for nodes in terminals[port] for _, k, _ in nodes) / len(terminals[port]))
     for port in order + list(DATA_OUTPUTS):
         pin_shapes[port] = [choose_pin(grid, port, terminals, attempt)]
-    Router(grid, attempt).run(terminals, set(gate.ports))
+    weights = {port: FANOUT for port in inputs} | {port: 1 for port in DATA_OUTPUTS} if coupled else {}
+    Router(grid, attempt, weights).run(terminals, set(gate.ports))
 
     # same-net neighbours are joined, to leave no notch between them
     done = {(net, *sorted([a, b])) for net, a, b in grid.edges}
@@ -549,7 +587,10 @@ def choose_pin(grid, net, terminals, attempt):
     def covers(k):
         return any(grid.owner[METAL1].get((k, j)) not in (None, net) for j in range(low - 1, high + 2))
 
-    for k in sorted(range(grid.columns), key=lambda k: (covers(k), abs(k - centre), k)):
+    def crowded(k):
+        return sum(grid.owner[METAL2].get((k + step, j)) not in (None, net) for step in (-1, 1) for j in range(low, high + 1))
+
+    for k in sorted(range(grid.columns), key=lambda k: (covers(k), abs(k - centre) + crowded(k), k)):
         nodes = [(METAL2, k, j) for j in range(low - 1, high + 2)]
         if all(grid.owner[METAL2].get(node[1:]) is None for node in nodes):
             path = nodes[1:-1]
@@ -565,8 +606,8 @@ def choose_pin(grid, net, terminals, attempt):
 class Router:
     """Negotiated routing on the slice grid: nets may share a resource while their cost rises, until none do."""
 
-    def __init__(self, grid, attempt):
-        self.grid, self.attempt = grid, attempt
+    def __init__(self, grid, attempt, weights=None):
+        self.grid, self.attempt, self.weights = grid, attempt, weights or {}
         self.fixed = {}
         for (k, j), net in grid.blocked.items():
             self.fixed[("1", k, j)] = net
@@ -597,7 +638,24 @@ class Router:
                 return None
             total_history += self.history.get(resource, 0.0)
             sharing += sum(1 for other in self.usage.get(resource, ()) if other != net)
-        return (1 + total_history) * (1 + self.pressure * sharing)
+        return (1 + total_history + self.coupling(net, node)) * (1 + self.pressure * sharing)
+
+    def coupling(self, net, node):
+        """Cost of the other nets next to a node on its own layer, each at the weight of the heavier net of the pair."""
+        layer, k, j = node
+        if layer not in (METAL1, METAL2):
+            return 0.0
+        key = str(layer)
+        neighbours = set()
+        for step_k, step_j in ((-1, 0), (1, 0), (0, -1), (0, 1)):
+            place = (key, k + step_k, j + step_j)
+            owner = self.fixed.get(place)
+            if layer == METAL1 and not 0 < place[2] < tp.TRACKS:
+                owner = "VSS"
+            neighbours |= {owner} if owner is not None else set(self.usage.get(place, ()))
+        neighbours.discard(net)
+        own = self.weights.get(net, 0)
+        return COUPLING[layer] * sum(max(own, self.weights.get(other, 0)) for other in neighbours)
 
     def via_allowed(self, k, j):
         return j not in tp.RAIL_NEIGHBOURS and (k, j) not in self.grid.pads
@@ -669,10 +727,13 @@ class Router:
             tree |= set(path) | group
         return nodes, vias, edges, rails
 
-    def use(self, net, route, sign):
+    def claimed(self, route):
         nodes, vias, _, _ = route
-        for resource in [resource for node in nodes for resource in self.resources(node)] + \
-                        [resource for k, j in vias for resource in self.resources(("via", k, j))]:
+        return [resource for node in nodes for resource in self.resources(node)] + \
+               [resource for k, j in vias for resource in self.resources(("via", k, j))]
+
+    def use(self, net, route, sign):
+        for resource in self.claimed(route):
             users = self.usage.setdefault(resource, {})
             users[net] = users.get(net, 0) + sign
             if users[net] <= 0:
@@ -703,6 +764,20 @@ class Router:
             self.pressure *= 1.5
         else:
             raise RoutingError(f"{len(crowded)} grid places stay shared")
+
+        # rip up each net once more with all others in place, keeping the new route only where it is free
+        for net in nets:
+            before = self.routes[net]
+            self.use(net, before, -1)
+            try:
+                after = self.route(net, [set(group) for group in terminals[net]])
+            except RoutingError:
+                after = before
+            if any(set(self.usage.get(resource, ())) - {net} for resource in self.claimed(after)):
+                after = before
+            self.routes[net] = after
+            self.use(net, after, 1)
+
         grid = self.grid
         for net, (nodes, vias, edges, rails) in self.routes.items():
             for layer, k, j in nodes:

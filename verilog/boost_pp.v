@@ -14,19 +14,19 @@ module boost_pp (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.3805, 0.2147);
-    (A => Y) = (0.1067, 0.2019);
-    (A_N => Y) = (0.1067, 0.2019);
-    (B => Y) = (0.1050, 0.2017);
-    (B_N => Y) = (0.1050, 0.2017);
-    (negedge PHI => (Y_N +: A)) = (0.4110, 0.3574);
-    (A => Y_N) = (0.0433, 0.3120);
-    (A_N => Y_N) = (0.0433, 0.3120);
-    (B => Y_N) = (0.0635, 0.3268);
-    (B_N => Y_N) = (0.0635, 0.3268);
-    $setuphold(posedge PHI, A, 0.1208, -0.0026);
-    $setuphold(posedge PHI, A_N, 0.1208, -0.0026);
-    $setuphold(posedge PHI, B, 0.1305, -0.0409);
-    $setuphold(posedge PHI, B_N, 0.1305, -0.0409);
+    (negedge PHI => (Y +: A)) = (0.4064, 0.2186);
+    (A => Y) = (0.1193, 0.2041);
+    (A_N => Y) = (0.1193, 0.2041);
+    (B => Y) = (0.1122, 0.2033);
+    (B_N => Y) = (0.1122, 0.2033);
+    (negedge PHI => (Y_N +: A)) = (0.4098, 0.3312);
+    (A => Y_N) = (0.0325, 0.2945);
+    (A_N => Y_N) = (0.0325, 0.2945);
+    (B => Y_N) = (0.0660, 0.3134);
+    (B_N => Y_N) = (0.0660, 0.3134);
+    $setuphold(posedge PHI, A, 0.0671, 0.0010);
+    $setuphold(posedge PHI, A_N, 0.0671, 0.0010);
+    $setuphold(posedge PHI, B, 0.1077, -0.0190);
+    $setuphold(posedge PHI, B_N, 0.1077, -0.0190);
   endspecify
 endmodule
