@@ -84,8 +84,8 @@ Sizes and area
 --------------
 
 All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. Widths are in um and are held in
-``stave/circuits.py``, from which the schematics in ``spice/`` are written. boost_buf was sized on its
-extracted netlist against the swing and window benches at 350 MHz.
+``stave/circuits.py``, from which the schematics in ``spice/`` are written. Both gates were sized on
+their extracted netlists against the swing and window benches at 350 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -104,13 +104,13 @@ extracted netlist against the swing and window benches at 350 MHz.
      - 0.60
    * - boost_pp
      - 1.00
-     - 4.00
+     - 4.80
      - 0.40
      - 0.60
      - 0.50
 
 Every slice is 7.56 um high (18 tracks). The area is the ``lvs`` figure of ``signoff run
-signoff/stave.toml`` at commit 34e231a, and the kit's area is its LEF size.
+signoff/stave.toml`` at commit 88a863f, and the kit's area is its LEF size.
 
 .. list-table::
    :header-rows: 1

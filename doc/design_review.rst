@@ -30,9 +30,11 @@ names the row of ``signoff/pending`` that holds it.
      - high
      - The slew thresholds follow what the ``arcs`` check measures on outputs with a stated swing, and
        lie where the stated swing crosses them with margin. The plan's 40 % and 60 % are not crossed
-       with margin by the sized boost_pp (its low level while PHI is low is 39.8 % of Vphi at typ), so
-       45 % and 55 % are used.
-     - ``arcs`` of boost_buf and boost_pp at typ and slow; ``tests/test_char.py``.
+       with margin by the sized boost_pp (its low level while PHI is low is 39.6 % of Vphi at typ), so
+       45 % and 55 % are used, and the levels bench holds every evaluated level 4 % of Vphi beyond
+       them.
+     - ``arcs`` of boost_buf and boost_pp at typ and slow; the levels bench rows;
+       ``tests/test_char.py``.
    * - DR-3
      - The Liberty model had no setup or hold, which fails ``liberty`` for kind cells.
      - high
@@ -107,8 +109,7 @@ names the row of ``signoff/pending`` that holds it.
      - The array is limited by its slowest gate, and no row requires it to be faster than static CMOS.
        The registered sg13g2_stdcell 4-bit multiplier reaches 673 MHz at typ and 425 MHz at slow
        (``make static-fmax``), while pre-design runs put boost_xor3 near 250 MHz typ. The extracted
-       boost_pp, a two-device network, already stops at 400 MHz typ and 200 MHz slow on the swing
-       bench.
+       boost_pp, a two-device network, holds its window only up to 500 MHz typ and 300 MHz slow.
      - high
      - The array's stated fclk must lie above the static multiplier's fmax at each corner. The case
        holds for the plan and stays open until the sum and carry cells are sized against it.

@@ -52,9 +52,10 @@ Conventions
      - pg_pins VDD and VDDP (power), VSS and VSSP (ground), with ``voltage_map`` from the corner rails
 
 The slew thresholds lie between the levels that a Boost output reaches while PHI is low. The low
-level of the series network of boost_pp while PHI is low is 39.8 % of Vphi at typ (an operating point
-on its extracted netlist at commit 34e231a), so the plan's 40 % and 60 % are not crossed with margin,
-and 45 % and 55 % are used.
+level of the series network of boost_pp while PHI is low is 39.6 % of Vphi at typ (the levels bench,
+``signoff sim signoff/stave.toml levels`` at commit 88a863f), so the plan's 40 % and 60 % are not
+crossed with margin, and 45 % and 55 % are used. The levels bench holds every evaluated level at least
+4 % of Vphi beyond these thresholds.
 
 Energy from the power clocks is part of the Liberty energy. The sign-off ``arcs`` check counts only the
 fixed supplies, so its energy items are listed as open in ``signoff/pending`` and one energy point is

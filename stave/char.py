@@ -17,7 +17,7 @@ CONFIG = ROOT / "signoff" / "stave.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "char"
 
-# the evaluated low level of boost_pp is 39.8 % of Vphi at typ, so the slew is taken between 45 % and 55 %
+# the evaluated low level of boost_pp is 39.6 % of Vphi at typ, so the slew is taken between 45 % and 55 %
 LOWER, MIDDLE, UPPER = 0.45, 0.5, 0.55
 LOADS = (1e-15, 2.5e-15, 5e-15, 10e-15, 20e-15)
 CLOCK_RATES = (1.5e9, 0.1e9)

@@ -1,0 +1,29 @@
+evaluated output levels of boost_buf and boost_pp while phi is low
+.param vdd=1.2 vth=0.4532
+.csparam vphi={vdd}
+vphi phi 0 0
+vphib phib 0 {vdd}
+vvddp vddp 0 {(vdd + vth) / 2}
+vvssp vssp 0 {(vdd - vth) / 2}
+vvdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* every pull-down network conducting once: boost_pp's series network with a and b high
+xbuf high low ybuf ybuf_n phi phib vddp vssp vdd 0 boost_buf
+xbufn low high zbuf zbuf_n phi phib vddp vssp vdd 0 boost_buf
+xpp high low high low ypp ypp_n phi phib vddp vssp vdd 0 boost_pp
+xppn high low low high zpp zpp_n phi phib vddp vssp vdd 0 boost_pp
+
+.control
+op
+let buf_low = max(v(ybuf_n), v(zbuf)) / vphi
+let buf_high = min(v(ybuf), v(zbuf_n)) / vphi
+let pp_low = max(v(ypp_n), v(zpp)) / vphi
+let pp_high = min(v(ypp), v(zpp_n)) / vphi
+echo "buf_low = $&buf_low"
+echo "buf_high = $&buf_high"
+echo "pp_low = $&pp_low"
+echo "pp_high = $&pp_high"
+.endc
+.end

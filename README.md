@@ -85,6 +85,7 @@ sign-off command cannot judge the design, with the project's own check named bes
 |---|---|---|---|
 | swing | `benches/swing.sp` | boost-phase output levels of boost_buf and boost_pp with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
 | window | `benches/window.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
+| levels | `benches/levels.sp` | output levels of every pull-down network while PHI is low, as shares of Vphi | low at most 0.41, high at least 0.59 |
 
-The stated fclk of both benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
+The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
