@@ -89,3 +89,36 @@ sign-off command cannot judge the design, with the project's own check named bes
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
+
+## Status
+
+The whole `signoff run signoff/stave.toml` of the last CI run ends `SIGNOFF OPEN`. drc, abutment,
+lvs, pex, lef, original, logic, liberty and rebuilt pass for boost_buf, boost_pp and slice_tap at typ
+and slow. The open items, each a row of `signoff/pending`, are:
+
+| check | item | reason |
+|---|---|---|
+| routed | the routed block | the 4-bit array is not built yet |
+| arcs | energy items of boost_buf and boost_pp | the check counts the fixed supplies only, not the power clocks (a `tool:` row) |
+| spec | window_pp at slow | boost_pp evaluates within the footer window only up to 300 MHz at slow |
+
+The highest frequency of each cell on the swing and window benches is in `reports/bench_fmax.md`.
+
+## CI budget
+
+CI must end within 60 minutes on a 2-core machine. The figures below are the `time` lines of
+`.ci/run` on a clean clone of commit d6dac4c with an empty HOME, on 8 cores.
+
+| step | planned core-minutes | wall time | core-minutes |
+|---|---|---|---|
+| set-up and static multiplier | 3 | 20 s | under 1 |
+| rails | 3, with cells | 0.4 s | under 0.1 |
+| cells and extraction | 3, with rails | 43 s | 0.8 |
+| characterisation, 3 cells at 2 corners | 25 for 10 cells | 153 s | 14.1 |
+| pytest | 4 | 46 s | 0.8 |
+| signoff run, benches included | 25 | 16 s | 1.6 |
+| whole run | 100 | 281 s | 17.6 |
+
+On 2 cores the characterisation takes about 7 minutes and the whole run about 10. Characterising
+boost_buf and boost_pp alone uses more than half of the 25 core-minutes planned for ten cells, which
+`signoff/pending` lists.
