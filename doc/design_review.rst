@@ -124,8 +124,10 @@ names the row of ``signoff/pending`` that holds it.
      - Setup and hold tables indexed on clock slew only accept late data on a slow data edge, because
        the tree device conducts only above Vss' + Vth.
      - high
-     - Every setup and hold table is indexed on both the clock slew and the data slew.
-     - ``liberty`` and ``arcs`` of boost_buf and boost_pp.
+     - Every setup and hold table is indexed on both the clock slew and the data slew. The case held:
+       at a clock slew of 139 ps the setup of A on boost_buf at typ runs from 0.55 ns to -0.13 ns
+       across the data-slew index (``lib/typ/boost_buf.lib`` at commit d6dac4c).
+     - ``liberty`` and ``arcs`` of boost_buf and boost_pp, which re-simulate the constraints.
    * - DR-18
      - The array has no Liberty view, so its inputs and outputs are not timed in any block.
      - medium
