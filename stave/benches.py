@@ -1,22 +1,18 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from . import circuits
-from .corners import ROOT, StaveError, corner_list, model_lines, osdi_lines, thresholds
+from . import circuits, spice
+from .corners import ROOT, StaveError, corner_list, model_lines, thresholds
 
 BENCHES = ROOT / "benches"
 LIMITS_FILE = ROOT / "signoff" / "stave.limits.toml"
 CELLS = ("boost_buf", "boost_pp")
 PREFIXES = {"boost_buf": "buf", "boost_pp": "pp"}
 
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
-                    r"Unable to open|no such command|Undefined parameter|could not find a valid modelname", re.M)
 FAILED_MEASURE = re.compile(r"^\s*(Error: measure\b|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I)
 FAILED_NAME = re.compile(r"(?i)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!")
 FOLLOW_ON = re.compile(r"RHS .* invalid|no such vector|no such variable|Can't evaluate")
@@ -25,29 +21,15 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 def simulate(deck, folder, minutes=5, failed_measures=False):
     """Run a deck in ngspice, alone in its folder, and return what it printed."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi_lines(), ""]))
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except FileNotFoundError:
-        raise StaveError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StaveError(f"ngspice ran past {minutes} minutes in {folder}") from None
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
+    text, code = spice.run(folder, "deck.sp", deck, "run.log", minutes)
     measures = [line.strip() for line in text.splitlines() if FAILED_MEASURE.match(line)]
-    errors = [line.strip() for line in text.splitlines() if ERRORS.search(line) and not FAILED_MEASURE.match(line)]
+    errors = [line for line in spice.errors(text) if not FAILED_MEASURE.match(line)]
     if failed_measures and measures:
         errors = [line for line in errors if not FOLLOW_ON.search(line)]
     if not failed_measures:
         errors += measures
-    if done.returncode or errors:
-        raise StaveError(f"ngspice failed in {folder}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    if code or errors:
+        raise StaveError(f"ngspice failed in {folder}: {errors[0] if errors else f'exit code {code}'}")
     return text
 
 

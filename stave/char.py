@@ -3,15 +3,14 @@ import dataclasses
 import itertools
 import os
 import re
-import subprocess
 import time
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import circuits
-from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails
+from . import circuits, spice
+from .corners import BUILD, ROOT, StaveError, model_lines, rails
 
 CONFIG = ROOT / "signoff" / "stave.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -28,8 +27,6 @@ WORKERS = int(os.environ.get("STAVE_JOBS") or os.cpu_count() or 1)
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
-ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|no such command|undefined parameter|could not find", re.I | re.M)
 
 
 def waveform(path=CONFIG):
@@ -127,32 +124,13 @@ def check_netlist(cell, path):
 
 # ngspice
 
-def environment(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi_lines(), ""]))
-    return {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-
-
 def simulate(folder, stem, body, minutes=30):
     """Run one ngspice session in its own folder; return the log text."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{stem}.sp"
-    log = folder / f"{stem}.log"
-    deck.write_text(body)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(folder),
-                              capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise StaveError(f"ngspice ran past {minutes} minutes on {deck}") from None
-    except FileNotFoundError:
-        raise StaveError("ngspice is not installed") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    found = ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise StaveError(f"ngspice failed on {deck} ({reason}); see {log}")
+    text, code = spice.run(folder, f"{stem}.sp", body, f"{stem}.log", minutes)
+    found = spice.errors(text)
+    if code != 0 or found:
+        reason = found[0] if found else f"exit code {code}"
+        raise StaveError(f"ngspice failed on {Path(folder) / stem}.sp ({reason}); see {Path(folder) / stem}.log")
     return text
 
 
@@ -675,7 +653,7 @@ class Characterisation:
         charges, clock, leakage = {}, {}, []
         for kind, start, stop, key in script.marks:
             if kind == "charge":
-                name, phi = key[1], key[2]
+                name = key[1]
                 pins = [name, "PHI_B" if name == "PHI" else f"{name}_N"]
                 for pin in pins:
                     charges.setdefault(pin, []).append(abs(waves.charge(pin, start, stop)) / self.vphi)

@@ -170,5 +170,7 @@ def joined_outputs(text, outputs=("Y", "Y_N"), rails=RAILS):
                     if here == node and there not in seen and there not in rails:
                         seen.add(there)
                         todo.append(there)
+        if seen == {output}:
+            raise StaveError(f"no pull-down network reaches {output}")
         reached.append(seen)
     return reached[0] & reached[1]

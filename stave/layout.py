@@ -150,21 +150,6 @@ def folded(walk, limit):
     return found
 
 
-def shared_nodes(devices):
-    """The nodes that the two pull-down networks share (DR-14), VSSP aside; empty for a legal gate."""
-    nodes = {"Y": set(), "Y_N": set()}
-    for device in devices:
-        if len(device) != 7 or not all(isinstance(part, str) for part in device[:6]):
-            raise StaveError(f"not a device: {device!r}")
-        for output in nodes:
-            suffix = output.lower()
-            if re.fullmatch(rf"tree_{suffix}_\d+", device[0]) or device[0] == f"footer_{suffix}":
-                nodes[output] |= {device[2], device[4]}
-    if not nodes["Y"] or not nodes["Y_N"]:
-        raise StaveError("a Boost gate needs a network for each output")
-    return (nodes["Y"] & nodes["Y_N"]) - {"VSSP"}
-
-
 # columns
 
 @dataclasses.dataclass
@@ -304,7 +289,7 @@ def plan(name):
     gate = circuits.cell(name)
     if not isinstance(gate, circuits.Gate):
         raise StaveError(f"{name} is no Boost gate")
-    shared = shared_nodes(circuits.devices(gate))
+    shared = circuits.joined_outputs(circuits.netlist(name))
     if shared:
         raise StaveError(f"the two networks of {name} share {', '.join(sorted(shared))}")
     for device in circuits.devices(gate):

@@ -24,6 +24,11 @@ def test_one_shared_device_is_found():
     assert circuits.joined_outputs(text) == {"Y", "Y_N", "n1"}
 
 
+def test_one_network_missing_fails():
+    with pytest.raises(StaveError, match="Y_N"):
+        circuits.joined_outputs("Xtree Y A_N foot_y VSS sg13_lv_nmos\nXfooter foot_y PHI_B VSSP VSS sg13_lv_nmos\n")
+
+
 def test_netlist_without_nmos_fails():
     with pytest.raises(StaveError):
         circuits.joined_outputs("* nothing here\n")

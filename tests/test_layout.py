@@ -18,27 +18,6 @@ def device(name, drain, gate, source):
     return (name, "nmos", drain, gate, source, "VSS", 1.0)
 
 
-@pytest.mark.parametrize("name", list(circuits.GATES))
-def test_networks_share_no_node(name):
-    assert layout.shared_nodes(circuits.devices(circuits.cell(name))) == set()
-
-
-def test_shared_foot_is_found():
-    devices = [device("tree_y_1", "Y", "A_N", "foot"), device("footer_y", "foot", "PHI_B", "VSSP"),
-               device("tree_y_n_1", "Y_N", "A", "foot"), device("footer_y_n", "foot", "PHI_B", "VSSP")]
-    assert layout.shared_nodes(devices) == {"foot"}
-
-
-def test_one_network_missing_fails():
-    with pytest.raises(StaveError):
-        layout.shared_nodes([device("tree_y_1", "Y", "A_N", "foot_y")])
-
-
-def test_garbled_device_fails():
-    with pytest.raises(StaveError):
-        layout.shared_nodes([("tree_y_1", "nmos", "Y")])
-
-
 def test_series_walk_is_one_string():
     walk = layout.row_walks(circuits.cell("boost_pp"))[layout.UPPER]
     first = layout.segments(walk)[0]
