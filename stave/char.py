@@ -9,20 +9,20 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuits, spice
+from . import circuits, liberty, spice, verilog
 from .corners import BUILD, ROOT, StaveError, model_lines, rails
+from .thresholds import LOWER, MIDDLE, UPPER
 
 CONFIG = ROOT / "signoff" / "stave.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 RUNS = ROOT / "build" / "char"
 
-# the evaluated low level of boost_pp is 39.6 % of Vphi at typ, so the slew is taken between 45 % and 55 %
-LOWER, MIDDLE, UPPER = 0.45, 0.5, 0.55
 LOADS = (1e-15, 2.5e-15, 5e-15, 10e-15, 20e-15)
 CLOCK_RATES = (1.5e9, 0.1e9)
 LONGEST_SLEW = 0.9e-9
 QUICK_SLEW = 50e-12
 BISECTION_STEPS = 10
+HELD = 0.1
 WORKERS = int(os.environ.get("STAVE_JOBS") or os.cpu_count() or 1)
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
@@ -273,6 +273,12 @@ def worst(found):
     if not found:
         raise StaveError("nothing was measured")
     return max(found.items(), key=lambda item: item[1][0])
+
+
+def check_held(found, expected, vphi, what):
+    """An operating point must keep the level that the transient left, within a tenth of Vphi."""
+    if not abs(found - expected) <= HELD * vphi:
+        raise StaveError(f"{what} lost its level: {found:.4g} V at the operating point, {expected:.4g} V in the transient")
 
 
 def settle(load):
@@ -693,8 +699,9 @@ class Characterisation:
                 raise StaveError(f"{self.cell}: no operating point for leakage state {number}; see {self.folder / 'leakage'}")
             for pin, value in outputs.items():
                 held = re.search(rf"^v\(xstate{number}\.{node(pin)}\)\s*=\s*(\S+)", text, re.M)
-                if not held or abs(float(held[1]) - value) > 0.1 * self.vphi:
-                    raise StaveError(f"{self.cell}: leakage state {number} lost its level on {pin}")
+                if not held:
+                    raise StaveError(f"{self.cell}: no level of {pin} in leakage state {number}; see {self.folder / 'leakage'}")
+                check_held(float(held[1]), value, self.vphi, f"{self.cell}: leakage state {number} on {pin}")
             found.append((phi, stored, levels, float(match[1])))
         return found
 
@@ -798,8 +805,6 @@ def simulate_runs(work, stem, planned):
 
 def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BUILD / "verilog", config=CONFIG, area=None):
     """Characterise a cell at each corner and write its Liberty files and Verilog model."""
-    from . import liberty, verilog
-
     spec = circuits.cell(cell)
     path = netlist_path(cell, netlist)
     area = liberty.lef_area(cell) if area is None else area

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from .corners import BUILD, ROOT, StaveError, rails
+from .thresholds import LOWER, MIDDLE, UPPER
 
 LIMIT_LOAD = 20e-15
 
@@ -56,8 +57,6 @@ def table(kind, template, values, scale, indent):
 
 
 def header(name, corner, levels, netlist, slews, loads):
-    from .char import LOWER, MIDDLE, UPPER
-
     vphi = corner.vphi
     lower, middle, upper = (round(100 * share) for share in (LOWER, MIDDLE, UPPER))
     notes = (
