@@ -4,13 +4,13 @@ VENV := .venv
 STAVE := $(VENV)/bin/stave
 CELLS := boost_buf boost_pp slice_tap
 CORNERS := typ,slow
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 export STAVE_JOBS ?= $(JOBS)
 
-.PHONY: setup rails cells char views signoff pytest test static-fmax clean
+.PHONY: setup rails cells char views signoff library pytest test static-fmax clean
 
 setup: $(VENV)/.installed
 
@@ -24,10 +24,12 @@ rails: setup
 	time $(STAVE) rails --corners $(CORNERS) --out build/rails/corners.toml
 
 cells: setup
-	time for cell in $(CELLS); do $(STAVE) cell $$cell || exit 1; done
+	time (count=0; for cell in $(CELLS); do count=$$((count + 1)); \
+		echo "cell $$count of $(words $(CELLS)): $$cell"; $(STAVE) cell $$cell || exit 1; done)
 
 char: setup
-	time for cell in $(CELLS); do $(STAVE) char $$cell --corners $(CORNERS) || exit 1; done
+	time (count=0; for cell in $(CELLS); do count=$$((count + 1)); \
+		echo "characterisation $$count of $(words $(CELLS)): $$cell"; $(STAVE) char $$cell --corners $(CORNERS) || exit 1; done)
 
 # copy freshly built views over the committed ones
 views:
@@ -44,6 +46,10 @@ signoff:
 pytest: setup
 	time $(VENV)/bin/python -m pytest -q
 
+# the main job: every cell from source through sign-off
+library: setup rails cells char signoff
+
+# what CI runs: the main job with the tests and the static multiplier
 test: setup rails cells char pytest static-fmax signoff
 
 static-fmax:

@@ -155,6 +155,7 @@ def fmax(name, corner, start, step, stop, gates=None, extracted=None):
     for index in range(steps + 1):
         fclk = start + index * step
         found, failed = run(name, corner, fclk, gates, extracted=extracted)
+        print(f"{name} at {corner.name}: step {index + 1} of {steps + 1}, {fclk / 1e6:g} MHz", flush=True)
         for cell, (holds, _) in verdicts(found, failed, rows).items():
             if cell in open_:
                 if holds:

@@ -1,10 +1,23 @@
+import contextlib
+import os
 import shutil
 import subprocess
 
 from . import circuits
-from .corners import BUILD, ROOT, StaveError
+from .corners import BUILD, ROOT, StaveError, pdk_root
 
 CONFIG = "signoff/stave.toml"
+TOOLS = ("signoff", "magic", "netgen")
+
+
+def preflight():
+    """The tools and the kit that a cell build needs, before anything is written."""
+    missing = [tool for tool in TOOLS if not shutil.which(tool)]
+    if missing:
+        raise StaveError(f"{', '.join(missing)} not on the PATH")
+    pdk_root()
+    if not (ROOT / CONFIG).is_file():
+        raise StaveError(f"{CONFIG} is missing")
 
 
 def signoff_command():
@@ -12,6 +25,27 @@ def signoff_command():
     if not found:
         raise StaveError("the signoff command is not on PATH")
     return found
+
+
+@contextlib.contextmanager
+def kept(paths):
+    """Put every file back as it was when the block fails, so that a failed build leaves the last good one."""
+    saved = {}
+    for path in paths:
+        if path.is_file():
+            saved[path] = path.with_name(f".{path.name}.kept")
+            shutil.copy2(path, saved[path])
+    try:
+        yield
+    except BaseException:
+        for path in paths:
+            if path in saved:
+                os.replace(saved[path], path)
+            else:
+                path.unlink(missing_ok=True)
+        raise
+    for backup in saved.values():
+        backup.unlink()
 
 
 def extract(name):
@@ -28,12 +62,19 @@ def cell(name, corner=None):
     from . import layout, lef
 
     spec = circuits.cell(name)
-    written = {"schematic": circuits.write_netlist(name),
-               "layout": layout.write_gds(name, BUILD / "gds" / f"{name}.gds"),
-               "site": lef.write_site(BUILD / "lef" / "site.lef"),
-               "abstract": lef.write_cell(name, BUILD / "lef" / f"{name}.lef")}
-    written["extracted"] = extract(name)
-    for label, path in written.items():
+    preflight()
+    targets = {"schematic": BUILD / "spice" / f"{name}.spice",
+               "layout": BUILD / "gds" / f"{name}.gds",
+               "site": BUILD / "lef" / "site.lef",
+               "abstract": BUILD / "lef" / f"{name}.lef",
+               "extracted": BUILD / "extracted" / f"{name}.spice"}
+    with kept(list(targets.values())):
+        circuits.write_netlist(name, targets["schematic"].parent)
+        layout.write_gds(name, targets["layout"])
+        lef.write_site(targets["site"])
+        lef.write_cell(name, targets["abstract"])
+        extract(name)
+    for label, path in targets.items():
         print(f"{name:12s} {label:10s} {path.relative_to(ROOT)}")
 
     if corner and isinstance(spec, circuits.Gate):

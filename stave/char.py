@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import circuits, liberty, spice, verilog
-from .corners import BUILD, ROOT, StaveError, model_lines, rails
+from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails
 from .thresholds import LOWER, MIDDLE, UPPER
 
 CONFIG = ROOT / "signoff" / "stave.toml"
@@ -23,7 +23,7 @@ LONGEST_SLEW = 0.9e-9
 QUICK_SLEW = 50e-12
 BISECTION_STEPS = 10
 HELD = 0.1
-WORKERS = int(os.environ.get("STAVE_JOBS") or os.cpu_count() or 1)
+VERILOG_CORNER = "typ"
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
@@ -95,30 +95,98 @@ def netlist_path(cell, netlist=None):
     return Path(netlist)
 
 
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|mil|[tgkmunpfa])?", re.I)
+NAME = re.compile(r"[A-Za-z0-9_#.:\[\]<>/|-]+")
+CARDS = (".subckt", ".ends")
+
+
+def statements(text):
+    """(first line number, words) of every statement, continuation lines joined and comments dropped."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == "+" or words[0].startswith("+"):
+            if not found:
+                raise StaveError(f"line {number}: a continuation with nothing before it")
+            found[-1][1].extend(" ".join(words)[1:].split())
+            continue
+        found.append((number, words))
+    return found
+
+
+def element(words):
+    """Refuse an element line whose nodes, model or values do not read; return its nodes."""
+    letter = words[0][0].upper()
+    if letter in "CR":
+        if len(words) < 4:
+            raise ValueError("needs two nodes and a value")
+        nodes, values = words[1:3], [words[3]]
+        parameters = words[4:]
+    elif letter in "XM":
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = words[1 + len(positional):]
+        if any("=" not in word for word in parameters) or len(positional) < 2:
+            raise ValueError("needs nodes, then a model, then name=value parameters")
+        nodes, model = positional[:-1], positional[-1]
+        if (letter == "M" or model.lower().startswith("sg13_")) and len(nodes) != 4:
+            raise ValueError(f"a transistor of {model} needs four nodes, not {len(nodes)}")
+        values = []
+    else:
+        raise ValueError("is no capacitor, resistor, transistor or subcircuit")
+    for word in parameters:
+        key, _, value = word.partition("=")
+        if not re.fullmatch(r"[A-Za-z_]\w*", key):
+            raise ValueError(f"has a parameter without a name: {word!r}")
+        values.append(value)
+    bad = [value for value in values if not NUMBER.fullmatch(value)]
+    if bad:
+        raise ValueError(f"has a value that is no number: {bad[0]!r}")
+    odd = [name for name in [words[0], *nodes] if not NAME.fullmatch(name)]
+    if odd:
+        raise ValueError(f"has a name that does not read: {odd[0]!r}")
+    return nodes
+
+
 def check_netlist(cell, path):
+    """Read every line of a netlist that characterisation will include, and find the cell with its ports."""
     ports = circuits.cell(cell).ports
     path = Path(path)
     if not path.is_file():
         raise StaveError(f"{path} is missing; run `signoff extract signoff/stave.toml {cell}` first")
-    text = path.read_text(errors="replace")
-    header = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b((?:[^\n]*)(?:\n\+[^\n]*)*)", text)
-    if not header:
-        raise StaveError(f"{path} holds no .subckt {cell}")
-    found = [word for word in header[1].replace("\n+", " ").split() if "=" not in word]
-    if [port.upper() for port in found] != [port.upper() for port in ports]:
-        raise StaveError(f"{path}: .subckt {cell} has ports {' '.join(found)}, expected {' '.join(ports)}")
-    body = text[header.end():]
-    end = re.search(r"(?im)^\.ends\b", body)
-    if not end:
-        raise StaveError(f"{path}: .subckt {cell} has no .ends")
-    for line in body[:end.start()].splitlines():
-        words = line.split()
-        if not words or words[0].startswith(("*", "+", "$")):
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StaveError(f"cannot read {path}: {error}") from None
+    try:
+        found = statements(text)
+    except StaveError as error:
+        raise StaveError(f"{path}: {error}") from None
+    inside, header, ended = None, None, False
+    for number, words in found:
+        card = words[0].lower()
+        if card.startswith("."):
+            if card not in CARDS or (card == ".subckt") == (inside is not None) or (card == ".subckt" and len(words) < 2):
+                raise StaveError(f"{path}:{number}: cannot read {' '.join(words)!r}")
+            if card == ".subckt":
+                inside = words[1]
+                if inside.lower() == cell.lower():
+                    header = [word for word in words[2:] if "=" not in word]
+            else:
+                ended = ended or inside.lower() == cell.lower()
+                inside = None
             continue
-        if words[0][0].upper() in "XMCRD" and len(words) < 3:
-            raise StaveError(f"{path}: cannot read the line {line.strip()!r}")
-        if words[0][0].upper() not in "XMCRDL.":
-            raise StaveError(f"{path}: cannot read the line {line.strip()!r}")
+        try:
+            element(words)
+        except ValueError as error:
+            raise StaveError(f"{path}:{number}: the element {words[0]} {error}") from None
+    if header is None:
+        raise StaveError(f"{path} holds no .subckt {cell}")
+    if [port.upper() for port in header] != [port.upper() for port in ports]:
+        raise StaveError(f"{path}: .subckt {cell} has ports {' '.join(header)}, expected {' '.join(ports)}")
+    if not ended:
+        raise StaveError(f"{path}: .subckt {cell} has no .ends")
     return path
 
 
@@ -331,7 +399,13 @@ def arithmetic(text, names):
     words = re.sub(r"[A-Za-z_]\w*", lambda match: f"({names[match[0].lower()]})" if match[0].lower() in names else "?", str(text))
     if not re.fullmatch(r"[-+*/().\deE\s]+", words):
         raise StaveError(f"cannot evaluate {text!r}")
-    return float(eval(words, {"__builtins__": {}}))
+    try:
+        value = float(eval(words, {"__builtins__": {}}))
+    except (SyntaxError, ArithmeticError, TypeError):
+        raise StaveError(f"cannot evaluate {text!r}") from None
+    if not np.isfinite(value):
+        raise StaveError(f"{text!r} is {value}")
+    return value
 
 
 def stated_levels(cell, bench, path=CONFIG):
@@ -410,6 +484,13 @@ class Characterisation:
     def outputs_for(self, value):
         return {"Y": value, "Y_N": 1 - value}
 
+    def edge(self, waves, pin, value, at, start, stop, related, point):
+        try:
+            return edge(waves.time, waves.volts[pin], bool(value), self.vphi, at, start, stop)
+        except StaveError as error:
+            raise StaveError(f"{related} to {pin} {'rising' if value else 'falling'} at slew {point[0] + 1} "
+                             f"and load {point[1] + 1} of the table, {at * 1e9:.4g} ns into the run: {error}") from None
+
     # data to output while PHI is low
 
     def data_runs(self, pin):
@@ -455,7 +536,7 @@ class Characterisation:
                 energy = waves.energy(sources, start, stop) - len(self.bench.outputs) * 0.5 * load * self.vphi ** 2
                 for pin in self.bench.outputs:
                     value = self.outputs_for(after)[pin]
-                    delay, slew = edge(waves.time, waves.volts[pin], bool(value), self.vphi, at, start, stop)
+                    delay, slew = self.edge(waves, pin, value, at, start, stop, related, (i, j))
                     found = arcs.setdefault((pin, value, new), {}).setdefault((i, j), {})
                     found[side] = (delay, slew, energy / len(self.bench.outputs))
         tables = {}
@@ -514,7 +595,7 @@ class Characterisation:
                 energy = waves.energy(self.bench.sources, start, stop) - len(self.bench.outputs) * 0.5 * load * self.vphi ** 2
                 for pin in self.bench.outputs:
                     value = self.outputs_for(after)[pin]
-                    delay, slew = edge(waves.time, waves.volts[pin], bool(value), self.vphi, at, start, stop)
+                    delay, slew = self.edge(waves, pin, value, at, start, stop, "PHI", (i, j))
                     arcs.setdefault((pin, value), {}).setdefault((i, j), {})[side] = (delay, slew, energy / len(self.bench.outputs))
         tables = {}
         shape = (len(self.slews), len(self.loads))
@@ -753,32 +834,75 @@ def bisection_result(fail, passing, steps, found, passes):
 
 # jobs
 
-def characterise(cell, corner, netlist, folder=None, workers=WORKERS, config=CONFIG):
-    started = time.monotonic()
-    work = Characterisation(cell, corner, netlist, folder, config=config)
-    spec = work.spec
-    jobs = {("clock",): lambda: work.measure_clock(*simulate_runs(work, "clock", work.clock_runs())),
-            ("extras",): work.extras}
-    for pin in spec.inputs:
-        jobs["data", pin] = lambda pin=pin: work.measure_data(pin, *simulate_runs(work, f"data_{node(pin)}", work.data_runs(pin)))
+def workers(text=None):
+    """Parallel ngspice runs: STAVE_JOBS, or every core."""
+    text = os.environ.get("STAVE_JOBS", "") if text is None else text
+    if not text.strip():
+        return os.cpu_count() or 1
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise StaveError(f"STAVE_JOBS must be a whole number of 1 or more, not {text!r}")
+    return count
+
+
+def plan(work):
+    """{key: (what it measures, run folder, job)} of one cell at one corner."""
+    corner = work.corner.name
+    found = {(corner, "clock"): ("PHI to Y and Y_N", work.folder / "clock",
+                                 lambda: work.measure_clock(*simulate_runs(work, "clock", work.clock_runs()))),
+             (corner, "extras"): ("capacitance, leakage and clock energy", work.folder / "extras", work.extras)}
+    for pin in work.spec.inputs:
+        stem = f"data_{node(pin)}"
+        found[corner, "data", pin] = (f"{pin} to Y and Y_N", work.folder / stem,
+                                      lambda pin=pin, stem=stem: work.measure_data(pin, *simulate_runs(work, stem, work.data_runs(pin))))
         for rising, kind in itertools.product((True, False), ("setup", "hold")):
-            jobs["constraint", pin, rising, kind] = lambda pin=pin, rising=rising, kind=kind: work.constraint(pin, rising, kind)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(job) for key, job in jobs.items()}
-        found = {key: future.result() for key, future in futures.items()}
-    result = Result(cell, corner, work.levels, work.slews, work.loads, Path(netlist))
-    clock = found["clock",]
+            stem = f"{kind}_{node(pin)}_{'rise' if rising else 'fall'}"
+            found[corner, "constraint", pin, rising, kind] = (
+                f"{kind} of {pin} {'rising' if rising else 'falling'} against PHI", work.folder / stem,
+                lambda pin=pin, rising=rising, kind=kind: work.constraint(pin, rising, kind))
+    return found
+
+
+def execute(cell, jobs, count):
+    """Run every job in a pool, print progress, and name the cell, corner, arc and folder of a failure."""
+    done, results, failures = 0, {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+        futures = {pool.submit(job): key for key, (_, _, job) in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            key = futures[future]
+            what, folder, _ = jobs[key]
+            done += 1
+            try:
+                results[key] = future.result()
+            except StaveError as error:
+                failures.append(f"{cell} at {key[0]}, {what} (run folder {liberty.relative(folder)}): {error}")
+                print(f"{cell}: run {done} of {len(jobs)} failed, {what} at {key[0]}", flush=True)
+                continue
+            print(f"{cell}: run {done} of {len(jobs)} done, {what} at {key[0]}", flush=True)
+    if failures:
+        raise StaveError("\n".join(failures))
+    return results
+
+
+def assemble(work, found):
+    """The Result of one corner from the outcomes of its jobs."""
+    spec, corner = work.spec, work.corner.name
+    result = Result(work.cell, work.corner, work.levels, work.slews, work.loads, work.bench.netlist)
+    clock = found[corner, "clock"]
     for output in work.bench.outputs:
         arc = Arc(output, "PHI", "falling_edge")
         for value in (1, 0):
             arc.delay[value], arc.slew[value], arc.energy[value] = clock[output, value]
         result.arcs.append(arc)
         for pin in spec.inputs:
-            tables = found["data", pin]
+            tables = found[corner, "data", pin]
             for value in (1, 0):
                 keys = [key for key in tables if key[:2] == (output, value)]
                 if len(keys) != 1:
-                    raise StaveError(f"{cell}: {pin} sets {output} {'high' if value else 'low'} in {len(keys)} ways")
+                    raise StaveError(f"{work.cell} at {corner}: {pin} sets {output} {'high' if value else 'low'} in {len(keys)} ways")
             positive = all(key[2] == key[1] for key in tables if key[0] == output)
             for name, inverted in ((pin, False), (f"{pin}_N", True)):
                 sense = "positive_unate" if positive != inverted else "negative_unate"
@@ -789,12 +913,24 @@ def characterise(cell, corner, netlist, folder=None, workers=WORKERS, config=CON
                 result.arcs.append(arc)
     for pin in spec.inputs:
         for kind in ("setup", "hold"):
-            tables = {rising: found["constraint", pin, rising, kind] for rising in (True, False)}
+            tables = {rising: found[corner, "constraint", pin, rising, kind] for rising in (True, False)}
             result.constraints.append(Constraint(pin, "PHI", kind, {1: tables[True], 0: tables[False]}))
             result.constraints.append(Constraint(f"{pin}_N", "PHI", kind, {1: tables[False], 0: tables[True]}))
-    result.capacitance, result.clock_energy, result.leakage = found["extras",]
-    result.seconds = time.monotonic() - started
+    result.capacitance, result.clock_energy, result.leakage = found[corner, "extras"]
     return result
+
+
+def characterise(cell, corners, netlist, count=None, config=CONFIG):
+    """Results of every corner, all corners' runs sharing one pool."""
+    count = workers() if count is None else count
+    started = time.monotonic()
+    works = [Characterisation(cell, corner, netlist, config=config) for corner in corners]
+    jobs = {key: job for work in works for key, job in plan(work).items()}
+    found = execute(cell, jobs, count)
+    results = [assemble(work, found) for work in works]
+    for result in results:
+        result.seconds = time.monotonic() - started
+    return results
 
 
 def simulate_runs(work, stem, planned):
@@ -803,34 +939,61 @@ def simulate_runs(work, stem, planned):
     return waves, events
 
 
+def verilog_result(results):
+    """The result whose tables give the Verilog delays, whatever the order of the corners."""
+    found = [result for result in results if result.corner.name == VERILOG_CORNER]
+    return found[0] if found else None
+
+
+def preflight(corners):
+    """Tools, kit, corner file and configuration, before any run and any write."""
+    import shutil
+
+    if not shutil.which("ngspice"):
+        raise StaveError("ngspice is not on the PATH")
+    for corner in corners:
+        library = model_lines(corner)[0].split()[1]
+        if not Path(library).is_file():
+            raise StaveError(f"the kit has no {library}; check PDK_ROOT")
+        rails(corner)
+    if not osdi_lines():
+        raise StaveError("the kit has no PSP 103 model under libs.tech/ngspice/osdi; check PDK_ROOT")
+    workers()
+    Shape.read()
+
+
 def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BUILD / "verilog", config=CONFIG, area=None):
-    """Characterise a cell at each corner and write its Liberty files and Verilog model."""
+    """Characterise a cell at every corner, then write its Liberty files and its Verilog model."""
     spec = circuits.cell(cell)
+    preflight(corners)
     path = netlist_path(cell, netlist)
-    area = liberty.lef_area(cell) if area is None else area
-    results = []
-    if isinstance(spec, circuits.Tap):
-        check_netlist(cell, path)
-        for corner in corners:
-            started = time.monotonic()
-            capacitance = tap_capacitance(cell, corner, path)
-            results.append(liberty.write_tap(cell, corner, capacitance, path, Path(lib_folder) / corner.name / f"{cell}.lib", area))
-            print(f"{cell} at {corner.name}: {time.monotonic() - started:.1f} s")
-        verilog.write_tap(cell, Path(verilog_folder) / f"{cell}.v")
-        return results
     check_netlist(cell, path)
+    area = liberty.lef_area(cell) if area is None else area
+    started = time.monotonic()
+
+    if isinstance(spec, circuits.Tap):
+        capacitances = [tap_capacitance(cell, corner, path) for corner in corners]
+        written = [liberty.write_tap(cell, corner, capacitance, path, Path(lib_folder) / corner.name / f"{cell}.lib", area)
+                   for corner, capacitance in zip(corners, capacitances)]
+        written.append(verilog.write_tap(cell, Path(verilog_folder) / f"{cell}.v"))
+        print(f"{cell}: {len(corners)} corners in {time.monotonic() - started:.1f} s")
+        return written
+
     # work on a copy, because extraction of the same cell may rewrite the file during the run
     copy = RUNS / cell / f"{cell}.spice"
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_text(path.read_text())
     check_netlist(cell, copy)
-    for corner in corners:
-        result = characterise(cell, corner, copy, config=config)
+    results = characterise(cell, corners, copy, config=config)
+    for result in results:
         result.area, result.netlist = area, path
-        liberty.write(result, Path(lib_folder) / corner.name / f"{cell}.lib")
-        print(f"{cell} at {corner.name}: {result.seconds:.1f} s")
-        results.append(result)
-    verilog.write(results, Path(verilog_folder) / f"{cell}.v")
+        liberty.write(result, Path(lib_folder) / result.corner.name / f"{cell}.lib")
+    chosen = verilog_result(results)
+    if chosen:
+        verilog.write(chosen, Path(verilog_folder) / f"{cell}.v")
+    else:
+        print(f"{cell}: Verilog not written, because its delays come from the {VERILOG_CORNER} corner, which was not run")
+    print(f"{cell}: {len(corners)} corners in {time.monotonic() - started:.1f} s")
     return results
 
 

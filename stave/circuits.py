@@ -1,7 +1,7 @@
 import dataclasses
 from pathlib import Path
 
-from .corners import BUILD, StaveError
+from .corners import BUILD, StaveError, write_file
 
 RAILS = ("PHI", "PHI_B", "VDDP", "VSSP", "VDD", "VSS")
 LENGTH = 0.13
@@ -134,10 +134,7 @@ def netlist(name):
 
 
 def write_netlist(name, folder=BUILD / "spice"):
-    path = Path(folder) / f"{name}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist(name))
-    return path
+    return write_file(Path(folder) / f"{name}.spice", netlist(name))
 
 
 def transistors(text):

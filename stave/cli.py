@@ -3,27 +3,61 @@ import sys
 from pathlib import Path
 
 from . import circuits
-from .corners import StaveError, corner, corner_list
+from .corners import CORNERS_FILE, ROOT, StaveError, corner, corner_list
+
+PENDING = ROOT / "signoff" / "pending"
+PLANNED_CELLS = ("boost_xor2", "boost_maj3", "boost_xor3", "boost_d2s", "boost_s2d", "slice_end", "slice_clkstrap")
+PLANNED_COMMANDS = {"tile": "open/array4:tile", "block": "open/block:report", "sweep": "open/sweep:fmax"}
+
+
+def pending_reason(key, path=PENDING):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise StaveError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        words = line.split(None, 1)
+        if words and words[0] == key:
+            return words[1].strip() if len(words) > 1 else ""
+    raise StaveError(f"{path} has no row {key}")
+
+
+def not_built(what, key, path=PENDING):
+    raise StaveError(f"{what}: {pending_reason(key, path) or 'not built yet'} (row {key} of signoff/pending)")
+
+
+def known_cell(name):
+    if name in PLANNED_CELLS:
+        not_built(name, f"open/{name}:cell")
+    return circuits.cell(name)
 
 
 def rails_command(arguments):
     corners = corner_list(arguments.corners)
     from . import rails
-    rails.run(corners, out=Path(arguments.out))
+    out = Path(arguments.out)
+    rails.run(corners, out=out)
+    if out.resolve() != CORNERS_FILE:
+        print(f"characterisation, the benches and signoff read {CORNERS_FILE.relative_to(ROOT)}; "
+              "`make views` copies this file there")
 
 
 def cell_command(arguments):
-    circuits.cell(arguments.cell)
+    known_cell(arguments.cell)
     chosen = corner(arguments.corner) if arguments.corner else None
     from . import build
     build.cell(arguments.cell, chosen)
 
 
 def char_command(arguments):
-    circuits.cell(arguments.cell)
+    known_cell(arguments.cell)
     corners = corner_list(arguments.corners)
     from . import char
     char.run(arguments.cell, corners)
+
+
+def planned_command(arguments):
+    not_built(f"stave {arguments.command}", PLANNED_COMMANDS[arguments.command])
 
 
 def parser():
@@ -44,6 +78,17 @@ def parser():
     char.add_argument("cell")
     char.add_argument("--corners", default="typ,slow")
     char.set_defaults(run=char_command)
+
+    tile = commands.add_parser("tile", help="the abutted array (not built yet)")
+    tile.add_argument("--bits", type=int, default=4)
+    block = commands.add_parser("block", help="the LFSR-fed array and its signature (not built yet)")
+    block.add_argument("--bits", type=int, default=4)
+    block.add_argument("--fclk", type=float)
+    block.add_argument("--cycles", type=int, default=200)
+    sweep = commands.add_parser("sweep", help="highest phi frequency with correct signatures (not built yet)")
+    sweep.add_argument("--bits", type=int, default=4)
+    for planned in (tile, block, sweep):
+        planned.set_defaults(run=planned_command)
     return top
 
 

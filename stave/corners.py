@@ -12,6 +12,16 @@ class StaveError(Exception):
     pass
 
 
+def write_file(path, text):
+    """Write beside the old file and rename, so that a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.stem}.partial{path.suffix}")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
+
+
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str

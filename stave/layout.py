@@ -2,6 +2,7 @@ import dataclasses
 import functools
 import heapq
 import itertools
+import os
 import random
 import re
 from pathlib import Path
@@ -858,7 +859,9 @@ def write_gds(name, path=None):
     path = Path(path) if path else ROOT / "build" / "gds" / f"{name}.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     _, layout = klayout_cell(name)
-    layout.write(str(path))
+    partial = path.with_name(f".{path.stem}.partial{path.suffix}")
+    layout.write(str(partial))
+    os.replace(partial, path)
     return path
 
 

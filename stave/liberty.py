@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .corners import BUILD, ROOT, StaveError, rails
+from .corners import BUILD, ROOT, StaveError, rails, write_file
 from .thresholds import LOWER, MIDDLE, UPPER
 
 LIMIT_LOAD = 20e-15
@@ -18,10 +18,17 @@ def lef_area(cell, folder=BUILD / "lef"):
     path = Path(folder) / f"{cell}.lef"
     if not path.is_file():
         raise StaveError(f"{path} is missing, so the cell has no area yet; run `stave cell {cell}` first")
-    found = re.search(rf"(?s)MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text())
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", path.read_text())
+    found = macro and re.search(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1])
     if not found:
         raise StaveError(f"{path} gives no SIZE for {cell}")
-    return float(found[1]) * float(found[2])
+    try:
+        width, height = float(found[1]), float(found[2])
+    except ValueError:
+        raise StaveError(f"{path}: cannot read the SIZE of {cell}: {found[0].strip()}") from None
+    if not (width > 0 and height > 0):
+        raise StaveError(f"{path}: the SIZE of {cell} is not positive")
+    return width * height
 
 
 def lef_directions(cell, folder=BUILD / "lef"):
@@ -205,10 +212,7 @@ def write(result, path):
             lines.append("      }")
         lines.append("    }")
     lines += ["  }", "}", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return write_file(path, "\n".join(lines))
 
 
 def write_tap(cell, corner, capacitance, netlist, path, area=None):
@@ -220,7 +224,4 @@ def write_tap(cell, corner, capacitance, netlist, path, area=None):
         lines += [f"    pin ({name}) {{", f"      direction : {clock_direction(cell)};", f"      capacitance : {capacitance[name] * 1e15:.6g};",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;", "    }"]
     lines += ["  }", "}", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return write_file(path, "\n".join(lines))

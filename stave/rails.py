@@ -2,7 +2,7 @@ import dataclasses
 from pathlib import Path
 
 from .benches import figures, simulate
-from .corners import CORNERS, CORNERS_FILE, ROOT, StaveError, model_lines, vdd_prime, vss_prime
+from .corners import CORNERS, CORNERS_FILE, ROOT, StaveError, model_lines, vdd_prime, vss_prime, write_file
 
 WIDTH = 1.0
 LENGTH = 0.13
@@ -130,8 +130,6 @@ def run(corners, out=CORNERS_FILE, folder=ROOT / "build" / "rails"):
     if missing:
         raise StaveError(f"{out} not written: the corner file must hold every corner, and {', '.join(missing)} was not run")
     measured.sort(key=lambda rails: list(CORNERS).index(rails.corner.name))
-    path = Path(out)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(corner_file(measured))
+    path = write_file(out, corner_file(measured))
     print(f"wrote {path}")
     return measured

@@ -1,20 +1,30 @@
-from pathlib import Path
-
 import numpy as np
 
 from .circuits import cell as find
+from .corners import StaveError, write_file
 from .liberty import clock_direction
 
 POINT = (0, 3)
 
 
+def entry(values, point):
+    value = float(np.asarray(values)[point])
+    if not np.isfinite(value):
+        raise StaveError(f"the table entry at {point} is {value}")
+    return value
+
+
 def pick(values, point=POINT):
     """The table entry at the stated point; a negative delay is written as zero, which Verilog paths require."""
-    return max(0.0, float(np.asarray(values)[point]))
+    return max(0.0, entry(values, point))
 
 
 def constraint_value(constraint, point=POINT[:1] * 2):
-    return max(float(constraint.tables[edge][point]) for edge in (0, 1))
+    """The greater of the rising and falling constraints at the point."""
+    missing = [edge for edge in (0, 1) if edge not in constraint.tables]
+    if missing:
+        raise StaveError(f"the {constraint.kind} of {constraint.pin} has no {'rising' if 1 in missing else 'falling'} table")
+    return max(entry(constraint.tables[edge], point) for edge in (0, 1))
 
 
 def port_lines(cell, inputs):
@@ -26,9 +36,8 @@ def port_lines(cell, inputs):
     return [f"  input {', '.join(data)};", f"  {direction} {', '.join(clocks)};"]
 
 
-def write(results, path):
-    """A behavioural latch whose specify values are entries of the first corner's Liberty tables."""
-    result = results[0]
+def write(result, path):
+    """A behavioural latch whose specify values are entries of one corner's Liberty tables."""
     spec = find(result.cell)
     inputs = [port for port in spec.ports if port not in ("Y", "Y_N", "VDDP", "VSSP", "VDD", "VSS")]
     data = spec.function.replace("&", "&&").replace("|", "||")
@@ -60,10 +69,7 @@ def write(results, path):
     for pin in setups:
         lines.append(f"    $setuphold(posedge PHI, {pin}, {constraint_value(setups[pin]) * 1e9:.4f}, {constraint_value(holds[pin]) * 1e9:.4f});")
     lines += ["  endspecify", "endmodule", ""]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return write_file(path, "\n".join(lines))
 
 
 def write_tap(cell, path):
@@ -75,7 +81,4 @@ def write_tap(cell, path):
         "endmodule",
         "",
     ]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return write_file(path, "\n".join(lines))

@@ -26,3 +26,62 @@ def test_missing_signoff_fails(monkeypatch):
     monkeypatch.setattr(build.shutil, "which", lambda name: None)
     with pytest.raises(StaveError, match="signoff"):
         build.extract("boost_buf")
+
+
+def test_missing_kit_names_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(StaveError, match="PDK_ROOT"):
+        build.preflight()
+
+
+def test_missing_tool_is_named(monkeypatch):
+    monkeypatch.setattr(build.shutil, "which", lambda name: None if name == "magic" else "/usr/bin/" + name)
+    with pytest.raises(StaveError, match="magic"):
+        build.preflight()
+
+
+def test_missing_kit_leaves_the_built_files(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    extracted = tmp_path / "extracted" / "boost_buf.spice"
+    extracted.parent.mkdir()
+    extracted.write_text("* the last good netlist\n")
+    with pytest.raises(StaveError, match="PDK_ROOT"):
+        build.cell("boost_buf")
+    assert extracted.read_text() == "* the last good netlist\n"
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["boost_buf.spice", "extracted"]
+
+
+def test_failed_extraction_puts_every_file_back(tmp_path, monkeypatch):
+    from stave import circuits, layout, lef
+
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    monkeypatch.setattr(build, "preflight", lambda: None)
+    old = {"spice/boost_buf.spice": "old schematic", "gds/boost_buf.gds": "old layout",
+           "lef/boost_buf.lef": "old abstract", "extracted/boost_buf.spice": "old netlist"}
+    for name, text in old.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+
+    def fresh(text):
+        def write(*arguments):
+            path = tmp_path / text
+            path.write_text("new")
+            return path
+        return write
+
+    monkeypatch.setattr(circuits, "write_netlist", fresh("spice/boost_buf.spice"))
+    monkeypatch.setattr(layout, "write_gds", fresh("gds/boost_buf.gds"))
+    monkeypatch.setattr(lef, "write_site", fresh("lef/site.lef"))
+    monkeypatch.setattr(lef, "write_cell", fresh("lef/boost_buf.lef"))
+
+    def broken(name):
+        (tmp_path / "extracted" / "boost_buf.spice").unlink()
+        raise StaveError("magic stopped early")
+
+    monkeypatch.setattr(build, "extract", broken)
+    with pytest.raises(StaveError, match="magic"):
+        build.cell("boost_buf")
+    assert {name: (tmp_path / name).read_text() for name in old} == old
+    assert not (tmp_path / "lef" / "site.lef").exists()
+    assert not list(tmp_path.rglob(".*.kept"))

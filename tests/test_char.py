@@ -41,6 +41,27 @@ def test_garbled_netlist_fails(name):
         char.check_netlist("boost_buf", CASES / name)
 
 
+@pytest.mark.parametrize("name, line, words", [("char_value_boost_buf.spice", 5, "6.3171x-16"),
+                                               ("char_width_boost_buf.spice", 3, "''"),
+                                               ("char_nodes_boost_buf.spice", 3, "four nodes"),
+                                               ("char_garbled_boost_buf.spice", 4, "@@")])
+def test_bad_value_names_the_file_and_line(name, line, words):
+    with pytest.raises(StaveError, match=re.escape(f"{name}:{line}:") + ".*" + re.escape(words)):
+        char.check_netlist("boost_buf", CASES / name)
+
+
+def test_every_line_form_in_use_is_read():
+    assert char.check_netlist("boost_buf", CASES / "char_good_boost_buf.spice")
+
+
+def test_bad_netlist_leaves_the_views(tmp_path):
+    libs, verilogs = tmp_path / "lib", tmp_path / "verilog"
+    with pytest.raises(StaveError, match="char_value_boost_buf.spice:5"):
+        char.run("boost_buf", [TYP], netlist=CASES / "char_value_boost_buf.spice", lib_folder=libs,
+                 verilog_folder=verilogs, area=1.0)
+    assert not libs.exists() and not verilogs.exists()
+
+
 def test_netlist_of_another_cell_fails():
     with pytest.raises(StaveError, match="no .subckt boost_buf"):
         char.check_netlist("boost_buf", CASES / "shared_tree_xor2.spice")
@@ -52,7 +73,7 @@ def test_ramp_of_the_raised_cosine():
     shape = char.Shape.read()
     lower = 0.4 + 0.1 * (0.45 - 0.3455) / (0.5 - 0.3455)
     assert shape.ramp(1.0) == pytest.approx(1 / (2 * (0.5 - lower)), rel=1e-6)
-    assert shape.slew_of_rate(1e9) == pytest.approx(0.5e-9 * 2 * (0.5 - lower), rel=1e-6)
+    assert shape.slew_of_rate(1e9) == pytest.approx(0.5e-9 * 2 * (0.5 - lower), rel=1e-6, abs=0)
 
 
 def test_slew_and_delay_of_a_straight_ramp():
@@ -77,9 +98,9 @@ def test_charge_and_energy_of_a_known_capacitor(tmp_path):
     drives = char.clock_drives() | char.data_drives(bench.spec, {"A": 0})
     char.toggle_data(drives, "A", 0.5e-9, 50e-12)
     waves, = bench.simulate(tmp_path, "passive", "passive stand-in", [char.Run(drives, 1e-15, 1.5e-9)])
-    assert waves.charge("A", 0, 1.5e-9) / 1.2 == pytest.approx(2e-15, rel=0.01)
-    assert waves.charge("A_N", 0, 1.5e-9) / 1.2 == pytest.approx(-2e-15, rel=0.01)
-    assert waves.energy(["A"], 0, 1.5e-9) == pytest.approx(0.5 * 2e-15 * 1.2 ** 2, rel=0.01)
+    assert waves.charge("A", 0, 1.5e-9) / 1.2 == pytest.approx(2e-15, rel=0.01, abs=0)
+    assert waves.charge("A_N", 0, 1.5e-9) / 1.2 == pytest.approx(-2e-15, rel=0.01, abs=0)
+    assert waves.energy(["A"], 0, 1.5e-9) == pytest.approx(0.5 * 2e-15 * 1.2 ** 2, rel=0.01, abs=0)
 
 
 # second simulation
@@ -190,5 +211,64 @@ def test_ngspice_error_fails(tmp_path):
 
 def test_tap_rail_capacitance_is_the_sum_of_its_capacitors(tmp_path):
     found = char.tap_capacitance("slice_tap", TYP, CASES / "char_tap.spice", tmp_path)
-    assert found["PHI"] == pytest.approx(1.5e-15, rel=0.01)
-    assert found["PHI_B"] == pytest.approx(0.25e-15, rel=0.01)
+    assert found["PHI"] == pytest.approx(1.5e-15, rel=0.01, abs=0)
+    assert found["PHI_B"] == pytest.approx(0.25e-15, rel=0.01, abs=0)
+
+
+# safe failure
+
+def test_missing_kit_names_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(StaveError, match="PDK_ROOT"):
+        char.run("boost_buf", [TYP], netlist=CASES / "char_passive_boost_buf.spice", area=1.0,
+                 lib_folder=tmp_path / "lib", verilog_folder=tmp_path / "verilog")
+    assert not (tmp_path / "lib").exists()
+
+
+def test_one_failed_corner_writes_nothing(tmp_path, monkeypatch):
+    libs, verilogs = tmp_path / "lib", tmp_path / "verilog"
+    for folder, name in ((libs / "typ", "boost_buf.lib"), (libs / "slow", "boost_buf.lib"), (verilogs, "boost_buf.v")):
+        folder.mkdir(parents=True)
+        (folder / name).write_text("old")
+
+    def broken(cell, corners, netlist, count=None, config=None):
+        raise StaveError("boost_buf at slow, PHI to Y and Y_N: the output never crosses 45%")
+
+    monkeypatch.setattr(char, "characterise", broken)
+    with pytest.raises(StaveError, match="slow"):
+        char.run("boost_buf", [TYP, corner("slow")], netlist=CASES / "char_passive_boost_buf.spice", area=1.0,
+                 lib_folder=libs, verilog_folder=verilogs)
+    assert [path.read_text() for path in sorted(tmp_path.rglob("*.*"))] == ["old"] * 3
+
+
+@pytest.mark.parametrize("names", [("typ", "slow"), ("slow", "typ")])
+def test_verilog_comes_from_typ_in_either_order(names):
+    results = [char.Result("boost_buf", corner(name), {}, (), (), None) for name in names]
+    assert char.verilog_result(results).corner.name == "typ"
+
+
+def test_verilog_without_typ_is_not_chosen():
+    assert char.verilog_result([char.Result("boost_buf", corner("slow"), {}, (), (), None)]) is None
+
+
+def test_failure_names_cell_corner_arc_and_folder(tmp_path, capsys):
+    def fails():
+        raise StaveError("the output never crosses 45% of 1.2 V")
+
+    jobs = {("typ", "clock"): ("PHI to Y and Y_N", tmp_path / "clock", fails),
+            ("slow", "extras"): ("capacitance, leakage and clock energy", tmp_path / "extras", lambda: 1)}
+    with pytest.raises(StaveError) as caught:
+        char.execute("boost_buf", jobs, 2)
+    message = str(caught.value)
+    for words in ("boost_buf at typ", "PHI to Y and Y_N", str(tmp_path / "clock"), "never crosses"):
+        assert words in message
+    printed = capsys.readouterr().out
+    assert "of 2 done" in printed and "of 2 failed" in printed
+
+
+def test_edge_failure_names_the_arc_and_point(tmp_path):
+    work = small(CASES / "char_passive_boost_buf.spice", tmp_path)
+    times = np.linspace(0, 1e-9, 11)
+    waves = char.Waves(times, {"Y": np.full_like(times, 0.4)}, {})
+    with pytest.raises(StaveError, match="A to Y rising at slew 1 and load 2 .*never crosses"):
+        work.edge(waves, "Y", 1, 0.2e-9, 0.0, 1e-9, "A", (0, 1))
