@@ -58,5 +58,17 @@ crossed with margin, and 45 % and 55 % are used. The levels bench holds every ev
 4 % of Vphi beyond these thresholds.
 
 Energy from the power clocks is part of the Liberty energy. The sign-off ``arcs`` check counts only the
-fixed supplies, so its energy items are listed as open in ``signoff/pending`` and one energy point is
-compared instead with a second ngspice run in ``tests/test_char.py``.
+fixed supplies, so its energy items are listed as open in ``signoff/pending``. With ``levels`` on the
+outputs its delay and slew items accept a range of ngspice values, which is listed there too. One point
+of a data arc (``tests/test_char.py``) and one of the PHI arc (``tests/test_clock_point.py``) are
+compared instead with a plain ngspice transient, for delay, slew and energy.
+
+At the lightest load the energy of an arc is a small difference of two large terms, and the output
+sampling of the characterisation run leaves about 1 % of the delivered energy out. The PHI-to-Y energy
+of boost_buf at 1 fF is then 0.0081 fJ against 0.0151 fJ in the plain transient
+(``tests/test_clock_point.py``, an expected failure listed in ``signoff/pending``), while at 20 fF the
+two agree within 0.1 %.
+
+A failed characterisation names the cell, the corner, the arc and its run folder. No Liberty file or
+Verilog model is written unless every corner succeeded, and the Verilog delays are read from the typ
+tables whatever the order of the corners given.

@@ -877,8 +877,9 @@ def execute(cell, jobs, count):
             done += 1
             try:
                 results[key] = future.result()
-            except StaveError as error:
-                failures.append(f"{cell} at {key[0]}, {what} (run folder {liberty.relative(folder)}): {error}")
+            except Exception as error:
+                reason = error if isinstance(error, StaveError) else f"{type(error).__name__}: {error}"
+                failures.append(f"{cell} at {key[0]}, {what} (run folder {liberty.relative(folder)}): {reason}")
                 print(f"{cell}: run {done} of {len(jobs)} failed, {what} at {key[0]}", flush=True)
                 continue
             print(f"{cell}: run {done} of {len(jobs)} done, {what} at {key[0]}", flush=True)

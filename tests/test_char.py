@@ -255,15 +255,20 @@ def test_failure_names_cell_corner_arc_and_folder(tmp_path, capsys):
     def fails():
         raise StaveError("the output never crosses 45% of 1.2 V")
 
+    def crashes():
+        return {}["Y"]
+
     jobs = {("typ", "clock"): ("PHI to Y and Y_N", tmp_path / "clock", fails),
+            ("slow", "data", "A"): ("A to Y and Y_N", tmp_path / "data_a", crashes),
             ("slow", "extras"): ("capacitance, leakage and clock energy", tmp_path / "extras", lambda: 1)}
     with pytest.raises(StaveError) as caught:
         char.execute("boost_buf", jobs, 2)
     message = str(caught.value)
-    for words in ("boost_buf at typ", "PHI to Y and Y_N", str(tmp_path / "clock"), "never crosses"):
+    for words in ("boost_buf at typ", "PHI to Y and Y_N", str(tmp_path / "clock"), "never crosses",
+                  "boost_buf at slow", "A to Y and Y_N", str(tmp_path / "data_a"), "KeyError"):
         assert words in message
     printed = capsys.readouterr().out
-    assert "of 2 done" in printed and "of 2 failed" in printed
+    assert "of 3 done" in printed and "of 3 failed" in printed
 
 
 def test_edge_failure_names_the_arc_and_point(tmp_path):

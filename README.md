@@ -22,14 +22,15 @@ Python 3.11 is required. PDKMaster and c4m-pdk-ihpsg13g2 install from PyPI into 
 virtual environment.
 
 ```
-make setup      # .venv with stave, PDKMaster, c4m-pdk-ihpsg13g2, klayout, numpy, pytest
-make test       # the main job and the tests: rails, cells, extraction, characterisation, pytest, signoff run
+make library    # the main job: rails, every cell through layout, extraction and characterisation, signoff run
+make test       # the tests: the main job with pytest and the static multiplier's fmax; CI runs this
 ```
 
-`make test` is the command that CI runs (`.ci/run`). It measures the rails, builds every cell from
-source, extracts it with `signoff extract`, characterises the extracted netlist, runs the tests,
-measures the static multiplier used for comparison and ends with a whole `signoff run
-signoff/stave.toml`. It fails when that run fails.
+Both build the virtual environment first (`make setup`) and use every core unless `JOBS=N` is given.
+`make library` measures the rails, builds every cell from source, extracts it with `signoff extract`,
+characterises the extracted netlist and ends with a whole `signoff run signoff/stave.toml`. `make
+test` does the same with the tests and the static multiplier's fmax before the sign-off run, and it is
+the command that CI runs (`.ci/run`). Either fails when the sign-off run fails.
 
 PDKMaster 0.12.1 and c4m-pdk-ihpsg13g2 0.1.3 install from PyPI as named. Extraction is Magic's, through
 `signoff extract`, because the characterisation must simulate the very netlist that sign-off simulates;
@@ -37,15 +38,32 @@ klayout-pex is not used.
 
 ## Commands
 
+The command is `.venv/bin/stave`, or `python -m stave` with the virtual environment active.
+
 | command | what it does |
 |---|---|
-| `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes the corner file with the rails |
-| `stave cell CELL --corner typ` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract` |
+| `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes `build/rails/corners.toml` with the rails |
+| `stave cell CELL [--corner typ]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract` |
 | `stave char CELL --corners typ,slow` | characterises the extracted netlist and writes Liberty per corner and the Verilog model |
+| `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
 
-Built files go under `build/`. `make views` copies the built views over the committed ones in
-`spice/`, `lef/`, `lib/`, `verilog/` and `signoff/corners.toml`, and the sign-off run checks that the
-committed views equal the rebuilt ones.
+Built files go under `build/`. Characterisation, the benches and `signoff` read the committed corner
+file `signoff/corners.toml`, not the one that `stave rails` writes. `make views` copies the built views
+and the corner file over the committed ones in `spice/`, `lef/`, `lib/`, `verilog/` and `signoff/`, and
+the sign-off run checks that the committed views equal the rebuilt ones.
+
+Every command checks its tools, the kit and its inputs before it writes anything, and a missing kit is
+reported with the PDK_ROOT that was searched. A built file is written beside the old one and renamed
+into place when it is complete. `stave cell` puts back the cell's previous schematic, layout, LEF and
+extracted netlist when any step fails, so a failed build leaves the last good one. `stave char` reads
+every line of the netlist before it simulates and refuses a value it cannot read with the file and line.
+It writes the Liberty files and the Verilog model only after every corner has succeeded, and the
+Verilog delays always come from the typ corner. A failure names the cell, the corner, the arc and the
+run folder under `build/char/`. Characterisation prints each finished run with its count, and the
+benches' fmax search prints each step.
+
+`STAVE_JOBS` sets the number of ngspice runs at once (default: every core). A cell of the request that
+is not built yet is refused with its row of `signoff/pending`.
 
 ## Corners and rails
 
@@ -86,6 +104,14 @@ sign-off command cannot judge the design, with the project's own check named bes
 | swing | `benches/swing.sp` | boost-phase output levels of boost_buf and boost_pp with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
 | window | `benches/window.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
 | levels | `benches/levels.sp` | output levels of every pull-down network while PHI is low, as shares of Vphi | low at most 0.41, high at least 0.59 |
+
+Each bench run has a time limit, `minutes` in `signoff/stave.toml`. The limits come from three whole
+sign-off runs in a row on two cores (`taskset -c 0,1`), on the library built at commit 32de39c, beside
+a clean-clone CI run of commit 0896c4a on the same two cores. One swing run took 47 to 73 s, one window
+run 54 to 68 s and one levels run under 1 s, where a swing run alone on one idle core takes 28 s and a
+window run 31 s. The swing and window limits are 4 minutes and the levels limit 1 minute. None of the
+three runs timed out, while a `--only spec` run under the same load with the former 1-minute limits
+timed out on window at typ.
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
