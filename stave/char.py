@@ -3,6 +3,7 @@ import dataclasses
 import itertools
 import os
 import re
+import shutil
 import time
 import tomllib
 from pathlib import Path
@@ -948,8 +949,6 @@ def verilog_result(results):
 
 def preflight(corners):
     """Tools, kit, corner file and configuration, before any run and any write."""
-    import shutil
-
     if not shutil.which("ngspice"):
         raise StaveError("ngspice is not on the PATH")
     for corner in corners:

@@ -125,10 +125,13 @@ and slow. The open items, each a row of `signoff/pending`, are:
 | check | item | reason |
 |---|---|---|
 | routed | the routed block | the 4-bit array is not built yet |
-| arcs | energy items of boost_buf and boost_pp | the check counts the fixed supplies only, not the power clocks (a `tool:` row) |
+| arcs | six energy items of boost_buf and boost_pp | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
 | spec | window_pp at slow | boost_pp evaluates within the footer window only up to 300 MHz at slow |
 
-The highest frequency of each cell on the swing and window benches is in `reports/bench_fmax.md`.
+The arcs delay and slew items pass, but with `levels` on the outputs they accept a range of ngspice
+values too wide to catch a factor of 2, which is the `tool:` row `open/tool:arcs_levels`. One data point
+and one PHI point stand in for both (`tests/test_char.py`, `tests/test_clock_point.py`). The highest
+frequency of each cell on the swing and window benches is in `reports/bench_fmax.md`.
 
 ## CI budget
 
