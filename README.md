@@ -135,19 +135,22 @@ frequency of each cell on the swing and window benches is in `reports/bench_fmax
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The figures below are the `time` lines of
-`.ci/run` on a clean clone of commit d6dac4c with an empty HOME, on 8 cores.
+CI must end within 60 minutes on a 2-core machine. The figures below are the `time` lines of `.ci/run`
+on a clean clone of commit 1493565 with an empty HOME, restricted to two cores (`taskset -c 0,1`) on an
+otherwise idle machine. Core-minutes are user plus system time. Set-up and the static multiplier have
+no `time` line, so their wall time is the rest of the run.
 
 | step | planned core-minutes | wall time | core-minutes |
 |---|---|---|---|
-| set-up and static multiplier | 3 | 20 s | under 1 |
-| rails | 3, with cells | 0.4 s | under 0.1 |
-| cells and extraction | 3, with rails | 43 s | 0.8 |
-| characterisation, 3 cells at 2 corners | 25 for 10 cells | 153 s | 14.1 |
-| pytest | 4 | 46 s | 0.8 |
-| signoff run, benches included | 25 | 16 s | 1.6 |
-| whole run | 100 | 281 s | 17.6 |
+| set-up and static multiplier | 3 | 43 s | under 1.5 |
+| rails | 3, with cells | 1.2 s | under 0.1 |
+| cells and extraction | 3, with rails | 76 s | 1.3 |
+| characterisation, 3 cells at 2 corners | 25 for 10 cells | 1,070 s | 35.5 |
+| pytest | 4 | 116 s | 1.9 |
+| signoff run, benches included | 25 | 124 s | 3.9 |
+| whole run | 100 | 1,430 s | about 44 |
 
-On 2 cores the characterisation takes about 7 minutes and the whole run about 10. Characterising
-boost_buf and boost_pp alone uses more than half of the 25 core-minutes planned for ten cells, which
-`signoff/pending` lists.
+The whole run took 24 minutes. Beside a second CI run on the same two cores the same job at commit
+0896c4a took 1,822 s, with characterisation at 1,428 s. Characterising boost_buf and boost_pp alone
+takes more than the 25 core-minutes planned for ten cells, which `signoff/pending` lists
+(`open/ci:char_budget`).
