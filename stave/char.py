@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import os
 import re
 import shutil
@@ -20,14 +21,30 @@ RUNS = ROOT / "build" / "char"
 
 LOADS = (1e-15, 2.5e-15, 5e-15, 10e-15, 20e-15)
 CLOCK_RATES = (1.5e9, 0.1e9)
-LONGEST_SLEW = 0.9e-9
+# data edges between 45 % and 55 % of Vphi: the fastest is a kit flip-flop output at 1 fF (20-80 % in
+# sg13g2_dfrbpq_1 Q, typ, 14.5 ps, times 10/60 for a ramp); the slowest is a Boost output moved by PHI
+# (PHI to Y_N of boost_pp at slow, 20 fF, PHI at 1.5 GHz)
+FASTEST_DATA_SLEW = 2.4e-12
+SLOWEST_DATA_SLEW = 0.46e-9
 QUICK_SLEW = 50e-12
-BISECTION_STEPS = 10
+# a constraint is bisected until its failing and passing trials lie 2 ps or 5 % of the smaller magnitude apart,
+# the tolerance of signoff's arcs check, which also finds the cell failing 30 % short of the value
+RESOLUTION = 2e-12
+RESOLUTION_SHARE = 0.05
+# a forecast bracket reaches this far beyond its least and greatest forecast, plus a share of the two ramps
+MARGIN = 4e-12
+MARGIN_SHARE = 0.05
+# time the outputs get to settle after the later of the clock and data edges of a constraint trial
+CONSTRAINT_SETTLE = 1e-9
 HELD = 0.1
 VERILOG_CORNER = "typ"
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+# the trapezoidal rule with trtol=1 and a step of up to a fiftieth of the run gave the same setup as OPTIONS
+# with a step of a five-hundredth, to 0.01 ps at five points of boost_pp at typ, in a third of the time
+CONSTRAINT_OPTIONS = ".option klu method=trap reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12"
+CONSTRAINT_STEPS = 50
 
 
 def waveform(path=CONFIG):
@@ -77,12 +94,19 @@ class Shape:
         return 0.5 / rate / self.ramp(1.0)
 
 
-def slews(shape):
-    """From the edge of the fastest clock to beyond both the slowest clock's and the longest output slew."""
+def clock_slews(shape):
+    """The PHI edges of the clock rates, from the fastest to the slowest."""
     fast, slow = (shape.slew_of_rate(rate) for rate in CLOCK_RATES)
-    if not fast < slow < LONGEST_SLEW:
-        raise StaveError("the slew index does not cover the clock edges")
-    return tuple(float(value) for value in np.geomspace(fast, LONGEST_SLEW, 5))
+    if not 0 < fast < slow:
+        raise StaveError("the clock slew index needs the fast clock rate first and a slower edge at the slow one")
+    return tuple(float(value) for value in np.geomspace(fast, slow, 5))
+
+
+def data_slews():
+    """The data edges that kit flip-flops and Boost outputs give, from the fastest to the slowest."""
+    if not 0 < FASTEST_DATA_SLEW < SLOWEST_DATA_SLEW:
+        raise StaveError("the data slew index needs a fastest edge above zero and below the slowest")
+    return tuple(float(value) for value in np.geomspace(FASTEST_DATA_SLEW, SLOWEST_DATA_SLEW, 5))
 
 
 # netlists
@@ -455,7 +479,8 @@ class Result:
     cell: str
     corner: object
     levels: dict
-    slews: tuple
+    clock_slews: tuple
+    data_slews: tuple
     loads: tuple
     netlist: Path
     arcs: list = dataclasses.field(default_factory=list)
@@ -465,6 +490,7 @@ class Result:
     clock_energy: dict = dataclasses.field(default_factory=dict)
     seconds: float = 0.0
     area: float = None
+    searches: list = dataclasses.field(default_factory=list)
 
 
 class Characterisation:
@@ -474,10 +500,13 @@ class Characterisation:
         self.bench = Bench(cell, corner, netlist, self.shape)
         self.spec = self.bench.spec
         self.levels = stated_levels(cell, self.bench, config)
-        self.slews = slews(self.shape)
+        self.clock_slews = clock_slews(self.shape)
+        self.data_slews = data_slews()
         self.loads = LOADS
         self.folder = Path(folder or RUNS / cell / corner.name).resolve()
         self.vphi = self.bench.vphi
+        # (kind, pin, rising, points, fallbacks, trials) of every constraint search
+        self.searches = []
 
     def level(self, levels):
         return evaluate(self.spec.function, levels)
@@ -497,7 +526,7 @@ class Characterisation:
     def data_runs(self, pin):
         sides = sensitising(self.spec, pin)
         runs, events = [], []
-        for slew, load in itertools.product(self.slews, self.loads):
+        for slew, load in itertools.product(self.data_slews, self.loads):
             ramp = self.shape.ramp(slew)
             current = sides[0] | {pin: 0}
             drives = clock_drives(high=False) | data_drives(self.spec, current)
@@ -526,7 +555,7 @@ class Characterisation:
 
     def measure(self, waves_list, events, sources, related):
         arcs = {}
-        grid = list(itertools.product(range(len(self.slews)), range(len(self.loads))))
+        grid = list(itertools.product(range(len(self.data_slews)), range(len(self.loads))))
         for (i, j), waves, marks in zip(grid, waves_list, events):
             load = self.loads[j]
             for number, (at, ramp, before, after, side, new) in enumerate(marks):
@@ -542,7 +571,7 @@ class Characterisation:
                     found[side] = (delay, slew, energy / len(self.bench.outputs))
         tables = {}
         for (pin, value, new), points in arcs.items():
-            shape = (len(self.slews), len(self.loads))
+            shape = (len(self.data_slews), len(self.loads))
             delay, slew, energy = (np.full(shape, np.nan) for _ in range(3))
             for (i, j), sides in points.items():
                 _, (delay[i, j], slew[i, j], energy[i, j]) = worst(sides)
@@ -561,7 +590,7 @@ class Characterisation:
             old = next(item for item in assignments if self.level(item) != value)
             targets += [(old, new) for new in assignments if self.level(new) == value]
         runs, events = [], []
-        for slew, load in itertools.product(self.slews, self.loads):
+        for slew, load in itertools.product(self.clock_slews, self.loads):
             ramp = self.shape.ramp(slew)
             drives = clock_drives(high=False) | data_drives(self.spec, targets[0][0])
             current, at, marks = dict(targets[0][0]), 0.2e-9, []
@@ -587,7 +616,7 @@ class Characterisation:
         return runs, events
 
     def measure_clock(self, waves_list, events):
-        grid = list(itertools.product(range(len(self.slews)), range(len(self.loads))))
+        grid = list(itertools.product(range(len(self.clock_slews)), range(len(self.loads))))
         arcs = {}
         for (i, j), waves, marks in zip(grid, waves_list, events):
             load = self.loads[j]
@@ -599,7 +628,7 @@ class Characterisation:
                     delay, slew = self.edge(waves, pin, value, at, start, stop, "PHI", (i, j))
                     arcs.setdefault((pin, value), {}).setdefault((i, j), {})[side] = (delay, slew, energy / len(self.bench.outputs))
         tables = {}
-        shape = (len(self.slews), len(self.loads))
+        shape = (len(self.clock_slews), len(self.loads))
         for key, points in arcs.items():
             delay, slew, energy = (np.full(shape, np.nan) for _ in range(3))
             for (i, j), sides in points.items():
@@ -609,85 +638,167 @@ class Characterisation:
 
     # setup and hold
 
+    def wide_bracket(self, kind, i, j):
+        """(failing, passing) gap that holds any limit: the ramps' span, and a nanosecond more on one side."""
+        span = (self.shape.ramp(self.clock_slews[i]) + self.shape.ramp(self.data_slews[j])) / 2
+        if kind == "setup":
+            return -span, span + 1e-9
+        return -span - 1e-9, span + 0.2e-9
+
+    def margin(self, i, j):
+        return MARGIN + MARGIN_SHARE * (self.shape.ramp(self.clock_slews[i]) + self.shape.ramp(self.data_slews[j]))
+
+    def forecasts(self, i, j, solved):
+        """Linear forecasts of the limit at (i, j) from solved points, each as {point: weight}."""
+        ramps = [[self.shape.ramp(slew) for slew in slews] for slews in (self.clock_slews, self.data_slews)]
+        found = []
+        for axis in (0, 1):
+            k = (i, j)[axis]
+            point = (lambda n: (n, j)) if axis == 0 else (lambda n: (i, n))
+            if k >= 2 and {point(k - 1), point(k - 2)} <= solved:
+                share = (ramps[axis][k] - ramps[axis][k - 1]) / (ramps[axis][k - 1] - ramps[axis][k - 2])
+                found.append({point(k - 1): 1 + share, point(k - 2): -share})
+            elif k >= 1 and point(k - 1) in solved:
+                found.append({point(k - 1): 1.0})
+        if {(i - 1, j), (i, j - 1), (i - 1, j - 1)} <= solved:
+            found.append({(i - 1, j): 1.0, (i, j - 1): 1.0, (i - 1, j - 1): -1.0})
+        return found
+
     def constraint_deck(self, pin, rising, kind, stem, grid=None, bounds=None):
+        """One ngspice session that bisects every point; a point with solved neighbours starts from their forecast."""
         sides = sensitising(self.spec, pin)
         load = self.loads[0]
         old = 0 if rising else 1
         points, blocks = [], []
+        grid = sorted(grid or itertools.product(range(len(self.clock_slews)), range(len(self.data_slews))))
         for number, side in enumerate(sides):
             before = self.level(side | {pin: old})
             after = self.level(side | {pin: 1 - old})
             expected = self.outputs_for(after if kind == "setup" else before)
-            for i, j in grid or itertools.product(range(len(self.slews)), repeat=2):
-                clock_ramp, data_ramp = (self.shape.ramp(self.slews[k]) for k in (i, j))
-                span = (clock_ramp + data_ramp) / 2
-                if bounds:
-                    fail, passing = bounds
-                elif kind == "setup":
-                    fail, passing = -span, span + 1e-9
+            tests, measures = [], []
+            for output in self.bench.outputs:
+                low, high = self.levels[output]
+                measures.append(f"meas tran end_{node(output)} find v({node(output)}) at=$&tend")
+                if expected[output]:
+                    tests.append(f"(end_{node(output)} gt {high - 0.3 * (high - low):.6g})")
                 else:
-                    fail, passing = -span - 1e-9, span + 0.2e-9
-                if kind == "setup":
-                    clock_at = 0.1e-9 + max(data_ramp / 2 + passing, clock_ramp / 2)
-                    end = clock_at - fail + data_ramp / 2 + 1e-9
-                else:
-                    clock_at = 0.1e-9 + max(data_ramp / 2 - fail, clock_ramp / 2)
-                    end = clock_at + passing + data_ramp / 2 + 1e-9
-                end = max(end, clock_at + clock_ramp / 2 + 1e-9)
-                points.append((number, i, j, fail, passing))
-                drives = clock_drives(high=False) | data_drives(self.spec, side | {pin: old})
-                toggle_clock(drives, clock_at, self.slews[i])
-                data_times, data_volts = self.shape.points(0.0, self.slews[j], bool(1 - old), 0.0, self.vphi)
-                sign = "-" if kind == "setup" else "+"
-                lines = [f"alter @v{node(name)}[pwl] = [ {self.bench.pwl(drives[name])} ]"
-                         for name in self.bench.inputs if name not in (pin, f"{pin}_N")]
-                lines += [f"let lo = {fail:.6e}", f"let hi = {passing:.6e}", "let passes = 0", "let k = 0",
-                          f"while k < {BISECTION_STEPS}", "let gap = (lo + hi) / 2", f"let td = {clock_at:.6e} {sign} gap"]
-                lines += [f"let p{k} = td + {offset:.6e}" for k, offset in enumerate(data_times)]
-                for name, volts in ((pin, data_volts), (f"{pin}_N", self.vphi - data_volts)):
-                    pairs = " ".join(f"$&p{k} {value:.6g}" for k, value in enumerate(volts))
-                    lines.append(f"alter @v{node(name)}[pwl] = [ 0 {volts[0]:.6g} {pairs} ]")
-                lines += [f"tran {min(1e-12, end / 2000):.4g} {end + 20e-12:.6e} 0 {end / 500:.4g}"]
-                tests = []
-                for output in self.bench.outputs:
-                    low, high = self.levels[output]
-                    lines.append(f"meas tran end_{node(output)} find v({node(output)}) at={end:.6e}")
+                    tests.append(f"(end_{node(output)} lt {low + 0.3 * (high - low):.6g})")
+                if kind == "hold":
+                    # an output that holds its value must not move past half its stated swing on the way
+                    extreme = "min" if expected[output] else "max"
+                    measures.append(f"meas tran far_{node(output)} {extreme} v({node(output)}) from=0 to=$&tend")
                     if expected[output]:
-                        tests.append(f"(end_{node(output)} gt {high - 0.3 * (high - low):.6g})")
+                        tests.append(f"(far_{node(output)} gt {high - 0.5 * (high - low):.6g})")
                     else:
-                        tests.append(f"(end_{node(output)} lt {low + 0.3 * (high - low):.6g})")
-                    if kind == "hold":
-                        # an output that holds its value must not move past half its stated swing on the way
-                        extreme = "min" if expected[output] else "max"
-                        lines.append(f"meas tran far_{node(output)} {extreme} v({node(output)}) from=0 to={end:.6e}")
-                        if expected[output]:
-                            tests.append(f"(far_{node(output)} gt {high - 0.5 * (high - low):.6g})")
-                        else:
-                            tests.append(f"(far_{node(output)} lt {low + 0.5 * (high - low):.6g})")
-                lines += [f"let good = {' * '.join(tests)}", "if good", "let hi = gap", "let passes = passes + 1",
-                          "else", "let lo = gap", "end", "destroy all", "let k = k + 1", "end",
-                          f"echo BISECT {number} {i} {j} $&hi $&passes"]
+                        tests.append(f"(far_{node(output)} lt {low + 0.5 * (high - low):.6g})")
+            solved = set()
+            for i, j in grid:
+                clock_ramp, data_ramp = self.shape.ramp(self.clock_slews[i]), self.shape.ramp(self.data_slews[j])
+                wide = bounds or self.wide_bracket(kind, i, j)
+                forecasts = [] if bounds else self.forecasts(i, j, solved)
+                points.append((number, i, j, wide, forecasts))
+                solved.add((i, j))
+                drives = clock_drives(high=False) | data_drives(self.spec, side | {pin: old})
+                clock_times, clock_volts = self.shape.points(0.0, self.clock_slews[i], True, 0.0, self.vphi)
+                data_times, data_volts = self.shape.points(0.0, self.data_slews[j], bool(1 - old), 0.0, self.vphi)
+                # both edges start 0.1 ns into the run at the earliest; setup moves the data before PHI, hold after
+                sign, other = ("-", "+") if kind == "setup" else ("+", "-")
+                trial = ["let gap = (lo + hi) / 2",
+                         f"let clk = 0.1e-9 + {largest([f'{data_ramp / 2:.6e} {other} gap', f'{clock_ramp / 2:.6e}'])}",
+                         f"let td = clk {sign} gap",
+                         f"let tend = {largest([f'td + {data_ramp / 2:.6e}', f'clk + {clock_ramp / 2:.6e}'])} + {CONSTRAINT_SETTLE:.6e}"]
+                trial += [f"let c{k} = clk + {offset:.6e}" for k, offset in enumerate(clock_times)]
+                trial += [f"let p{k} = td + {offset:.6e}" for k, offset in enumerate(data_times)]
+                for name, volts, times in (("PHI", clock_volts, "c"), ("PHI_B", self.vphi - clock_volts, "c"),
+                                           (pin, data_volts, "p"), (f"{pin}_N", self.vphi - data_volts, "p")):
+                    pairs = " ".join(f"$&{times}{k} {value:.6g}" for k, value in enumerate(volts))
+                    trial.append(f"alter @v{node(name)}[pwl] = [ 0 {volts[0]:.6g} {pairs} ]")
+                trial += ["let tstop = tend + 20e-12", f"let tmax = tend / {CONSTRAINT_STEPS}", "let tstep = tend / 2000",
+                          "if tstep gt 1e-12", "let tstep = 1e-12", "end",
+                          "tran $&tstep $&tstop 0 $&tmax", *measures,
+                          f"let good = {' * '.join(tests)}", "if good", "let hi = gap", "let passes = passes + 1",
+                          "else", "let lo = gap", "end", "destroy all", "let trials = trials + 1"]
+                nearest = largest(["lo", smallest(["hi", "0"])])
+                width = largest([f"{RESOLUTION:.6e}", f"{RESOLUTION_SHARE:.6g} * abs({nearest})"])
+                search = ["let lo0 = lo", "let hi0 = hi", "let passes = 0", "let trials = 0",
+                          f"while hi - lo gt {width}", *trial, "end"]
+                wide_start = [f"let lo = {wide[0]:.9e}", f"let hi = {wide[1]:.9e}"]
+                lines = [f"alter @v{node(name)}[pwl] = [ {self.bench.pwl(drives[name])} ]"
+                         for name in self.bench.inputs if name not in (pin, f"{pin}_N", *CLOCKS)]
+                if forecasts:
+                    values = [" + ".join(f"({weight:.9g}) * r_{number}_{a}_{b}" for (a, b), weight in forecast.items())
+                              for forecast in forecasts]
+                    spread = self.margin(i, j)
+                    lines += [f"let lo = {smallest(values)} - {spread:.6e}", f"let hi = {largest(values)} + {spread:.6e}",
+                              *search, "if (passes eq 0) or (passes eq trials)",
+                              f"echo FALLBACK {number} {i} {j} $&lo0 $&hi0 $&passes $&trials",
+                              *wide_start, *search, "end"]
+                else:
+                    lines += [*wide_start, *search]
+                lines += [f"let r_{number}_{i}_{j} = hi", f"echo BISECT {number} {i} {j} $&hi $&lo $&passes $&trials $&lo0 $&hi0"]
                 blocks.append(lines)
         first = clock_drives(high=False) | data_drives(self.spec, sides[0] | {pin: old})
         body = self.bench.head(f"{kind} of {pin} {'rising' if rising else 'falling'} against PHI rising, {self.cell} at {self.corner.name}")
         body += [f"v{node(name)} {node(name)} 0 pwl({self.bench.pwl(first[name])})" for name in self.bench.inputs]
         body += [f"cload_{node(name)} {node(name)} 0 {load:.6g}" for name in self.bench.outputs]
-        body += [OPTIONS, ".control", *itertools.chain.from_iterable(blocks), "quit", ".endc", ".end", ""]
+        body += [CONSTRAINT_OPTIONS, ".control", *itertools.chain.from_iterable(blocks), "quit", ".endc", ".end", ""]
         return "\n".join(body), points, sides
 
     def constraint(self, pin, rising, kind, grid=None, bounds=None):
         """Setup or hold of one data pin and edge over the grid of clock and data slews; the worst side state."""
         stem = f"{kind}_{node(pin)}_{'rise' if rising else 'fall'}"
+        what = f"{self.cell} at {self.corner.name}, {kind} of {pin} {'rising' if rising else 'falling'}"
         deck, points, sides = self.constraint_deck(pin, rising, kind, stem, grid, bounds)
         text = simulate(self.folder / stem, stem, deck)
-        found = {(int(a), int(b), int(c)): (float(d), int(float(e)))
-                 for a, b, c, d, e in re.findall(r"^BISECT (\d+) (\d+) (\d+) (\S+) (\S+)\s*$", text, re.M)}
-        values = np.full((len(sides), len(self.slews), len(self.slews)), np.nan)
-        for number, i, j, fail, passing in points:
+        found = {}
+        for words in re.findall(r"^BISECT (\d+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
+            try:
+                found[tuple(int(word) for word in words[:3])] = [float(word) for word in words[3:]]
+            except ValueError:
+                raise StaveError(f"{what}: cannot read the bisection line {' '.join(words)!r}; see {self.folder / stem}") from None
+        fallbacks = {}
+        for words in re.findall(r"^FALLBACK (\d+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
+            try:
+                fallbacks[tuple(int(word) for word in words[:3])] = [float(word) for word in words[3:]]
+            except ValueError:
+                raise StaveError(f"{what}: cannot read the fallback line {' '.join(words)!r}; see {self.folder / stem}") from None
+        values = np.full((len(sides), len(self.clock_slews), len(self.data_slews)), np.nan)
+        trials = 0
+        for number, i, j, wide, forecasts in points:
             if (number, i, j) not in found:
-                raise StaveError(f"{self.cell}: the {kind} run of {pin} gave no result at point {i}, {j}; see {self.folder / stem}")
-            value, passes = found[number, i, j]
-            values[number, i, j] = bisection_result(fail, passing, BISECTION_STEPS, value, passes)
+                raise StaveError(f"{what}: no result at point {i}, {j}; see {self.folder / stem}")
+            value, last, passes, steps, fail, passing = found[number, i, j]
+            expected, rounding = wide, 1e-15
+            if forecasts:
+                forecast = bracket([sum(weight * values[number][point] for point, weight in weights.items())
+                                    for weights in forecasts], self.margin(i, j))
+                # ngspice prints six digits, so the forecast from the printed values is that close
+                rounding = 1e-14 + 1e-5 * max(sum(abs(weight * values[number][point]) for point, weight in weights.items())
+                                              for weights in forecasts)
+                if (number, i, j) in fallbacks:
+                    low, high, seen, tried = fallbacks.pop((number, i, j))
+                    if not np.allclose((low, high), forecast, rtol=0, atol=rounding) or seen not in (0, tried):
+                        raise StaveError(f"{what}: the fallback at point {i}, {j} left a bracket of {low * 1e12:.4g} to "
+                                         f"{high * 1e12:.4g} ps that saw {seen:g} passes in {tried:g} trials; see {self.folder / stem}")
+                    trials += tried
+                else:
+                    expected = forecast
+            if not np.allclose((fail, passing), expected, rtol=1e-5, atol=rounding):
+                raise StaveError(f"{what}: the bisection at point {i}, {j} searched {fail * 1e12:.4g} to {passing * 1e12:.4g} ps, "
+                                 f"not {expected[0] * 1e12:.4g} to {expected[1] * 1e12:.4g} ps; see {self.folder / stem}")
+            try:
+                values[number, i, j] = bisection_result(fail, passing, int(steps), value, int(passes))
+                resolved(fail, passing, int(steps), last, value)
+            except StaveError as error:
+                raise StaveError(f"{what}: at point {i}, {j}: {error}; see {self.folder / stem}") from None
+            trials += steps
+        if fallbacks:
+            raise StaveError(f"{what}: a fallback at a point that had no forecast; see {self.folder / stem}")
+        count = sum(1 for line in text.splitlines() if line.startswith("FALLBACK "))
+        self.searches.append((kind, pin, rising, len(points), count, trials))
+        if count:
+            print(f"{what}: {count} of {len(points)} points fell back to the wide bracket, "
+                  f"because a forecast bracket saw one outcome only", flush=True)
         return values.max(axis=0)
 
     # capacitance, leakage and clock energy
@@ -718,7 +829,7 @@ class Characterisation:
             script.clock(0, quick, pause, mark=("charge", "PHI", 0))
 
         # clock energy with no output change
-        for slew in self.slews:
+        for slew in self.clock_slews:
             script.clock(1, slew, settle(load) + self.shape.ramp(slew) / 2, mark=("clock", "rise", slew))
             script.clock(0, slew, settle(load) + self.shape.ramp(slew) / 2, mark=("clock", "fall", slew))
 
@@ -819,6 +930,45 @@ class Script:
             self.marks.append((mark[0], at - ramp / 2, self.at, mark))
 
 
+def largest(terms):
+    """An ngspice expression for the greatest of the terms."""
+    found = f"({terms[0]})"
+    for term in terms[1:]:
+        found = f"(({found} + ({term}) + abs({found} - ({term}))) / 2)"
+    return found
+
+
+def smallest(terms):
+    """An ngspice expression for the least of the terms."""
+    found = f"({terms[0]})"
+    for term in terms[1:]:
+        found = f"(({found} + ({term}) - abs({found} - ({term}))) / 2)"
+    return found
+
+
+def bracket(forecasts, margin):
+    """(failing, passing) ends around every forecast, a margin beyond the least and the greatest."""
+    if not forecasts or not margin > 0 or not np.isfinite(forecasts).all():
+        raise StaveError("a forecast bracket needs one finite forecast or more and a margin above zero")
+    return min(forecasts) - margin, max(forecasts) + margin
+
+
+def resolution(low, high):
+    """The width at which a bisection between these ends stops: RESOLUTION, or a share of the least magnitude between them."""
+    low, high = sorted((low, high))
+    return max(RESOLUTION, RESOLUTION_SHARE * abs(max(low, min(high, 0.0))))
+
+
+def resolved(fail, passing, steps, low, high):
+    """A bisection that halved its bracket once a trial and stopped within the resolution of its last bracket."""
+    width = (passing - fail) / 2 ** steps
+    rounding = 1e-14 + 1e-5 * max(abs(fail), abs(passing))
+    if not abs((high - low) - width) <= rounding:
+        raise StaveError(f"the bisection ended {(high - low) * 1e12:.4g} ps wide, not {width * 1e12:.4g} ps after {steps} trials")
+    if not width <= resolution(low, high) + rounding:
+        raise StaveError(f"the bisection stopped {width * 1e12:.4g} ps wide, coarser than {resolution(low, high) * 1e12:.4g} ps")
+
+
 def bisection_result(fail, passing, steps, found, passes):
     """The passing end of a bisection that saw both outcomes; anything else is an error."""
     if not fail < passing or steps < 1:
@@ -892,7 +1042,7 @@ def execute(cell, jobs, count):
 def assemble(work, found):
     """The Result of one corner from the outcomes of its jobs."""
     spec, corner = work.spec, work.corner.name
-    result = Result(work.cell, work.corner, work.levels, work.slews, work.loads, work.bench.netlist)
+    result = Result(work.cell, work.corner, work.levels, work.clock_slews, work.data_slews, work.loads, work.bench.netlist)
     clock = found[corner, "clock"]
     for output in work.bench.outputs:
         arc = Arc(output, "PHI", "falling_edge")
@@ -919,6 +1069,7 @@ def assemble(work, found):
             result.constraints.append(Constraint(pin, "PHI", kind, {1: tables[True], 0: tables[False]}))
             result.constraints.append(Constraint(f"{pin}_N", "PHI", kind, {1: tables[False], 0: tables[True]}))
     result.capacitance, result.clock_energy, result.leakage = found[corner, "extras"]
+    result.searches = list(work.searches)
     return result
 
 
@@ -988,6 +1139,9 @@ def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BU
     for result in results:
         result.area, result.netlist = area, path
         liberty.write(result, Path(lib_folder) / result.corner.name / f"{cell}.lib")
+        points, fallbacks, trials = (sum(search[k] for search in result.searches) for k in (3, 4, 5))
+        print(f"{cell} at {result.corner.name}: {points} constraint points in {trials:g} trials, "
+              f"{fallbacks} of them fell back to the wide bracket")
     chosen = verilog_result(results)
     if chosen:
         verilog.write(chosen, Path(verilog_folder) / f"{cell}.v")

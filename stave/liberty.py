@@ -7,6 +7,7 @@ from .corners import BUILD, ROOT, StaveError, rails, write_file
 from .thresholds import LOWER, MIDDLE, UPPER
 
 LIMIT_LOAD = 20e-15
+CLOCK_PINS = ("PHI", "PHI_B")
 
 
 def relative(path):
@@ -63,7 +64,7 @@ def table(kind, template, values, scale, indent):
     return lines
 
 
-def header(name, corner, levels, netlist, slews, loads):
+def header(name, corner, levels, netlist, clock_slews, data_slews, loads):
     vphi = corner.vphi
     lower, middle, upper = (round(100 * share) for share in (LOWER, MIDDLE, UPPER))
     notes = (
@@ -115,21 +116,22 @@ def header(name, corner, levels, netlist, slews, loads):
         "  default_output_pin_cap : 0;",
         f"  default_max_capacitance : {LIMIT_LOAD * 1e15:g};",
     ]
-    if slews is not None:
-        index = f'"{numbers(slews, 1e-9)}"'
+    if clock_slews is not None:
+        clock_index, data_index = (f'"{numbers(slews, 1e-9)}"' for slews in (clock_slews, data_slews))
         load_index = f'"{numbers(loads, 1e-15)}"'
+        for name, kind, index in (("delay_template", "lu_table_template", data_index),
+                                  ("clock_delay_template", "lu_table_template", clock_index),
+                                  ("energy_template", "power_lut_template", data_index),
+                                  ("clock_arc_energy_template", "power_lut_template", clock_index)):
+            slew = "input_net_transition" if kind == "lu_table_template" else "input_transition_time"
+            lines += [f"  {kind} ({name}) {{", f"    variable_1 : {slew};", "    variable_2 : total_output_net_capacitance;",
+                      f"    index_1 ({index});", f"    index_2 ({load_index});", "  }"]
         lines += [
-            "  lu_table_template (delay_template) {",
-            "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
-            f"    index_1 ({index});", f"    index_2 ({load_index});", "  }",
             "  lu_table_template (constraint_template) {",
             "    variable_1 : related_pin_transition;", "    variable_2 : constrained_pin_transition;",
-            f"    index_1 ({index});", f"    index_2 ({index});", "  }",
-            "  power_lut_template (energy_template) {",
-            "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
-            f"    index_1 ({index});", f"    index_2 ({load_index});", "  }",
+            f"    index_1 ({clock_index});", f"    index_2 ({data_index});", "  }",
             "  power_lut_template (clock_energy_template) {",
-            "    variable_1 : input_transition_time;", f"    index_1 ({index});", "  }",
+            "    variable_1 : input_transition_time;", f"    index_1 ({clock_index});", "  }",
         ]
     return lines
 
@@ -158,7 +160,8 @@ def write(result, path):
     corner = result.corner
     levels = rails(corner)
     area = result.area if getattr(result, "area", None) is not None else lef_area(result.cell)
-    lines = header(f"stave_{result.cell}_{corner.name}", corner, levels, result.netlist, result.slews, result.loads)
+    lines = header(f"stave_{result.cell}_{corner.name}", corner, levels, result.netlist, result.clock_slews,
+                   result.data_slews, result.loads)
     lines += [f"  cell ({result.cell}) {{", f"    area : {area:.6g};", *pg_pins()]
 
     # leakage
@@ -201,14 +204,16 @@ def write(result, path):
             lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_type : {arc.kind};"]
             if arc.sense:
                 lines.append(f"        timing_sense : {arc.sense};")
+            template = "clock_delay_template" if arc.related in CLOCK_PINS else "delay_template"
             for value, edge in ((1, "rise"), (0, "fall")):
-                lines += table(f"cell_{edge}", "delay_template", arc.delay[value], 1e-9, 8)
-                lines += table(f"{edge}_transition", "delay_template", arc.slew[value], 1e-9, 8)
+                lines += table(f"cell_{edge}", template, arc.delay[value], 1e-9, 8)
+                lines += table(f"{edge}_transition", template, arc.slew[value], 1e-9, 8)
             lines.append("      }")
         for arc in (item for item in result.arcs if item.pin == name):
             lines += ["      internal_power () {", f'        related_pin : "{arc.related}";']
+            template = "clock_arc_energy_template" if arc.related in CLOCK_PINS else "energy_template"
             for value, edge in ((1, "rise"), (0, "fall")):
-                lines += table(f"{edge}_power", "energy_template", arc.energy[value], 1e-15, 8)
+                lines += table(f"{edge}_power", template, arc.energy[value], 1e-15, 8)
             lines.append("      }")
         lines.append("    }")
     lines += ["  }", "}", ""]
@@ -218,7 +223,7 @@ def write(result, path):
 def write_tap(cell, corner, capacitance, netlist, path, area=None):
     """A tap slice: no logic, its clock rails as pins so that every port is named."""
     area = lef_area(cell) if area is None else area
-    lines = header(f"stave_{cell}_{corner.name}", corner, rails(corner), netlist, None, None)
+    lines = header(f"stave_{cell}_{corner.name}", corner, rails(corner), netlist, None, None, None)
     lines += [f"  cell ({cell}) {{", f"    area : {area:.6g};", "    dont_touch : true;", "    dont_use : true;", *pg_pins()]
     for name in ("PHI", "PHI_B"):
         lines += [f"    pin ({name}) {{", f"      direction : {clock_direction(cell)};", f"      capacitance : {capacitance[name] * 1e15:.6g};",

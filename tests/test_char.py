@@ -20,7 +20,7 @@ def schematic(tmp_path_factory):
 
 def small(netlist, folder):
     work = char.Characterisation("boost_buf", TYP, netlist, folder)
-    work.slews, work.loads = work.slews[:1], work.loads[:1]
+    work.clock_slews, work.data_slews, work.loads = work.clock_slews[:1], work.data_slews[:1], work.loads[:1]
     return work
 
 
@@ -135,7 +135,7 @@ def test_one_point_against_a_plain_transient(schematic, tmp_path):
 
     at, ramp = events[0][0][:2]
     start, stop = at - ramp / 2, at + ramp / 2 + char.settle(work.loads[0])
-    deck = plain_deck(schematic, at, work.slews[0], work.loads[0], stop, start)
+    deck = plain_deck(schematic, at, work.data_slews[0], work.loads[0], stop, start)
     text = char.simulate(tmp_path / "plain", "plain", deck)
     found = {name: float(value) for name, value in
              re.findall(r"^(delay|slew|standing|total)\s*=\s*(\S+)", text, re.M)}
@@ -179,7 +179,7 @@ def test_bisection_result_outside_its_range_fails():
 def test_setup_search_one_step_past_its_limit(schematic, tmp_path):
     work = small(schematic, tmp_path)
     found = work.constraint("A", True, "setup", grid=[(0, 0)])[0, 0]
-    step = 2e-9 / 2 ** char.BISECTION_STEPS
+    step = char.resolution(found, found)
     inside = work.constraint("A", True, "setup", grid=[(0, 0)], bounds=(found - 1e-9, found + 1e-9))[0, 0]
     assert inside == pytest.approx(found, abs=2 * step)
     with pytest.raises(StaveError, match="every trial passed"):
@@ -243,12 +243,12 @@ def test_one_failed_corner_writes_nothing(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("names", [("typ", "slow"), ("slow", "typ")])
 def test_verilog_comes_from_typ_in_either_order(names):
-    results = [char.Result("boost_buf", corner(name), {}, (), (), None) for name in names]
+    results = [char.Result("boost_buf", corner(name), {}, (), (), (), None) for name in names]
     assert char.verilog_result(results).corner.name == "typ"
 
 
 def test_verilog_without_typ_is_not_chosen():
-    assert char.verilog_result([char.Result("boost_buf", corner("slow"), {}, (), (), None)]) is None
+    assert char.verilog_result([char.Result("boost_buf", corner("slow"), {}, (), (), (), None)]) is None
 
 
 def test_failure_names_cell_corner_arc_and_folder(tmp_path, capsys):

@@ -174,27 +174,34 @@ def test_missing_configuration_fails(tmp_path, bench):
 
 # slew index
 
-def test_slowest_clock_edge_past_the_longest_slew_fails(monkeypatch):
+def test_clock_index_runs_from_the_fast_to_the_slow_clock_edge():
     shape = char.Shape.read()
-    monkeypatch.setattr(char, "LONGEST_SLEW", shape.slew_of_rate(char.CLOCK_RATES[1]) * (1 - 1e-6))
-    with pytest.raises(StaveError, match="slew index"):
-        char.slews(shape)
-
-
-def test_slowest_clock_edge_just_inside_the_longest_slew(monkeypatch):
-    shape = char.Shape.read()
-    longest = shape.slew_of_rate(char.CLOCK_RATES[1]) * (1 + 1e-6)
-    monkeypatch.setattr(char, "LONGEST_SLEW", longest)
-    found = char.slews(shape)
+    found = char.clock_slews(shape)
     assert len(found) == 5 and all(np.diff(found) > 0)
     assert found[0] == pytest.approx(shape.slew_of_rate(char.CLOCK_RATES[0]), rel=1e-12, abs=0)
-    assert found[-1] == pytest.approx(longest, rel=1e-12, abs=0)
+    assert found[-1] == pytest.approx(shape.slew_of_rate(char.CLOCK_RATES[1]), rel=1e-12, abs=0)
 
 
 def test_clock_rates_in_the_wrong_order_fail(monkeypatch):
     monkeypatch.setattr(char, "CLOCK_RATES", char.CLOCK_RATES[::-1])
     with pytest.raises(StaveError, match="slew index"):
-        char.slews(char.Shape.read())
+        char.clock_slews(char.Shape.read())
+
+
+def test_data_index_runs_between_its_ends():
+    found = char.data_slews()
+    assert len(found) == 5 and all(np.diff(found) > 0)
+    assert found[0] == pytest.approx(char.FASTEST_DATA_SLEW, rel=1e-12, abs=0)
+    assert found[-1] == pytest.approx(char.SLOWEST_DATA_SLEW, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("fastest, slowest", [(0.46e-9, 2.4e-12), (0.0, 0.46e-9), (0.46e-9, 0.46e-9)],
+                         ids=["swapped", "zero", "equal"])
+def test_data_index_with_bad_ends_fails(monkeypatch, fastest, slowest):
+    monkeypatch.setattr(char, "FASTEST_DATA_SLEW", fastest)
+    monkeypatch.setattr(char, "SLOWEST_DATA_SLEW", slowest)
+    with pytest.raises(StaveError, match="slew index"):
+        char.data_slews()
 
 
 # bisection bounds

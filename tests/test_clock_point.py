@@ -39,7 +39,7 @@ def plain_deck(netlist, work, run, windows, stop):
 
 def measured(schematic, tmp_path, index):
     work = char.Characterisation("boost_buf", TYP, schematic, tmp_path / "char")
-    work.slews, work.loads = work.slews[:1], (work.loads[index],)
+    work.clock_slews, work.loads = work.clock_slews[:1], (work.loads[index],)
     runs, events = work.clock_runs()
     tables = work.measure_clock(*char.simulate_runs(work, "clock", (runs, events)))
     delay, slew, energy = (value[0, 0] for value in tables["Y", 1])
