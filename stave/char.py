@@ -41,8 +41,8 @@ VERILOG_CORNER = "typ"
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
-# the trapezoidal rule with trtol=1 and a step of up to a fiftieth of the run gave the same setup as OPTIONS
-# with a step of a five-hundredth, to 0.01 ps at five points of boost_pp at typ, in a third of the time
+# the trapezoidal rule with trtol=1 and a step of up to a fiftieth of the run gave the setup of OPTIONS with a
+# step of up to a five-hundredth within 0.73 ps at five points of boost_pp at typ, in a third of the time
 CONSTRAINT_OPTIONS = ".option klu method=trap reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12"
 CONSTRAINT_STEPS = 50
 
