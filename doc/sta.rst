@@ -1,0 +1,119 @@
+Static timing of a gate chain
+=============================
+
+A chain of Boost gates is timed in OpenSTA with the committed Liberty of each corner. Every gate is a
+latch in Liberty (``doc/liberty.rst``), and phi and phi_b are two clocks of the same period. The chain of
+``tests/cases/sta_chain.toml`` holds six stages of alternating phase:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Cell
+     - Phase
+     - A from
+     - B from
+   * - s1
+     - boost_buf
+     - a
+     - input a
+     -
+   * - s2
+     - boost_pp
+     - b
+     - s1
+     - input b
+   * - s3
+     - boost_buf
+     - a
+     - s2
+     -
+   * - s4
+     - boost_pp
+     - b
+     - s3
+     - s1
+   * - s5
+     - boost_buf
+     - a
+     - s4
+     -
+   * - s6
+     - boost_pp
+     - b
+     - s5
+     - s3
+
+Every input is dual-rail, so a connection joins Y and Y_N of the driver to the true and complement pins
+of the receiver. The chain has seven stage-to-stage connections. A stage of phase a has PHI on phi and
+PHI_B on phi_b, and a stage of phase b has them exchanged. A chain in which a stage is fed by a stage of
+its own phase is refused.
+
+``python -m stave.sta CHAIN [--corners typ,slow] [--fclk F]`` writes the Verilog netlist, the SDC and
+the Tcl script under ``build/sta/CORNER/``, runs ``sta`` in batch mode on one thread, and prints the
+worst setup and hold path of every connection. It exits with 1 when a path fails or a path runs through
+a stage.
+
+Clocks
+------
+
+The default frequency is the floor of the corner, 750 MHz at typ (period 1.3333 ns) and 475 MHz at slow
+(period 2.1053 ns). The edges are the 50 % crossings of the sinusoids:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time
+     - Meaning
+   * - phi rise
+     - 0
+     - phase a closes
+   * - phi fall
+     - P/2
+     - phase a opens
+   * - phi_b rise
+     - P/2
+     - phase b closes
+   * - phi_b fall
+     - P
+     - phase b opens
+
+The clock transition is the slew of the sinusoid between the Liberty thresholds, taken from the
+``[models] waveform`` edge as in characterisation (43.1 ps at 750 MHz, 68.1 ps at 475 MHz). The
+chain inputs have the same transition and no input delay, so no path from a chain input is timed.
+
+How OpenSTA reads the latch
+---------------------------
+
+OpenSTA 3.1.0 takes the latch enable from the ``falling_edge`` arc of PHI, with the negative sense that
+PHI has in ``!PHI & PHI_B``. Every gate is therefore a negative level-sensitive latch clocked by the
+clock on its PHI pin (``Startpoint: s1 (negative level-sensitive latch clocked by phi)``), and PHI_B
+has no arc and takes no part in timing. No warning is printed when the Liberty is read.
+
+A data pin named in ``data_in`` (A of boost_buf, A and B of boost_pp) is latch data. Its setup is
+measured to the opening edge and may borrow up to the clock's pulse width less the library setup time,
+and a borrowing path ends with slack 0 and ``time borrowed from endpoint``. The next path then starts at
+the data pin with ``time given to startpoint``. Its hold is checked against the closing edge, which
+coincides with the opening edge of the driver.
+
+A_N and B_N are not named in ``data_in``, so their arcs to Y and Y_N stay ``combinational``. A path
+through A_N passes a stage as if the stage were a buffer, whatever the state of its enable, and a
+setup on A_N is checked at the closing edge without borrowing. Such paths cannot occur in the circuit,
+because consecutive stages are never transparent at the same time. They end at the same pins as the
+direct paths with negative slack, and through time borrowing they also set the arrival at the data
+pins of later stages.
+
+The latch arcs from A to Y_N are built with the edges of a positive arc (``^ -> ^``, ``report_edges``)
+although the Liberty states ``negative_unate``, so a path launched through a data pin pairs the wrong
+edge of Y_N with the input edge.
+
+Reports
+-------
+
+For every connection and check the script runs ``report_checks -format full -digits 4`` twice: once
+from the driver cell to the receiver pins on the driver's nets, and once to the same pins from any
+start. The first gives the direct paths, of which the worst is kept. The second gives the paths that
+run through another stage. A report is read line by line, and the run fails on an unknown line, a
+missing section or path, a slack that is not required time against arrival time, a direct path whose
+start or route is not the driver, or any error or warning of ``sta``.

@@ -1,0 +1,19 @@
+inputs = ["a", "b"]
+
+[[stage]]
+name = "s1"
+cell = "boost_buf"
+phase = "a"
+inputs = ["a"]
+
+[[stage]]
+name = "s2"
+cell = "boost_pp"
+phase = "b"
+inputs = ["s1", "b"]
+
+[[stage]]
+name = "s3"
+cell = "boost_buf"
+phase = "a"
+inputs = ["s2"]
