@@ -36,7 +36,7 @@ Conventions
      - combinational unate arcs from every data pin, and a ``falling_edge`` arc from PHI
    * - setup and hold
      - ``setup_rising`` and ``hold_rising`` of every data pin against PHI, indexed on the clock slew and
-       the data slew, by bisection with a fixed step count at the lightest load
+       the data slew at the lightest load, searched to 2 ps, 5 % of the value or 1 % of the longer edge
    * - pin capacitance
      - charge over swing
    * - energy

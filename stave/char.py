@@ -27,24 +27,25 @@ CLOCK_RATES = (1.5e9, 0.1e9)
 FASTEST_DATA_SLEW = 2.4e-12
 SLOWEST_DATA_SLEW = 0.46e-9
 QUICK_SLEW = 50e-12
-# a constraint is bisected until its failing and passing trials lie 2 ps or 5 % of the smaller magnitude apart,
-# the tolerance of signoff's arcs check, which also finds the cell failing 30 % short of the value
+# a constraint search stops when its failing and passing trials lie 2 ps, 5 % of the smaller magnitude or 1 % of
+# the longer edge apart. signoff's arcs check wants the cell to fail short of the value by 30 % of it, 10 % of the
+# cell's delay or 5 % of the longer edge, whichever is most, and no clock edge of the grid is shorter than 333 ps,
+# so the resolution takes at most a fifth of that disturbance
 RESOLUTION = 2e-12
 RESOLUTION_SHARE = 0.05
-# a forecast bracket reaches this far beyond its least and greatest forecast, plus a share of the two ramps
-MARGIN = 4e-12
-MARGIN_SHARE = 0.05
+RESOLUTION_RAMP = 0.01
 # time the outputs get to settle after the later of the clock and data edges of a constraint trial
-CONSTRAINT_SETTLE = 1e-9
+CONSTRAINT_SETTLE = 0.5e-9
 HELD = 0.1
 VERILOG_CORNER = "typ"
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
 OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
-# the trapezoidal rule with trtol=1 and a step of up to a fiftieth of the run gave the setup of OPTIONS with a
-# step of up to a five-hundredth within 0.73 ps at five points of boost_pp at typ, in a third of the time
-CONSTRAINT_OPTIONS = ".option klu method=trap reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12"
-CONSTRAINT_STEPS = 50
+# 48 limits of boost_pp at typ and slow, each searched to 0.2 ps, moved by at most 7.8 ps and 0.35 of their
+# resolution against the gear rule of OPTIONS with a step of up to a five-hundredth of the run (7.0 ps with trtol=1,
+# reltol=1e-3, chgtol=1e-16, a step of up to a fiftieth and 1 ns to settle), with 28 % fewer Newton iterations
+CONSTRAINT_OPTIONS = ".option klu method=trap reltol=3e-3 chgtol=1e-14 trtol=7 abstol=1e-12"
+CONSTRAINT_STEPS = 25
 
 
 def waveform(path=CONFIG):
@@ -505,7 +506,7 @@ class Characterisation:
         self.loads = LOADS
         self.folder = Path(folder or RUNS / cell / corner.name).resolve()
         self.vphi = self.bench.vphi
-        # (kind, pin, rising, points, fallbacks, trials) of every constraint search
+        # (kind, pin, rising, points, points outside their forecast bracket, trials) of every search
         self.searches = []
 
     def level(self, levels):
@@ -645,8 +646,9 @@ class Characterisation:
             return -span, span + 1e-9
         return -span - 1e-9, span + 0.2e-9
 
-    def margin(self, i, j):
-        return MARGIN + MARGIN_SHARE * (self.shape.ramp(self.clock_slews[i]) + self.shape.ramp(self.data_slews[j]))
+    def ramp(self, i, j):
+        """The longer of the clock and data edges at a point of the grid."""
+        return max(self.shape.ramp(self.clock_slews[i]), self.shape.ramp(self.data_slews[j]))
 
     def forecasts(self, i, j, solved):
         """Linear forecasts of the limit at (i, j) from solved points, each as {point: weight}."""
@@ -665,7 +667,7 @@ class Characterisation:
         return found
 
     def constraint_deck(self, pin, rising, kind, stem, grid=None, bounds=None):
-        """One ngspice session that bisects every point; a point with solved neighbours starts from their forecast."""
+        """One ngspice session that searches every point; a point with solved neighbours starts from their forecast."""
         sides = sensitising(self.spec, pin)
         load = self.loads[0]
         old = 0 if rising else 1
@@ -701,10 +703,11 @@ class Characterisation:
                 drives = clock_drives(high=False) | data_drives(self.spec, side | {pin: old})
                 clock_times, clock_volts = self.shape.points(0.0, self.clock_slews[i], True, 0.0, self.vphi)
                 data_times, data_volts = self.shape.points(0.0, self.data_slews[j], bool(1 - old), 0.0, self.vphi)
+
+                # one trial at gap
                 # both edges start 0.1 ns into the run at the earliest; setup moves the data before PHI, hold after
                 sign, other = ("-", "+") if kind == "setup" else ("+", "-")
-                trial = ["let gap = (lo + hi) / 2",
-                         f"let clk = 0.1e-9 + {largest([f'{data_ramp / 2:.6e} {other} gap', f'{clock_ramp / 2:.6e}'])}",
+                trial = [f"let clk = 0.1e-9 + {largest([f'{data_ramp / 2:.6e} {other} gap', f'{clock_ramp / 2:.6e}'])}",
                          f"let td = clk {sign} gap",
                          f"let tend = {largest([f'td + {data_ramp / 2:.6e}', f'clk + {clock_ramp / 2:.6e}'])} + {CONSTRAINT_SETTLE:.6e}"]
                 trial += [f"let c{k} = clk + {offset:.6e}" for k, offset in enumerate(clock_times)]
@@ -715,27 +718,37 @@ class Characterisation:
                     trial.append(f"alter @v{node(name)}[pwl] = [ 0 {volts[0]:.6g} {pairs} ]")
                 trial += ["let tstop = tend + 20e-12", f"let tmax = tend / {CONSTRAINT_STEPS}", "let tstep = tend / 2000",
                           "if tstep gt 1e-12", "let tstep = 1e-12", "end",
-                          "tran $&tstep $&tstop 0 $&tmax", *measures,
-                          f"let good = {' * '.join(tests)}", "if good", "let hi = gap", "let passes = passes + 1",
-                          "else", "let lo = gap", "end", "destroy all", "let trials = trials + 1"]
+                          "tran $&tstep $&tstop 0 $&tmax", *measures, f"let good = {' * '.join(tests)}",
+                          f"echo TRIAL {number} {i} {j} $&gap $&good", "let trials = trials + 1"]
+
+                # halve the bracket down to the resolution
+                floor = max(RESOLUTION, RESOLUTION_RAMP * self.ramp(i, j))
                 nearest = largest(["lo", smallest(["hi", "0"])])
-                width = largest([f"{RESOLUTION:.6e}", f"{RESOLUTION_SHARE:.6g} * abs({nearest})"])
-                search = ["let lo0 = lo", "let hi0 = hi", "let passes = 0", "let trials = 0",
-                          f"while hi - lo gt {width}", *trial, "end"]
-                wide_start = [f"let lo = {wide[0]:.9e}", f"let hi = {wide[1]:.9e}"]
+                width = largest([f"{floor:.6e}", f"{RESOLUTION_SHARE:.6g} * abs({nearest})"])
+                halve = [f"while hi - lo gt {width}", "let gap = (lo + hi) / 2", *trial,
+                         "if good", "let hi = gap", "let passes = passes + 1", "else", "let lo = gap", "end", "destroy all", "end"]
+
                 lines = [f"alter @v{node(name)}[pwl] = [ {self.bench.pwl(drives[name])} ]"
                          for name in self.bench.inputs if name not in (pin, f"{pin}_N", *CLOCKS)]
+                lines += ["let passes = 0", "let trials = 0"]
                 if forecasts:
                     values = [" + ".join(f"({weight:.9g}) * r_{number}_{a}_{b}" for (a, b), weight in forecast.items())
                               for forecast in forecasts]
-                    spread = self.margin(i, j)
-                    lines += [f"let lo = {smallest(values)} - {spread:.6e}", f"let hi = {largest(values)} + {spread:.6e}",
-                              *search, "if (passes eq 0) or (passes eq trials)",
-                              f"echo FALLBACK {number} {i} {j} $&lo0 $&hi0 $&passes $&trials",
-                              *wide_start, *search, "end"]
+                    near = largest(["least", smallest(["most", "0"])])
+                    lines += [f"let least = {smallest(values)}", f"let most = {largest(values)}",
+                              f"let step = {largest([f'{floor:.6e}', f'{RESOLUTION_SHARE:.6g} * abs({near})'])}",
+                              "let lo = least - step", "let hi = most + step", *halve,
+                              # a bracket that saw one outcome is left by steps that double, up to the wide bracket
+                              "let up = passes eq 0", "let down = passes eq trials", "let open = up + down",
+                              "while open", "if up", "let gap = lo + step", f"if gap ge {wide[1]:.9e}",
+                              f"let gap = {wide[1]:.9e}", "let open = 0", "end", "else", "let gap = hi - step",
+                              f"if gap le {wide[0]:.9e}", f"let gap = {wide[0]:.9e}", "let open = 0", "end", "end",
+                              *trial, "if good", "let hi = gap", "let passes = passes + 1", "let open = open * down",
+                              "else", "let lo = gap", "let open = open * up", "end", "destroy all", "let step = step * 2", "end",
+                              *halve]
                 else:
-                    lines += [*wide_start, *search]
-                lines += [f"let r_{number}_{i}_{j} = hi", f"echo BISECT {number} {i} {j} $&hi $&lo $&passes $&trials $&lo0 $&hi0"]
+                    lines += [f"let lo = {wide[0]:.9e}", f"let hi = {wide[1]:.9e}", *halve]
+                lines += [f"let r_{number}_{i}_{j} = hi", f"echo SEARCH {number} {i} {j} $&hi $&lo $&passes $&trials"]
                 blocks.append(lines)
         first = clock_drives(high=False) | data_drives(self.spec, sides[0] | {pin: old})
         body = self.bench.head(f"{kind} of {pin} {'rising' if rising else 'falling'} against PHI rising, {self.cell} at {self.corner.name}")
@@ -750,55 +763,54 @@ class Characterisation:
         what = f"{self.cell} at {self.corner.name}, {kind} of {pin} {'rising' if rising else 'falling'}"
         deck, points, sides = self.constraint_deck(pin, rising, kind, stem, grid, bounds)
         text = simulate(self.folder / stem, stem, deck)
-        found = {}
-        for words in re.findall(r"^BISECT (\d+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
+        trials, ends = {}, {}
+        for words in re.findall(r"^(TRIAL|SEARCH) (\d+) (\d+) (\d+) (.*?)\s*$", text, re.M):
+            point = tuple(int(word) for word in words[1:4])
             try:
-                found[tuple(int(word) for word in words[:3])] = [float(word) for word in words[3:]]
+                numbers = [float(word) for word in words[4].split()]
             except ValueError:
-                raise StaveError(f"{what}: cannot read the bisection line {' '.join(words)!r}; see {self.folder / stem}") from None
-        fallbacks = {}
-        for words in re.findall(r"^FALLBACK (\d+) (\d+) (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M):
-            try:
-                fallbacks[tuple(int(word) for word in words[:3])] = [float(word) for word in words[3:]]
-            except ValueError:
-                raise StaveError(f"{what}: cannot read the fallback line {' '.join(words)!r}; see {self.folder / stem}") from None
+                numbers = []
+            if not np.isfinite(numbers).all():
+                numbers = []
+            if words[0] == "TRIAL" and len(numbers) == 2 and numbers[1] in (0, 1):
+                trials.setdefault(point, []).append((numbers[0], bool(numbers[1])))
+            elif words[0] == "SEARCH" and len(numbers) == 4:
+                ends[point] = numbers
+            else:
+                raise StaveError(f"{what}: cannot read the line {' '.join(words)!r}; see {self.folder / stem}")
         values = np.full((len(sides), len(self.clock_slews), len(self.data_slews)), np.nan)
-        trials = 0
+        count = outside = 0
         for number, i, j, wide, forecasts in points:
-            if (number, i, j) not in found:
+            if (number, i, j) not in ends:
                 raise StaveError(f"{what}: no result at point {i}, {j}; see {self.folder / stem}")
-            value, last, passes, steps, fail, passing = found[number, i, j]
-            expected, rounding = wide, 1e-15
-            if forecasts:
-                forecast = bracket([sum(weight * values[number][point] for point, weight in weights.items())
-                                    for weights in forecasts], self.margin(i, j))
-                # ngspice prints six digits, so the forecast from the printed values is that close
-                rounding = 1e-14 + 1e-5 * max(sum(abs(weight * values[number][point]) for point, weight in weights.items())
-                                              for weights in forecasts)
-                if (number, i, j) in fallbacks:
-                    low, high, seen, tried = fallbacks.pop((number, i, j))
-                    if not np.allclose((low, high), forecast, rtol=0, atol=rounding) or seen not in (0, tried):
-                        raise StaveError(f"{what}: the fallback at point {i}, {j} left a bracket of {low * 1e12:.4g} to "
-                                         f"{high * 1e12:.4g} ps that saw {seen:g} passes in {tried:g} trials; see {self.folder / stem}")
-                    trials += tried
-                else:
-                    expected = forecast
-            if not np.allclose((fail, passing), expected, rtol=1e-5, atol=rounding):
-                raise StaveError(f"{what}: the bisection at point {i}, {j} searched {fail * 1e12:.4g} to {passing * 1e12:.4g} ps, "
-                                 f"not {expected[0] * 1e12:.4g} to {expected[1] * 1e12:.4g} ps; see {self.folder / stem}")
+            ramp, tried = self.ramp(i, j), trials.get((number, i, j), [])
             try:
-                values[number, i, j] = bisection_result(fail, passing, int(steps), value, int(passes))
-                resolved(fail, passing, int(steps), last, value)
+                if forecasts:
+                    terms = [[weight * values[number][point] for point, weight in weights.items()] for weights in forecasts]
+                    least, most = min(map(sum, terms)), max(map(sum, terms))
+                    step = resolution(least, most, ramp)
+                    # ngspice prints six digits, so the forecast from the printed values is that close
+                    rounding = 1e-14 + 1e-5 * max(abs(term) for term in itertools.chain(*terms, wide))
+                    fail, passing, moved = replay(tried, bracket([least, most], step), ramp, rounding, wide, step)
+                else:
+                    rounding = 1e-15 + 1e-5 * max(map(abs, wide))
+                    fail, passing, moved = replay(tried, wide, ramp, rounding)
+                logged = ends[number, i, j]
+                if not np.allclose(logged[:2], (passing, fail), rtol=1e-5, atol=rounding) \
+                        or logged[2:] != [sum(passed for _, passed in tried), len(tried)]:
+                    raise StaveError(f"the search ended at {logged[1] * 1e12:.4g} to {logged[0] * 1e12:.4g} ps after "
+                                     f"{logged[2]:g} passes in {logged[3]:g} trials, not {fail * 1e12:.4g} to "
+                                     f"{passing * 1e12:.4g} ps")
             except StaveError as error:
                 raise StaveError(f"{what}: at point {i}, {j}: {error}; see {self.folder / stem}") from None
-            trials += steps
-        if fallbacks:
-            raise StaveError(f"{what}: a fallback at a point that had no forecast; see {self.folder / stem}")
-        count = sum(1 for line in text.splitlines() if line.startswith("FALLBACK "))
-        self.searches.append((kind, pin, rising, len(points), count, trials))
-        if count:
-            print(f"{what}: {count} of {len(points)} points fell back to the wide bracket, "
-                  f"because a forecast bracket saw one outcome only", flush=True)
+            values[number, i, j] = passing
+            count += len(tried)
+            outside += moved
+        if set(trials) - set(ends):
+            raise StaveError(f"{what}: trials at a point that has no result; see {self.folder / stem}")
+        self.searches.append((kind, pin, rising, len(points), outside, count))
+        if outside:
+            print(f"{what}: the limit lay outside the forecast bracket at {outside} of {len(points)} points", flush=True)
         return values.max(axis=0)
 
     # capacitance, leakage and clock energy
@@ -953,34 +965,67 @@ def bracket(forecasts, margin):
     return min(forecasts) - margin, max(forecasts) + margin
 
 
-def resolution(low, high):
-    """The width at which a bisection between these ends stops: RESOLUTION, or a share of the least magnitude between them."""
+def resolution(low, high, ramp=0.0):
+    """The width at which a search between these ends stops: RESOLUTION, a share of the least magnitude between
+    them, or a share of the longer edge."""
     low, high = sorted((low, high))
-    return max(RESOLUTION, RESOLUTION_SHARE * abs(max(low, min(high, 0.0))))
+    return max(RESOLUTION, RESOLUTION_SHARE * abs(max(low, min(high, 0.0))), RESOLUTION_RAMP * ramp)
 
 
-def resolved(fail, passing, steps, low, high):
-    """A bisection that halved its bracket once a trial and stopped within the resolution of its last bracket."""
-    width = (passing - fail) / 2 ** steps
-    rounding = 1e-14 + 1e-5 * max(abs(fail), abs(passing))
-    if not abs((high - low) - width) <= rounding:
-        raise StaveError(f"the bisection ended {(high - low) * 1e12:.4g} ps wide, not {width * 1e12:.4g} ps after {steps} trials")
-    if not width <= resolution(low, high) + rounding:
-        raise StaveError(f"the bisection stopped {width * 1e12:.4g} ps wide, coarser than {resolution(low, high) * 1e12:.4g} ps")
+def replay(trials, start, ramp, rounding, wide=None, step=None):
+    """(failing, passing, whether the limit lay outside the start bracket) of a search, each logged (gap, passed)
+    trial re-derived from the start bracket.
 
+    A start from a forecast also names the wide bracket and the first step: a forecast bracket that saw one outcome
+    is left by steps that double, up to the end of the wide bracket, and the bracket found is halved again.
+    A trial where the search puts none, a missing trial and an undecided search are errors."""
+    queue, seen = list(trials), []
+    low, high = start
+    if not low < high:
+        raise StaveError("a search needs a failing end below its passing end")
 
-def bisection_result(fail, passing, steps, found, passes):
-    """The passing end of a bisection that saw both outcomes; anything else is an error."""
-    if not fail < passing or steps < 1:
-        raise StaveError("a bisection needs a failing end below its passing end and one step or more")
-    if passes == 0:
-        raise StaveError(f"no trial passed between {fail * 1e12:.4g} ps and {passing * 1e12:.4g} ps")
-    if passes == steps:
-        raise StaveError(f"every trial passed down to {fail * 1e12:.4g} ps, so the limit lies outside the search")
-    step = (passing - fail) / 2 ** steps
-    if not fail + step - 1e-15 <= found <= passing + 1e-15:
-        raise StaveError(f"the bisection ended at {found * 1e12:.4g} ps, outside its range")
-    return found
+    def take(gap):
+        if not queue:
+            raise StaveError(f"the search stopped before its trial at {gap * 1e12:.4g} ps")
+        logged, passed = queue.pop(0)
+        if not abs(logged - gap) <= rounding:
+            raise StaveError(f"a trial at {logged * 1e12:.4g} ps, where the search puts one at {gap * 1e12:.4g} ps")
+        seen.append(passed)
+        return logged, passed
+
+    def halve(low, high):
+        while True:
+            width, middle = resolution(low, high, ramp), (low + high) / 2
+            # within rounding of the resolution, ngspice may have gone either way
+            if high - low <= width - rounding or high - low <= width + rounding \
+                    and not (queue and abs(queue[0][0] - middle) <= rounding):
+                return low, high
+            gap, passed = take(middle)
+            low, high = (low, gap) if passed else (gap, high)
+
+    low, high = halve(low, high)
+    stepped = step is not None and len(set(seen)) == 1
+    if stepped:
+        up = not seen[0]
+        end = wide[1] if up else wide[0]
+        while True:
+            gap, passed = take(min(low + step, end) if up else max(high - step, end))
+            low, high = (low, gap) if passed else (gap, high)
+            if passed == up:
+                break
+            if abs(gap - end) <= rounding:
+                raise StaveError(f"every trial {'failed up' if up else 'passed down'} to {end * 1e12:.4g} ps, "
+                                 f"the end of the wide bracket, so the limit lies outside the search")
+            step *= 2
+        low, high = halve(low, high)
+    outside = stepped and (high > start[1] + rounding or low < start[0] - rounding)
+    if queue:
+        raise StaveError(f"{len(queue)} trials after the search had ended")
+    if True not in seen:
+        raise StaveError(f"no trial passed between {start[0] * 1e12:.4g} ps and {start[1] * 1e12:.4g} ps")
+    if False not in seen:
+        raise StaveError(f"every trial passed down to {low * 1e12:.4g} ps, so the limit lies outside the search")
+    return low, high, outside
 
 
 # jobs
@@ -1139,9 +1184,9 @@ def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BU
     for result in results:
         result.area, result.netlist = area, path
         liberty.write(result, Path(lib_folder) / result.corner.name / f"{cell}.lib")
-        points, fallbacks, trials = (sum(search[k] for search in result.searches) for k in (3, 4, 5))
+        points, outside, trials = (sum(search[k] for search in result.searches) for k in (3, 4, 5))
         print(f"{cell} at {result.corner.name}: {points} constraint points in {trials:g} trials, "
-              f"{fallbacks} of them fell back to the wide bracket")
+              f"{outside} of them outside their forecast bracket")
     chosen = verilog_result(results)
     if chosen:
         verilog.write(chosen, Path(verilog_folder) / f"{cell}.v")

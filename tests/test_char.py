@@ -159,27 +159,42 @@ def test_worst_of_nothing_fails():
         char.worst({})
 
 
-# bisection
+# search
 
-def test_bisection_accepts_a_limit_inside_its_range():
-    assert char.bisection_result(-1e-9, 1e-9, 10, 0.25e-9, 4) == 0.25e-9
+def halving(low, high, limit, ramp=0.0):
+    """The (gap, passed) trials of a search that halves its bracket down to the resolution."""
+    trials = []
+    while high - low > char.resolution(low, high, ramp):
+        gap = (low + high) / 2
+        trials.append((gap, gap >= limit))
+        low, high = (low, gap) if gap >= limit else (gap, high)
+    return trials
 
 
-@pytest.mark.parametrize("passes", [0, 10])
-def test_bisection_that_sees_one_outcome_only_fails(passes):
-    with pytest.raises(StaveError):
-        char.bisection_result(-1e-9, 1e-9, 10, 0.5e-9, passes)
+def test_search_finds_a_limit_inside_its_range():
+    fail, passing, stepped = char.replay(halving(-1e-9, 1e-9, 0.25e-9), (-1e-9, 1e-9), 0.0, 1e-15)
+    assert fail < 0.25e-9 <= passing
+    assert passing - fail <= char.resolution(fail, passing)
+    assert not stepped
 
 
-def test_bisection_result_outside_its_range_fails():
-    with pytest.raises(StaveError, match="outside"):
-        char.bisection_result(-1e-9, 1e-9, 10, 1.5e-9, 3)
+@pytest.mark.parametrize("limit, message", [(1.5e-9, "no trial passed"), (-1.5e-9, "every trial passed")])
+def test_search_that_sees_one_outcome_only_fails(limit, message):
+    with pytest.raises(StaveError, match=message):
+        char.replay(halving(-1e-9, 1e-9, limit), (-1e-9, 1e-9), 0.0, 1e-15)
+
+
+def test_search_with_a_trial_out_of_place_fails():
+    trials = halving(-1e-9, 1e-9, 0.25e-9)
+    trials[2] = (trials[2][0] + 1e-12, trials[2][1])
+    with pytest.raises(StaveError, match="where the search puts one"):
+        char.replay(trials, (-1e-9, 1e-9), 0.0, 1e-15)
 
 
 def test_setup_search_one_step_past_its_limit(schematic, tmp_path):
     work = small(schematic, tmp_path)
     found = work.constraint("A", True, "setup", grid=[(0, 0)])[0, 0]
-    step = char.resolution(found, found)
+    step = char.resolution(found, found, work.ramp(0, 0))
     inside = work.constraint("A", True, "setup", grid=[(0, 0)], bounds=(found - 1e-9, found + 1e-9))[0, 0]
     assert inside == pytest.approx(found, abs=2 * step)
     with pytest.raises(StaveError, match="every trial passed"):

@@ -204,28 +204,40 @@ def test_data_index_with_bad_ends_fails(monkeypatch, fastest, slowest):
         char.data_slews()
 
 
-# bisection bounds
+# search ends
 
-FAIL, PASSING, STEPS = -1e-9, 1e-9, 10
-STEP = (PASSING - FAIL) / 2 ** STEPS
-
-
-@pytest.mark.parametrize("found", [FAIL + STEP, PASSING, PASSING + 0.5e-15])
-def test_bisection_end_inside_its_range(found):
-    assert char.bisection_result(FAIL, PASSING, STEPS, found, 3) == found
+FAIL, PASSING = -1e-9, 1e-9
 
 
-@pytest.mark.parametrize("found", [FAIL + STEP - 2e-15, PASSING + 2e-15, math.nan], ids=["below", "above", "nan"])
-def test_bisection_end_just_past_its_range_fails(found):
-    with pytest.raises(StaveError, match="outside"):
-        char.bisection_result(FAIL, PASSING, STEPS, found, 3)
+def halving(limit, low=FAIL, high=PASSING):
+    trials = []
+    while high - low > char.resolution(low, high):
+        gap = (low + high) / 2
+        trials.append((gap, gap >= limit))
+        low, high = (low, gap) if gap >= limit else (gap, high)
+    return trials
 
 
-@pytest.mark.parametrize("passes", [1, STEPS - 1])
-def test_bisection_that_saw_both_outcomes(passes):
-    assert char.bisection_result(FAIL, PASSING, STEPS, 0.25e-9, passes) == 0.25e-9
+@pytest.mark.parametrize("limit", [FAIL + 0.1e-9, 0.25e-9, PASSING - 0.1e-9], ids=["near the failing end", "inside", "near the passing end"])
+def test_search_end_inside_its_range(limit):
+    fail, passing, _ = char.replay(halving(limit), (FAIL, PASSING), 0.0, 1e-15)
+    assert fail < limit <= passing
+    assert passing - fail <= char.resolution(fail, passing)
 
 
-def test_bisection_with_its_ends_swapped_fails():
+@pytest.mark.parametrize("limit", [FAIL, PASSING + 1e-12], ids=["below", "above"])
+def test_search_for_a_limit_just_past_its_range_fails(limit):
+    with pytest.raises(StaveError, match="every trial passed|no trial passed"):
+        char.replay(halving(limit), (FAIL, PASSING), 0.0, 1e-15)
+
+
+def test_search_with_a_nan_trial_fails():
+    trials = halving(0.25e-9)
+    trials[0] = (math.nan, trials[0][1])
+    with pytest.raises(StaveError, match="where the search puts one"):
+        char.replay(trials, (FAIL, PASSING), 0.0, 1e-15)
+
+
+def test_search_with_its_ends_swapped_fails():
     with pytest.raises(StaveError):
-        char.bisection_result(PASSING, FAIL, STEPS, 0.25e-9, 3)
+        char.replay(halving(0.25e-9), (PASSING, FAIL), 0.0, 1e-15)

@@ -9,6 +9,7 @@ from stave.corners import StaveError, corner
 CASES = Path(__file__).parent / "cases"
 TYP = corner("typ")
 GRID = [(0, 0), (0, 1)]
+LIMITS = {(0, 0): 40e-12, (0, 1): 42e-12}
 
 
 @pytest.fixture
@@ -16,112 +17,165 @@ def work(tmp_path):
     return char.Characterisation("boost_buf", TYP, CASES / "char_passive_boost_buf.spice", tmp_path)
 
 
-def bisect(fail, passing, limit):
-    """The echo of an ngspice search between two ends for a limit: hi, lo, passes, trials, fail, passing."""
-    low, high, passes, trials = fail, passing, 0, 0
-    while high - low > char.resolution(low, high):
-        gap = (low + high) / 2
-        trials += 1
-        if gap >= limit:
-            high, passes = gap, passes + 1
-        else:
-            low = gap
-    return high, low, passes, trials, fail, passing
+def searched(low, high, limit, ramp, wide=None, step=None):
+    """(trials, failing end, passing end) of the deck's search for a cell that passes from limit on."""
+    trials = []
+
+    def trial(gap):
+        trials.append((gap, gap >= limit))
+        return gap >= limit
+
+    def halve(low, high):
+        while high - low > char.resolution(low, high, ramp):
+            gap = (low + high) / 2
+            low, high = (low, gap) if trial(gap) else (gap, high)
+        return low, high
+
+    low, high = halve(low, high)
+    outcomes = {passed for _, passed in trials}
+    if step is not None and len(outcomes) == 1:
+        up = not outcomes.pop()
+        end = wide[1] if up else wide[0]
+        while True:
+            gap = min(low + step, end) if up else max(high - step, end)
+            passed = trial(gap)
+            low, high = (low, gap) if passed else (gap, high)
+            if passed == up or gap == end:
+                break
+            step *= 2
+        low, high = halve(low, high)
+    return trials, low, high
 
 
-def line(word, point, *values):
-    return " ".join([word, "0", *map(str, point), *(f"{value:.6e}" for value in values)])
+def lines(point, trials, low, high):
+    found = [f"TRIAL 0 {point[0]} {point[1]} {gap:.6e} {int(passed)}" for gap, passed in trials]
+    passes = sum(passed for _, passed in trials)
+    return found + [f"SEARCH 0 {point[0]} {point[1]} {high:.6e} {low:.6e} {passes} {len(trials)}"]
 
 
-def session(work, monkeypatch, lines):
-    monkeypatch.setattr(char, "simulate", lambda folder, stem, deck: "\n".join(["* log", *lines, ""]))
+def session(work, monkeypatch, text):
+    monkeypatch.setattr(char, "simulate", lambda folder, stem, deck: "\n".join(["* log", *text, ""]))
     return work.constraint("A", True, "setup", grid=GRID)
 
 
-LIMITS = {(0, 0): 40e-12, (0, 1): 47e-12}
-
-
-def wide_line(work, point, limit=None):
-    return line("BISECT", point, *bisect(*work.wide_bracket("setup", *point), LIMITS[point] if limit is None else limit))
+def wide_search(work, limit=LIMITS[0, 0]):
+    return searched(*work.wide_bracket("setup", 0, 0), limit, work.ramp(0, 0))
 
 
 def first_value(work):
-    return float(wide_line(work, (0, 0)).split()[4])
+    _, _, high = wide_search(work)
+    return float(f"{high:.6e}")
 
 
-def forecast_bracket(work):
-    return char.bracket([first_value(work)], work.margin(0, 1))
+def forecast_search(work, limit=LIMITS[0, 1]):
+    value, ramp = first_value(work), work.ramp(0, 1)
+    step = char.resolution(value, value, ramp)
+    return searched(value - step, value + step, limit, ramp, work.wide_bracket("setup", 0, 1), step)
 
 
 def test_forecast_point_searches_around_its_neighbour(work, monkeypatch):
-    echo = bisect(*forecast_bracket(work), LIMITS[0, 1])
-    found = session(work, monkeypatch, [wide_line(work, (0, 0)), line("BISECT", (0, 1), *echo)])
-    assert found[0, 1] == pytest.approx(echo[0], rel=1e-5, abs=0)
-    assert LIMITS[0, 1] <= found[0, 1] <= LIMITS[0, 1] + char.RESOLUTION
-    first = bisect(*work.wide_bracket("setup", 0, 0), LIMITS[0, 0])
-    assert work.searches == [("setup", "A", True, 2, 0, first[3] + echo[3])]
+    first, second = wide_search(work), forecast_search(work)
+    found = session(work, monkeypatch, lines((0, 0), *first) + lines((0, 1), *second))
+    assert found[0, 1] == pytest.approx(second[2], rel=1e-5, abs=0)
+    assert LIMITS[0, 1] <= found[0, 1] <= LIMITS[0, 1] + char.resolution(found[0, 1], found[0, 1], work.ramp(0, 1))
+    assert work.searches == [("setup", "A", True, 2, 0, len(first[0]) + len(second[0]))]
 
 
-def test_fallback_is_counted_and_printed(work, monkeypatch, capsys):
-    fail, passing = forecast_bracket(work)
-    narrow = bisect(fail, passing, passing + 1e-9)
-    assert narrow[2] == 0
-    session(work, monkeypatch, [wide_line(work, (0, 0)), line("FALLBACK", (0, 1), fail, passing, 0, narrow[3]),
-                                wide_line(work, (0, 1), passing + 1e-9)])
+@pytest.mark.parametrize("shift", [-150e-12, 300e-12], ids=["down", "up"])
+def test_limit_outside_the_forecast_bracket_is_counted_and_printed(work, monkeypatch, capsys, shift):
+    limit = LIMITS[0, 1] + shift
+    second = forecast_search(work, limit)
+    found = session(work, monkeypatch, lines((0, 0), *wide_search(work)) + lines((0, 1), *second))
+    assert limit <= found[0, 1] <= limit + char.resolution(found[0, 1], found[0, 1], work.ramp(0, 1))
     assert work.searches[0][4] == 1
-    assert "1 of 2 points fell back to the wide bracket" in capsys.readouterr().out
+    assert "outside the forecast bracket at 1 of 2 points" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("passes", [1, 4])
-def test_fallback_from_a_bracket_that_saw_both_outcomes_fails(work, monkeypatch, passes):
-    fail, passing = forecast_bracket(work)
-    with pytest.raises(StaveError, match="fallback"):
-        session(work, monkeypatch, [wide_line(work, (0, 0)), line("FALLBACK", (0, 1), fail, passing, passes, 5),
-                                    wide_line(work, (0, 1))])
-
-
-def test_fallback_at_a_point_with_no_forecast_fails(work, monkeypatch):
-    fail, passing = work.wide_bracket("setup", 0, 0)
-    with pytest.raises(StaveError, match="fallback"):
-        session(work, monkeypatch, [line("FALLBACK", (0, 0), fail, passing, 0, 5), wide_line(work, (0, 0)),
-                                    line("BISECT", (0, 1), *bisect(*forecast_bracket(work), LIMITS[0, 1]))])
+@pytest.mark.parametrize("limit, message", [(-5e-9, "passed down"), (5e-9, "failed up")])
+def test_step_to_the_end_of_the_wide_bracket_with_one_outcome_fails(work, monkeypatch, limit, message):
+    second = forecast_search(work, limit)
+    with pytest.raises(StaveError, match=message):
+        session(work, monkeypatch, lines((0, 0), *wide_search(work)) + lines((0, 1), *second))
 
 
 @pytest.mark.parametrize("shift", [-0.5e-12, 0.5e-12])
-def test_bracket_other_than_the_forecast_fails(work, monkeypatch, shift):
-    fail, passing = forecast_bracket(work)
-    with pytest.raises(StaveError, match="searched"):
-        session(work, monkeypatch, [wide_line(work, (0, 0)),
-                                    line("BISECT", (0, 1), *bisect(fail + shift, passing + shift, LIMITS[0, 1]))])
+def test_trial_other_than_the_forecast_bracket_fails(work, monkeypatch, shift):
+    trials, low, high = forecast_search(work)
+    moved = [(gap + shift, passed) for gap, passed in trials]
+    with pytest.raises(StaveError, match="where the search puts one"):
+        session(work, monkeypatch, lines((0, 0), *wide_search(work)) + lines((0, 1), moved, low + shift, high + shift))
 
 
-@pytest.mark.parametrize("change", [-1, 1])
-def test_wrong_number_of_trials_fails(work, monkeypatch, change):
-    high, low, passes, trials, fail, passing = bisect(*work.wide_bracket("setup", 0, 0), LIMITS[0, 0])
-    with pytest.raises(StaveError, match="wide"):
-        session(work, monkeypatch, [line("BISECT", (0, 0), high, low, passes, trials + change, fail, passing)])
+def test_missing_last_trial_fails(work, monkeypatch):
+    trials, low, high = wide_search(work)
+    with pytest.raises(StaveError, match="stopped before"):
+        session(work, monkeypatch, lines((0, 0), trials[:-1], low, high))
+
+
+def test_extra_trial_fails(work, monkeypatch):
+    trials, low, high = wide_search(work)
+    extra = trials + [((low + high) / 2, True)]
+    with pytest.raises(StaveError, match="after the search had ended"):
+        session(work, monkeypatch, lines((0, 0), extra, low, high))
+
+
+def test_result_that_disagrees_with_its_trials_fails(work, monkeypatch):
+    trials, low, high = wide_search(work)
+    with pytest.raises(StaveError, match="the search ended"):
+        session(work, monkeypatch, lines((0, 0), trials, low, high + 1e-12))
 
 
 def test_missing_point_fails(work, monkeypatch):
     with pytest.raises(StaveError, match="no result at point 0, 1"):
-        session(work, monkeypatch, [wide_line(work, (0, 0))])
+        session(work, monkeypatch, lines((0, 0), *wide_search(work)))
 
 
-def test_garbled_result_fails(work, monkeypatch):
-    garbled = wide_line(work, (0, 0)).replace("e-", "x-", 1)
+def test_trials_at_a_point_with_no_result_fails(work, monkeypatch):
+    first, second = wide_search(work), forecast_search(work)
+    stray = ["TRIAL 0 1 1 1.000000e-11 1"]
+    with pytest.raises(StaveError, match="no result"):
+        session(work, monkeypatch, lines((0, 0), *first) + lines((0, 1), *second) + stray)
+
+
+@pytest.mark.parametrize("change", [lambda line: line.replace("e-", "x-", 1), lambda line: line[:-1] + "2",
+                                    lambda line: " ".join([*line.split()[:4], "nan", line.split()[5]])],
+                         ids=["gap", "verdict", "nan"])
+def test_garbled_trial_fails(work, monkeypatch, change):
+    text = lines((0, 0), *wide_search(work))
+    text[0] = change(text[0])
     with pytest.raises(StaveError, match="cannot read"):
-        session(work, monkeypatch, [garbled])
+        session(work, monkeypatch, text)
 
 
 def test_undecided_wide_search_fails(work, monkeypatch):
-    fail, passing = work.wide_bracket("setup", 0, 0)
-    echo = bisect(fail, passing, fail - 1e-9)
-    assert echo[2] == echo[3]
+    fail, _ = work.wide_bracket("setup", 0, 0)
+    trials, low, high = wide_search(work, fail - 1e-9)
+    assert all(passed for _, passed in trials)
     with pytest.raises(StaveError, match="every trial passed"):
-        session(work, monkeypatch, [line("BISECT", (0, 0), *echo)])
+        session(work, monkeypatch, lines((0, 0), trials, low, high))
 
 
-# brackets, steps and forecasts
+# the search on its own
+
+@pytest.mark.parametrize("trials, ends", [([(0.0, False), (2e-12, True)], (0.0, 2e-12)),
+                                          ([(0.0, False), (2e-12, True), (1e-12, False)], (1e-12, 2e-12))],
+                         ids=["stops", "goes on"])
+def test_search_within_rounding_of_its_resolution_may_stop_or_go_on(trials, ends):
+    fail, passing, stepped = char.replay(trials, (-4e-12, 4e-12), 0.0, 1e-15)
+    assert (fail, passing, stepped) == (*ends, False)
+
+
+def test_search_that_stops_just_short_of_its_resolution_fails():
+    with pytest.raises(StaveError, match="stopped before"):
+        char.replay([(0.0, False), (2.01e-12, True)], (-4.02e-12, 4.02e-12), 0.0, 1e-15)
+
+
+def test_search_without_a_failing_end_below_its_passing_end_fails():
+    with pytest.raises(StaveError, match="failing end below"):
+        char.replay([], (4e-12, -4e-12), 0.0, 1e-15)
+
+
+# brackets, resolution and forecasts
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 1, 2), (2, 3, 1)])
 def test_bracket_spans_the_least_and_greatest_forecast(order):
@@ -144,21 +198,20 @@ def test_greatest_and_least_expressions(terms):
     assert eval(char.smallest(names), scope) == pytest.approx(1e-12, rel=0, abs=1e-20)
 
 
-@pytest.mark.parametrize("low, high, width", [(-1e-9, 1e-9, 2e-12), (100e-12, 200e-12, 5e-12), (-1e-9, 0.0, 2e-12),
-                                             (-300e-12, -200e-12, 10e-12), (10e-12, 30e-12, 2e-12)])
-def test_resolution_is_two_ps_or_five_percent_of_the_least_magnitude(low, high, width):
-    assert char.resolution(low, high) == pytest.approx(width, rel=1e-9, abs=0)
-    assert char.resolution(high, low) == pytest.approx(width, rel=1e-9, abs=0)
+@pytest.mark.parametrize("low, high, ramp, width", [
+    (-1e-9, 1e-9, 0.0, 2e-12), (100e-12, 200e-12, 0.0, 5e-12), (-1e-9, 0.0, 0.0, 2e-12), (-300e-12, -200e-12, 0.0, 10e-12),
+    (10e-12, 30e-12, 0.0, 2e-12), (39e-12, 50e-12, 0.0, 2e-12), (41e-12, 50e-12, 0.0, 2.05e-12),
+    (-1e-9, 1e-9, 190e-12, 2e-12), (-1e-9, 1e-9, 210e-12, 2.1e-12), (100e-12, 200e-12, 600e-12, 6e-12)])
+def test_resolution_is_two_ps_five_percent_of_the_least_magnitude_or_one_percent_of_the_edge(low, high, ramp, width):
+    assert char.resolution(low, high, ramp) == pytest.approx(width, rel=1e-9, abs=0)
+    assert char.resolution(high, low, ramp) == pytest.approx(width, rel=1e-9, abs=0)
 
 
-def test_search_that_stopped_at_its_resolution():
-    char.resolved(0.0, 16e-12, 3, 8e-12, 10e-12)
-
-
-@pytest.mark.parametrize("steps, low, high", [(2, 8e-12, 12e-12), (3, 8e-12, 9e-12)], ids=["coarser", "width not halved"])
-def test_search_past_its_resolution_fails(steps, low, high):
-    with pytest.raises(StaveError):
-        char.resolved(0.0, 16e-12, steps, low, high)
+def test_point_ramp_is_the_longer_edge(work):
+    clock, data = work.shape.ramp(work.clock_slews[0]), work.shape.ramp(work.data_slews[4])
+    assert clock < data
+    assert work.ramp(0, 4) == data
+    assert work.ramp(0, 0) == max(clock, work.shape.ramp(work.data_slews[0]))
 
 
 def test_forecasts_are_exact_for_a_limit_linear_in_both_ramps(work):
