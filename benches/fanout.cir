@@ -31,6 +31,7 @@ xdrv_b pb pb_n ib ib_n phib phi vddp vssp vdd 0 boost_buf
 
 * gates under test
 xbuf ibuf ibuf_n ybuf ybuf_n phi phib vddp vssp vdd 0 boost_buf
+xbuf2 ibuf ibuf_n ybuf2 ybuf2_n phi phib vddp vssp vdd 0 boost_buf_2
 xpp ia ia_n ib ib_n ypp ypp_n phi phib vddp vssp vdd 0 boost_pp
 
 * fo4 load on phase B
@@ -39,6 +40,10 @@ xlbuf1 ybuf ybuf_n lbuf1 lbuf1_n phib phi vddp vssp vdd 0 boost_buf
 xlbuf2 ybuf ybuf_n lbuf2 lbuf2_n phib phi vddp vssp vdd 0 boost_buf
 xlbuf3 ybuf ybuf_n lbuf3 lbuf3_n phib phi vddp vssp vdd 0 boost_buf
 xlbuf4 ybuf ybuf_n lbuf4 lbuf4_n phib phi vddp vssp vdd 0 boost_buf
+xlbuf2_1 ybuf2 ybuf2_n lbuf2_1 lbuf2_1_n phib phi vddp vssp vdd 0 boost_buf_2
+xlbuf2_2 ybuf2 ybuf2_n lbuf2_2 lbuf2_2_n phib phi vddp vssp vdd 0 boost_buf_2
+xlbuf2_3 ybuf2 ybuf2_n lbuf2_3 lbuf2_3_n phib phi vddp vssp vdd 0 boost_buf_2
+xlbuf2_4 ybuf2 ybuf2_n lbuf2_4 lbuf2_4_n phib phi vddp vssp vdd 0 boost_buf_2
 bhold hold 0 v = max(v(phi), v(vddp))
 bhold_n hold_n 0 v = min(v(phib), v(vssp))
 xlpp1 ypp ypp_n hold hold_n lpp1 lpp1_n phib phi vddp vssp vdd 0 boost_pp

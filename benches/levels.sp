@@ -1,4 +1,4 @@
-evaluated output levels of boost_buf and boost_pp while phi is low
+evaluated output levels of boost_buf, boost_buf_2 and boost_pp while phi is low
 .param vdd=1.2 vth=0.4532
 .csparam vphi={vdd}
 vphi phi 0 0
@@ -12,6 +12,8 @@ vlow low 0 0
 * every pull-down network conducting once: boost_pp's series network with a and b high
 xbuf high low ybuf ybuf_n phi phib vddp vssp vdd 0 boost_buf
 xbufn low high zbuf zbuf_n phi phib vddp vssp vdd 0 boost_buf
+xbuf2 high low ybuf2 ybuf2_n phi phib vddp vssp vdd 0 boost_buf_2
+xbuf2n low high zbuf2 zbuf2_n phi phib vddp vssp vdd 0 boost_buf_2
 xpp high low high low ypp ypp_n phi phib vddp vssp vdd 0 boost_pp
 xppn high low low high zpp zpp_n phi phib vddp vssp vdd 0 boost_pp
 
@@ -19,10 +21,14 @@ xppn high low low high zpp zpp_n phi phib vddp vssp vdd 0 boost_pp
 op
 let buf_low = max(v(ybuf_n), v(zbuf)) / vphi
 let buf_high = min(v(ybuf), v(zbuf_n)) / vphi
+let buf2_low = max(v(ybuf2_n), v(zbuf2)) / vphi
+let buf2_high = min(v(ybuf2), v(zbuf2_n)) / vphi
 let pp_low = max(v(ypp_n), v(zpp)) / vphi
 let pp_high = min(v(ypp), v(zpp_n)) / vphi
 echo "buf_low = $&buf_low"
 echo "buf_high = $&buf_high"
+echo "buf2_low = $&buf2_low"
+echo "buf2_high = $&buf2_high"
 echo "pp_low = $&pp_low"
 echo "pp_high = $&pp_high"
 .endc

@@ -1,4 +1,4 @@
-evaluation time of boost_buf and boost_pp against the footer window, fo4 load
+evaluation time of boost_buf, boost_buf_2 and boost_pp against the footer window, fo4 load
 .param vdd=1.2 vth=0.4532 fclk=350meg share=0.5
 .include fanout.cir
 .csparam period={1 / fclk}
@@ -34,6 +34,8 @@ echo "window_ps = $&window_ps"
 let threshold = share * swing
 let buf_rising = v(ybuf) - v(ybuf_n)
 let buf_falling = v(ybuf_n) - v(ybuf)
+let buf2_rising = v(ybuf2) - v(ybuf2_n)
+let buf2_falling = v(ybuf2_n) - v(ybuf2)
 let pp_rising = v(ypp) - v(ypp_n)
 let pp_falling = v(ypp_n) - v(ypp)
 let k = 3
@@ -59,6 +61,15 @@ while k < 14
     let buf_eval = (bufdone - start) / window
     echo "buf_eval_ps = $&buf_eval_ps"
     echo "buf_eval = $&buf_eval"
+    if bufnew gt 0.5
+      meas tran buf2done when buf2_rising=$&threshold rise=1 td=$&start
+    else
+      meas tran buf2done when buf2_falling=$&threshold rise=1 td=$&start
+    end
+    let buf2_eval_ps = (buf2done - start) * 1e12
+    let buf2_eval = (buf2done - start) / window
+    echo "buf2_eval_ps = $&buf2_eval_ps"
+    echo "buf2_eval = $&buf2_eval"
   end
   if ppnew ne ppold
     if ppnew gt 0.5

@@ -10,8 +10,8 @@ from .corners import ROOT, StaveError, corner_list, model_lines, thresholds
 
 BENCHES = ROOT / "benches"
 LIMITS_FILE = ROOT / "signoff" / "stave.limits.toml"
-CELLS = ("boost_buf", "boost_pp")
-PREFIXES = {"boost_buf": "buf", "boost_pp": "pp"}
+CELLS = ("boost_buf", "boost_buf_2", "boost_pp")
+PREFIXES = {"boost_buf": "buf", "boost_buf_2": "buf2", "boost_pp": "pp"}
 
 FAILED_MEASURE = re.compile(r"^\s*(Error: measure\b|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I)
 FAILED_NAME = re.compile(r"(?i)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!")
@@ -130,6 +130,12 @@ def limits(path=LIMITS_FILE):
     return found
 
 
+def owner(measure):
+    """The prefix of the cell that a measure belongs to, the longest that fits (buf2 before buf)."""
+    fitting = [prefix for prefix in PREFIXES.values() if measure.startswith(prefix)]
+    return max(fitting, key=len) if fitting else None
+
+
 def verdicts(found, failed, rows):
     """{cell: (holds, worst margin)} for the rows of one bench; a missing figure or a failed measure never holds."""
     result = {}
@@ -137,8 +143,8 @@ def verdicts(found, failed, rows):
         values = found.get(figure, [])
         margins = [margin for value in values for margin in
                    ([value - low] if low is not None else []) + ([high - value] if high is not None else [])]
-        owners = [[prefix for prefix in PREFIXES.values() if measure.startswith(prefix)] for measure in failed]
-        broken = not values or any(not owner or owner == [PREFIXES.get(cell)] for owner in owners)
+        owners = [owner(measure) for measure in failed]
+        broken = not values or any(found_owner is None or found_owner == PREFIXES.get(cell) for found_owner in owners)
         worst = min(margins) if margins and not broken else -math.inf
         holds, before = result.get(cell, (True, math.inf))
         result[cell] = (holds and worst >= 0, min(before, worst))

@@ -23,9 +23,9 @@ LOADS = (1e-15, 2.5e-15, 5e-15, 10e-15, 20e-15)
 CLOCK_RATES = (1.5e9, 0.1e9)
 # data edges between 45 % and 55 % of Vphi: the fastest is a kit flip-flop output at 1 fF (20-80 % in
 # sg13g2_dfrbpq_1 Q, typ, 14.5 ps, times 10/60 for a ramp); the slowest is a Boost output moved by PHI
-# (PHI to Y_N of boost_pp at slow, 20 fF, PHI at 1.5 GHz)
+# (boost_buf at slow, 20 fF, on the slowest PHI edge: 334 ps in the tables of the floor sizing)
 FASTEST_DATA_SLEW = 2.4e-12
-SLOWEST_DATA_SLEW = 0.46e-9
+SLOWEST_DATA_SLEW = 0.34e-9
 QUICK_SLEW = 50e-12
 # a constraint search stops when its failing and passing trials lie 2 ps, 5 % of the smaller magnitude or 1 % of
 # the longer edge apart. signoff's arcs check wants the cell to fail short of the value by 30 % of it, 10 % of the

@@ -50,9 +50,11 @@ class Tap:
 
 GATES = {
     "boost_buf": Gate("boost_buf", "A", ("A",), "A", "A_N", tree_width=1.0, footer_width=2.6,
-                      header_width=0.5, boost_n_width=0.6),
+                      header_width=0.8, boost_p_width=1.5, boost_n_width=1.2),
+    "boost_buf_2": Gate("boost_buf_2", "A", ("A",), "A", "A_N", tree_width=2.4, footer_width=12.0,
+                        header_width=1.6, boost_p_width=5.0, boost_n_width=4.0),
     "boost_pp": Gate("boost_pp", "A & B", ("A", "B"), series("A", "B"), parallel("A_N", "B_N"),
-                     tree_width=1.0, footer_width=4.8),
+                     tree_width=2.2, footer_width=12.0, header_width=1.1, boost_p_width=3.0, boost_n_width=2.2),
 }
 TAPS = {"slice_tap": Tap("slice_tap")}
 CELLS = {**GATES, **TAPS}

@@ -43,9 +43,15 @@ def rails_command(arguments):
 
 
 def cell_command(arguments):
-    known_cell(arguments.cell)
+    spec = known_cell(arguments.cell)
     chosen = corner(arguments.corner) if arguments.corner else None
     from . import build
+    if arguments.search:
+        if not isinstance(spec, circuits.Gate):
+            raise StaveError(f"{arguments.cell} is no Boost gate and has nothing to search")
+        from . import layout
+        choice = layout.record(arguments.cell)
+        print(f"{arguments.cell}: recorded a drawing {choice.width:g} um wide in {layout.DRAWINGS.relative_to(ROOT)}")
     build.cell(arguments.cell, chosen)
 
 
@@ -72,6 +78,7 @@ def parser():
     cell = commands.add_parser("cell", help="schematic, slice layout, LEF and extracted netlist of one cell")
     cell.add_argument("cell")
     cell.add_argument("--corner", help="also print the swing bench's boost-phase levels at this corner")
+    cell.add_argument("--search", action="store_true", help="search every arrangement for the narrowest drawing and record it")
     cell.set_defaults(run=cell_command)
 
     char = commands.add_parser("char", help="characterise one cell on its extracted netlist")

@@ -64,6 +64,17 @@ def table(kind, template, values, scale, indent):
     return lines
 
 
+def latch_data(spec):
+    """The gate's function with each input X read as (X & !X_N).
+
+    Both rails then take part in the latch's data, so that a timer stops the complement's arcs at the
+    closed latch as it does the true input's. With legal inputs the value is the function's.
+    """
+    inputs = set(spec.inputs)
+    return re.sub(r"[A-Za-z_]\w*", lambda match: f"({match[0]} & !{match[0]}_N)" if match[0] in inputs else match[0],
+                  spec.function)
+
+
 def header(name, corner, levels, netlist, clock_slews, data_slews, loads):
     vphi = corner.vphi
     lower, middle, upper = (round(100 * share) for share in (LOWER, MIDDLE, UPPER))
@@ -170,7 +181,7 @@ def write(result, path):
     for phi, stored, inputs, value in result.leakage:
         lines += ["    leakage_power () {", f'      when : "{when_text(phi, inputs, stored if phi else None)}";',
                   f"      value : {value * 1e9:.6g};", "    }"]
-    lines += ["    latch (IQ, IQN) {", '      enable : "!PHI & PHI_B";', f'      data_in : "{spec.function}";', "    }"]
+    lines += ["    latch (IQ, IQN) {", '      enable : "!PHI & PHI_B";', f'      data_in : "{latch_data(spec)}";', "    }"]
 
     # inputs
     for name in spec.ports:

@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -292,3 +293,29 @@ def test_edge_failure_names_the_arc_and_point(tmp_path):
     waves = char.Waves(times, {"Y": np.full_like(times, 0.4)}, {})
     with pytest.raises(StaveError, match="A to Y rising at slew 1 and load 2 .*never crosses"):
         work.edge(waves, "Y", 1, 0.2e-9, 0.0, 1e-9, "A", (0, 1))
+
+
+# latch data
+
+@pytest.mark.parametrize("name", sorted(circuits.GATES))
+def test_latch_data_is_the_function_on_legal_inputs(name):
+    from stave import liberty
+    gate = circuits.GATES[name]
+    data = liberty.latch_data(gate)
+    for values in itertools.product((0, 1), repeat=len(gate.inputs)):
+        levels = dict(zip(gate.inputs, values))
+        both = levels | {f"{pin}_N": 1 - level for pin, level in levels.items()}
+        assert char.evaluate(data, both) == char.evaluate(gate.function, levels)
+
+
+@pytest.mark.parametrize("name", sorted(circuits.GATES))
+def test_latch_data_reads_each_complement(name):
+    # X and X_N both high read as X low, so the complement is part of the data
+    from stave import liberty
+    gate = circuits.GATES[name]
+    data = liberty.latch_data(gate)
+    for pin in gate.inputs:
+        for values in itertools.product((0, 1), repeat=len(gate.inputs)):
+            levels = dict(zip(gate.inputs, values)) | {pin: 1}
+            both = levels | {f"{port}_N": 1 - level for port, level in levels.items()} | {f"{pin}_N": 1}
+            assert char.evaluate(data, both) == char.evaluate(gate.function, levels | {pin: 0})

@@ -75,9 +75,6 @@ def test_clock_point_against_a_plain_transient(schematic, tmp_path, index):
     assert energy == pytest.approx(expected[2], rel=0.03, abs=0.02e-15)
 
 
-# at 1 fF the energy is a small difference of two large terms, and the coarse output sampling of the
-# characterisation run leaves about 1 % of the delivered energy out, which is a factor of 1.9 here
-@pytest.mark.xfail(strict=True, reason="listed miss: clock energy at the lightest load is 0.0081 fJ against 0.0151 fJ")
 def test_clock_energy_at_the_lightest_load_within_ten_percent(schematic, tmp_path):
     (_, _, energy), expected = measured(schematic, tmp_path, 0)
     assert energy == pytest.approx(expected[2], rel=0.1, abs=0)

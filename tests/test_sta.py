@@ -55,8 +55,6 @@ def test_no_direct_path_fails_at_the_floor(floor):
     assert not failing, f"{corner_name}: {failing}"
 
 
-@pytest.mark.xfail(strict=True, reason="open/sta:complement_data: A_N and B_N are not latch data in Liberty, so "
-                                       "OpenSTA times them through a closed stage")
 def test_no_path_runs_through_a_stage(floor):
     _, timing = floor
     assert not timing.through

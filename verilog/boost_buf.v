@@ -14,13 +14,13 @@ module boost_buf (A, A_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.3251, 0.2585);
-    (A => Y) = (0.0459, 0.2301);
-    (A_N => Y) = (0.0459, 0.2301);
-    (negedge PHI => (Y_N +: A)) = (0.3089, 0.2443);
-    (A => Y_N) = (0.0140, 0.2146);
-    (A_N => Y_N) = (0.0140, 0.2146);
-    $setuphold(posedge PHI, A, 0.1191, -0.0117);
-    $setuphold(posedge PHI, A_N, 0.1191, -0.0117);
+    (negedge PHI => (Y +: A)) = (0.2212, 0.2739);
+    (A => Y) = (0.0738, 0.1831);
+    (A_N => Y) = (0.0738, 0.1831);
+    (negedge PHI => (Y_N +: A)) = (0.2186, 0.2647);
+    (A => Y_N) = (0.0645, 0.1764);
+    (A_N => Y_N) = (0.0645, 0.1764);
+    $setuphold(posedge PHI, A, 0.1360, -0.0779);
+    $setuphold(posedge PHI, A_N, 0.1360, -0.0779);
   endspecify
 endmodule

@@ -14,19 +14,19 @@ module boost_pp (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.4064, 0.2186);
-    (A => Y) = (0.1193, 0.2041);
-    (A_N => Y) = (0.1193, 0.2041);
-    (B => Y) = (0.1122, 0.2033);
-    (B_N => Y) = (0.1122, 0.2033);
-    (negedge PHI => (Y_N +: A)) = (0.4098, 0.3312);
-    (A => Y_N) = (0.0325, 0.2945);
-    (A_N => Y_N) = (0.0325, 0.2945);
-    (B => Y_N) = (0.0660, 0.3134);
-    (B_N => Y_N) = (0.0660, 0.3134);
-    $setuphold(posedge PHI, A, 0.0671, 0.0010);
-    $setuphold(posedge PHI, A_N, 0.0671, 0.0010);
-    $setuphold(posedge PHI, B, 0.1077, -0.0190);
-    $setuphold(posedge PHI, B_N, 0.1077, -0.0190);
+    (negedge PHI => (Y +: A)) = (0.2319, 0.1540);
+    (A => Y) = (0.1160, 0.0772);
+    (A_N => Y) = (0.1160, 0.0772);
+    (B => Y) = (0.1141, 0.0758);
+    (B_N => Y) = (0.1141, 0.0758);
+    (negedge PHI => (Y_N +: A)) = (0.2771, 0.2678);
+    (A => Y_N) = (0.0928, 0.1811);
+    (A_N => Y_N) = (0.0928, 0.1811);
+    (B => Y_N) = (0.1173, 0.1951);
+    (B_N => Y_N) = (0.1173, 0.1951);
+    $setuphold(posedge PHI, A, 0.1199, 0.0417);
+    $setuphold(posedge PHI, A_N, 0.1199, 0.0417);
+    $setuphold(posedge PHI, B, 0.1253, 0.0447);
+    $setuphold(posedge PHI, B_N, 0.1253, 0.0447);
   endspecify
 endmodule
