@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the request and the plan. Each
 finding below was shown with a failing case. Findings DR-1 to DR-14 come from the first review; DR-15 to
 DR-18 come from a second reading of the plan and the specification, in which nothing was simulated, and
-each was then checked here by the shortest run that shows it. A finding whose part is not built yet
+each was then checked here by the shortest run that shows it. DR-19 to DR-23 come from the review of the
+frequency-floor change, and the cases of the speed study follow the table. A finding whose part is not built yet
 names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
@@ -96,8 +97,10 @@ names the row of ``signoff/pending`` that holds it.
    * - DR-13
      - A gm-max cross-check of Vth reads about 21 % above the constant-current figure.
      - low
-     - The cross-check is an operating point at the measured Vth, which must give 100 nA x W/L within
-       2 %. The gm-max figure is printed for information.
+     - Superseded by the frequency-floor change, which takes Vth by extrapolation from the gm peak. The
+       cross-check is now a second simulation of that definition: the tangent through two operating
+       points 5 mV either side of the peak meets zero current within 3 mV of the measured Vth. The
+       constant-current figure is printed for information.
      - ``stave rails``; ``tests/test_rails.py``.
    * - DR-14
      - A DCVSL-style tree shared between Y and Y_N joins the outputs during the boost phase.
@@ -133,3 +136,78 @@ names the row of ``signoff/pending`` that holds it.
      - medium
      - ``stave tile`` writes a Liberty file per corner for the array.
      - ``array4:liberty`` (pending).
+   * - DR-19
+     - The fastest sizes break the latch model. With a 0.8 um header on the new rails the evaluated low
+       output while PHI is low was 0.51 (boost_pp), 0.60 (boost_maj3) and 0.66 (bridge boost_xor3) of
+       Vphi, above the levels rows, while the chains still worked.
+     - high
+     - The levels rows bound the sizing, and the header grows only as far as they allow. A gate that
+       cannot hold both the floor and its levels rows stays pending with both figures.
+     - The levels rows and the chain rows of boost_buf, boost_buf_2 and boost_pp at both corners. The
+       headers are at half the tree or less (0.8 on 1.0, 1.6 on 2.4, 1.1 on 2.2 um), which holds the
+       extracted low levels at 0.395, 0.360 and 0.390 of Vphi at typ.
+   * - DR-20
+     - The chain bench had no budget: every input at two corners with floor, stretch and mismatch runs
+       came to some 35 core-minutes on top of a nearly full budget.
+     - high
+     - CI runs each gate's worst input at the floor, with and without fixed offsets. The every-input run
+       and the highest frequency are run once by ``python -m stave.chain`` and recorded in
+       ``doc/cells.rst``.
+     - The chain benches in ``signoff/stave.toml`` and their line in the README's budget table.
+   * - DR-21
+     - FO2 is not the array's load. Each b operand drives the B inputs of four boost_pp over four bit
+       pitches, so a gate could pass its bench and fail on its array net.
+     - medium
+     - The chain bench loads each gate with its heaviest array net, and a gate that cannot drive its net
+       gets a drive variant with a larger boost stage.
+     - The chain rows. boost_buf, sized for one boost_pp input and one bit pitch, reaches 1,250 MHz
+       (typ) and 800 MHz (slow) there in schematic but only 800 and 500 MHz on the b net, so the b
+       operand is driven by boost_buf_2, which holds the floor on that net with offsets.
+   * - DR-22
+     - The boost stage of the deepest gates resolves a differential of about 70 mV while the mismatch of
+       the top tree device and the boost pair gives about 20 mV (1 sigma), and samples at typ cannot
+       show a 3 sigma margin.
+     - medium
+     - Fixed 4 sigma offsets on the top tree device and the boost pair, against each decision, at both
+       corners.
+     - The offset rows of every gate built. boost_buf with a 1.0/0.8 um boost stage held the floor
+       without offsets but not with them (0.887 of Vphi at slow, extracted), and holds it with a
+       1.5/1.2 um boost stage (0.971).
+   * - DR-23
+     - Held to the levels rows, the bridge boost_xor3 reached 600/350 MHz in schematic, below the floor,
+       so every full adder would set the array below the static multiplier.
+     - high
+     - The array's sum is two boost_xor2 stages, and boost_xor3 stays a library cell at the frequency
+       that it holds.
+     - ``boost_xor2:cell``, ``boost_maj3:cell`` and ``boost_xor3:cell`` (pending).
+
+Speed study
+-----------
+
+Each case below was run on the netlists that ``signoff extract`` writes, with the commands named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Result
+     - Run
+   * - Rails from the extrapolated threshold
+     - Vth is 0.5476 V (typ) and 0.5359 V (slow) by extrapolation from the gm peak, against 0.4532 V and
+       0.4475 V at 100 nA x W/L, so Vdd' rises from 0.827 to 0.874 V and Vss' falls from 0.373 to
+       0.326 V at typ. On these rails the window rows of every gate hold at 350 MHz, including
+       boost_pp at slow, which missed on the former rails.
+     - ``stave rails``; ``signoff run signoff/stave.toml``
+   * - Chain on array nets against the FO4 benches
+     - On its array net boost_pp holds 900 MHz (typ) and 500 MHz (slow) on its worst input, boost_buf
+       950 and 550 MHz, and boost_buf_2 850 and 500 MHz. FOUR_LINE
+     - ``python -m stave.chain CELL --fclk F``; ``signoff run``
+   * - Header limit set by the levels rows
+     - A two-deep boost_pp with a tree of 2.2 um and a header of 1.1 um holds its low level at 0.390
+       (typ) and 0.380 (slow) of Vphi against the bound of 0.41.
+     - levels rows of ``signoff run``
+   * - Offset rows
+     - With 4 sigma offsets every gate keeps its outputs within 10 % of the rails at the floor. The
+       least margin is boost_buf_2 at slow (0.955 of Vphi).
+     - chain offset rows of ``signoff run``

@@ -2,8 +2,9 @@ Timing model and Liberty
 ========================
 
 Every Boost gate is modelled as a latch that is transparent while PHI is low. The Liberty cell holds
-``latch (IQ, IQN)`` with ``enable : "!PHI & PHI_B"`` and ``data_in`` set to the gate's function, and
-Y and Y_N are IQ and IQN. The Verilog model in ``verilog/`` is the same latch in behavioural form,
+``latch (IQ, IQN)`` with ``enable : "!PHI & PHI_B"`` and ``data_in`` set to the gate's function with
+each input X read as ``(X & !X_N)``, and Y and Y_N are IQ and IQN. Both rails are then latch data, so a
+timer stops a complement's arcs at the closed latch as it does the true input's (``doc/sta.rst``). The Verilog model in ``verilog/`` is the same latch in behavioural form,
 with a specify block whose delays, setups and holds are taken from the typ Liberty tables.
 
 Characterisation runs on the netlist that ``signoff extract`` writes, with the kit's ``cornerMOSlv.lib``
@@ -27,9 +28,14 @@ Conventions
      - 45 % and 55 % of Vphi
    * - input edge
      - raised cosine (half a sine period), ``[models] waveform`` in ``signoff/stave.toml``
-   * - slew index
-     - 21.57, 54.83, 139.3, 354.1 and 900 ps; 21.57 ps is the edge of a 1.5 GHz sinusoidal PHI between
-       the slew thresholds, and the 0.1 GHz edge (323.6 ps) lies inside
+   * - clock slew index
+     - 21.58, 42.46, 83.56, 164.4 and 323.6 ps, the edge of a sinusoidal PHI between the slew
+       thresholds from 1.5 GHz down to 0.1 GHz; PHI arcs and the clock side of setup and hold
+   * - data slew index
+     - five points from 2.4 ps to 340 ps in geometric steps. 2.4 ps is the fastest kit flip-flop output
+       (sg13g2_dfrbpq_1 Q at 1 fF, 14.5 ps from 20 % to 80 % in the typ kit Liberty, taken as a ramp),
+       and 340 ps covers the slowest edge that PHI gives a Boost output (boost_buf at slow, 20 fF, on
+       the 0.1 GHz edge: 334 ps). Data arcs and the data side of setup and hold
    * - load index
      - 1, 2.5, 5, 10 and 20 fF, with ``max_capacitance`` 20 fF
    * - arcs

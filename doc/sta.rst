@@ -97,16 +97,15 @@ and a borrowing path ends with slack 0 and ``time borrowed from endpoint``. The 
 the data pin with ``time given to startpoint``. Its hold is checked against the closing edge, which
 coincides with the opening edge of the driver.
 
-A_N and B_N are not named in ``data_in``, so their arcs to Y and Y_N stay ``combinational``. A path
-through A_N passes a stage as if the stage were a buffer, whatever the state of its enable, and a
-setup on A_N is checked at the closing edge without borrowing. Such paths cannot occur in the circuit,
-because consecutive stages are never transparent at the same time. They end at the same pins as the
-direct paths with negative slack, and through time borrowing they also set the arrival at the data
-pins of later stages.
+Both rails of every input are named in ``data_in``, which reads each input X as ``(X & !X_N)``. With
+legal inputs that is the gate's function. A pin left out of ``data_in`` would keep ``combinational``
+arcs, and OpenSTA would time a path through the complement pin as if the closed stage were a buffer.
+With the first Liberty, whose ``data_in`` named only the true inputs, the chain had nine such paths at
+each corner, all failing, and they lent borrowed time to the direct paths of later stages.
 
 The latch arcs from A to Y_N are built with the edges of a positive arc (``^ -> ^``, ``report_edges``)
 although the Liberty states ``negative_unate``, so a path launched through a data pin pairs the wrong
-edge of Y_N with the input edge.
+edge of Y_N with the input edge (``open/sta:latch_qn_edges``).
 
 Reports
 -------

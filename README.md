@@ -43,9 +43,11 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 | command | what it does |
 |---|---|
 | `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes `build/rails/corners.toml` with the rails |
-| `stave cell CELL [--corner typ]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract` |
+| `stave cell CELL [--corner typ] [--search]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract`; `--search` first searches every arrangement for the narrowest slice and records it in `stave/drawings.toml` |
 | `stave char CELL --corners typ,slow` | characterises the extracted netlist and writes Liberty per corner and the Verilog model |
 | `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
+| `python -m stave.chain CELL [--input A] [--offset] [--fclk F]` | the chain bench on the extracted netlist, on every input at the floor of each corner unless told otherwise |
+| `python -m stave.sta CHAIN` | times a chain of latches in OpenSTA with PHI and PHI_B as two clocks at the floor (`doc/sta.rst`) |
 
 Built files go under `build/`. Characterisation, the benches and `signoff` read the committed corner
 file `signoff/corners.toml`, not the one that `stave rails` writes. `make views` copies the built views
@@ -73,17 +75,21 @@ is not built yet is refused with its row of `signoff/pending`.
 | slow | ss | 1.08 V | 125 °C |
 
 Vdd' and Vss' follow equations (2) and (3) of the Boost Logic report from the Vth that `stave rails`
-measures at each corner. Vth is the gate voltage of sg13_lv_nmos (W = 1 um, L = 0.13 um) at which
-Id = 100 nA x W/L with Vds = 50 mV and Vsb = 0. An operating point at the measured Vth must give that
-current within 2 %, or the run fails. Vth at Vsb = Vss', which the tree and footer see, and the
-threshold extrapolated from the gm peak are printed for information.
+measures at each corner. Vth is the threshold of sg13_lv_nmos (W = 1 um, L = 0.13 um) at Vds = 50 mV
+and Vsb = 0, extrapolated linearly from the point of maximum gm to zero drain current, less Vds/2. This
+is the threshold of the first-order model in which the report writes its equations. A second
+simulation checks it: the tangent through two operating points 5 mV either side of the gm peak must
+meet zero current within 3 mV of the measured Vth, or the run fails. The threshold at a constant
+current of 100 nA x W/L and Vth at Vsb = Vss', which the tree and footer devices see, are printed for
+information.
 
-| corner | Vth | Vth at Vsb = Vss' | gm-peak threshold | Vdd' | Vss' |
-|---|---|---|---|---|---|
-| typ | 0.4532 V | 0.4989 V | 0.5476 V | 0.8266 V | 0.3734 V |
-| slow | 0.4475 V | 0.4893 V | 0.5359 V | 0.7638 V | 0.3163 V |
+| corner | Vth | tangent check | Vdd' | Vss' | Vth at 100 nA x W/L | Vth at Vsb = Vss' |
+|---|---|---|---|---|---|---|
+| typ | 0.5476 V | -0.02 mV | 0.8738 V | 0.3262 V | 0.4532 V | 0.5862 V |
+| slow | 0.5359 V | -0.01 mV | 0.8080 V | 0.2721 V | 0.4475 V | 0.5703 V |
 
-The table is the output of `stave rails` at commit 34e231a.
+The table is the output of `stave rails` on the sources of this commit. The first cells used the
+constant-current threshold, whose rails lie about 0.1 V closer together.
 
 ## Sign-off
 
@@ -101,9 +107,15 @@ sign-off command cannot judge the design, with the project's own check named bes
 
 | bench | deck | what it prints | bound |
 |---|---|---|---|
-| swing | `benches/swing.sp` | boost-phase output levels of boost_buf and boost_pp with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
+| swing | `benches/swing.sp` | boost-phase output levels of each gate with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
 | window | `benches/window.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
 | levels | `benches/levels.sp` | output levels of every pull-down network while PHI is low, as shares of Vphi | low at most 0.41, high at least 0.59 |
+| chain | `python -m stave.chain CELL --signoff` | least high and greatest low output of six stages on the gate's heaviest array net at every PHI peak, as shares of Vphi, on the worst input at 750 MHz (typ) and 475 MHz (slow) | high at least 0.9, low at most 0.1 |
+| chain with offsets | the same with `--offset` | the same with 4 sigma offsets against each decision | the same |
+
+The chain bench is a `command` of the sign-off run: `stave/chain.py` reads the header, the extracted
+netlist and the frequency that `signoff` gives it, writes its own deck and prints the two figures. Its
+loads and offsets are described in `doc/cells.rst`.
 
 Each bench run has a time limit, `minutes` in `signoff/stave.toml`. The limits come from three whole
 sign-off runs in a row on two cores (`taskset -c 0,1`), on the library built at commit 32de39c, beside
@@ -118,20 +130,22 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 ## Status
 
-The whole `signoff run signoff/stave.toml` of the last CI run ends `SIGNOFF OPEN`. drc, abutment,
-lvs, pex, lef, original, logic, liberty and rebuilt pass for boost_buf, boost_pp and slice_tap at typ
-and slow. The open items, each a row of `signoff/pending`, are:
+The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` on the frequency-floor sizing. drc,
+abutment, lvs, pex, lef, original, logic, liberty, rebuilt and every spec row pass for boost_buf,
+boost_buf_2, boost_pp and slice_tap at typ and slow, the chain rows at the floor included. The open
+items, each a row of `signoff/pending`, are:
 
 | check | item | reason |
 |---|---|---|
 | routed | the routed block | the 4-bit array is not built yet |
-| arcs | six energy items of boost_buf and boost_pp | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
-| spec | window_pp at slow | boost_pp evaluates within the footer window only up to 300 MHz at slow |
+| arcs | two energy items (boost_buf_2 PHI and boost_pp Y_N at slow) | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
 
 The arcs delay and slew items pass, but with `levels` on the outputs they accept a range of ngspice
 values too wide to catch a factor of 2, which is the `tool:` row `open/tool:arcs_levels`. One data point
 and one PHI point stand in for both (`tests/test_char.py`, `tests/test_clock_point.py`). The highest
-frequency of each cell on the swing and window benches is in `reports/bench_fmax.md`.
+frequency of each gate in the chain on its array net is in `doc/cells.rst`, and on the FO4 swing and
+window benches in `reports/bench_fmax.md`. The six-stage chain of `tests/cases/sta_chain.toml` is timed
+in OpenSTA at the floor with every latch-to-latch path passing (`reports/sta_chain.md`).
 
 ## CI budget
 
