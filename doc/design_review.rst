@@ -160,9 +160,11 @@ names the row of ``signoff/pending`` that holds it.
      - medium
      - The chain bench loads each gate with its heaviest array net, and a gate that cannot drive its net
        gets a drive variant with a larger boost stage.
-     - The chain rows. boost_buf, sized for one boost_pp input and one bit pitch, reaches 1,250 MHz
-       (typ) and 800 MHz (slow) there in schematic but only 800 and 500 MHz on the b net, so the b
-       operand is driven by boost_buf_2, which holds the floor on that net with offsets.
+     - The chain rows. In schematic a boost_buf with a tree of 1.0 um, a header of 0.8 um, a footer of
+       4.8 um and a 1.5/1.2 um boost stage reached 1,400 MHz (typ) and 900 MHz (slow) on one boost_pp
+       input (1.8 um) and one bit pitch, but 800 and 500 MHz on the B inputs of four boost_pp over four
+       bit pitches (then estimated at 20 um). The b operand is therefore driven by boost_buf_2, which
+       holds the floor on that net with offsets.
    * - DR-22
      - The boost stage of the deepest gates resolves a differential of about 70 mV while the mismatch of
        the top tree device and the boost pair gives about 20 mV (1 sigma), and samples at typ cannot

@@ -117,13 +117,12 @@ The chain bench is a `command` of the sign-off run: `stave/chain.py` reads the h
 netlist and the frequency that `signoff` gives it, writes its own deck and prints the two figures. Its
 loads and offsets are described in `doc/cells.rst`.
 
-Each bench run has a time limit, `minutes` in `signoff/stave.toml`. The limits come from three whole
-sign-off runs in a row on two cores (`taskset -c 0,1`), on the library built at commit 32de39c, beside
-a clean-clone CI run of commit 0896c4a on the same two cores. One swing run took 47 to 73 s, one window
-run 54 to 68 s and one levels run under 1 s, where a swing run alone on one idle core takes 28 s and a
-window run 31 s. The swing and window limits are 4 minutes and the levels limit 1 minute. None of the
-three runs timed out, while a `--only spec` run under the same load with the former 1-minute limits
-timed out on window at typ.
+Each bench run has a time limit, `minutes` in `signoff/stave.toml`, set from a `signoff run --only
+spec` on two cores (`taskset -c 0,1`) beside a clean-clone CI run of commit 94a4d07 on the same two
+cores, with each run's time read by polling `ps`. One swing run took 171 to 180 s and one window run
+209 to 216 s, so both limits are 8 minutes. A chain run took 22 s (boost_buf) to 83 s (boost_buf_2),
+and a run with offsets, which is two ngspice runs, 47 to 142 s, so the limits are 3 and 5 minutes. A
+levels run takes a few seconds and keeps its 1-minute limit. Every row passed in that run.
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
@@ -150,21 +149,28 @@ in OpenSTA at the floor with every latch-to-latch path passing (`reports/sta_cha
 ## CI budget
 
 CI must end within 60 minutes on a 2-core machine. The figures below are the `time` lines of `.ci/run`
-on a clean clone of commit 1493565 with an empty HOME, restricted to two cores (`taskset -c 0,1`) on an
+on a clean clone of commit 94a4d07 with an empty HOME, restricted to two cores (`taskset -c 0,1`) on an
 otherwise idle machine. Core-minutes are user plus system time. Set-up and the static multiplier have
 no `time` line, so their wall time is the rest of the run.
 
 | step | planned core-minutes | wall time | core-minutes |
 |---|---|---|---|
 | set-up and static multiplier | 3 | 43 s | under 1.5 |
-| rails | 3, with cells | 1.2 s | under 0.1 |
-| cells and extraction | 3, with rails | 76 s | 1.3 |
-| characterisation, 3 cells at 2 corners | 25 for 10 cells | 1,070 s | 35.5 |
-| pytest | 4 | 116 s | 1.9 |
-| signoff run, benches included | 25 | 124 s | 3.9 |
-| whole run | 100 | 1,430 s | about 44 |
+| rails | 3, with cells | 1.4 s | under 0.1 |
+| cells and extraction (recorded drawings) | 3, with rails | 31 s | 0.5 |
+| characterisation, 3 gates and slice_tap at 2 corners | 25 for 10 cells | 587 s | 19.0 |
+| pytest | 4 | 53 s | 0.9 |
+| signoff run, benches included | 25, and the chain bench from its measured run | 512 s | 17.0 |
+| whole run | 100 | 1,226 s | about 39 |
 
-The whole run took 24 minutes. Beside a second CI run on the same two cores the same job at commit
-0896c4a took 1,822 s, with characterisation at 1,428 s. Characterising boost_buf and boost_pp alone
-takes more than the 25 core-minutes planned for ten cells, which `signoff/pending` lists
-(`open/ci:char_budget`).
+The whole run took 20 minutes and ended `SIGNOFF OPEN`. Characterisation took 69 s for boost_buf,
+182 s for boost_buf_2 and 333 s for boost_pp on the two cores. Setup and hold are searched from
+forecasts of solved neighbours (about 4.8 trials a point), which brought boost_pp at its former sizes
+from 24.2 to 4.45 core-minutes for both corners, but the gates of the floor sizing have larger
+extracted netlists, and ten cells at this rate would take about 60 core-minutes against the 25
+planned (`open/ci:char_budget`).
+
+The chain bench runs 18 ngspice runs: three gates at two corners, each once without and twice with
+offsets. Alone on one idle core they took 440 s of core time (`python -m stave.chain CELL --input
+PIN [--offset]` for each gate), 7.3 core-minutes of the sign-off run's 17.0. One run took 8 s
+(boost_buf) to 37 s (boost_buf_2) without offsets and 22 s to 67 s with them.
