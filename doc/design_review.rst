@@ -67,7 +67,7 @@ names the row of ``signoff/pending`` that holds it.
        swing must accept the good cell's Vdd' level while PHI is low.
      - medium
      - The fault names the swing bench row of boost_maj3.
-     - ``fault:maj3_cut_gate`` (pending); the swing bench exists for boost_buf and boost_pp.
+     - ``fault:maj3_cut_gate`` (pending); the swing bench exists for every gate built.
    * - DR-8
      - boost_d2s capturing on its own row's PHI rising samples the trailing edge of its data.
      - medium

@@ -6,9 +6,9 @@ followed by a cross-coupled boost stage whose supply is the sinusoidal power clo
 pitch-matched slices on one template so that they tile into a carry-save array multiplier, and every
 view is rebuilt from source and signed off after extraction.
 
-The first cells are boost_buf, boost_pp and slice_tap. The rest of the request (the sum, carry and
-interface cells, the array, the routed block, the signature proof and the report) is not built yet and
-stands as rows of `signoff/pending`.
+The cells built so far are boost_buf, its drive variant boost_buf_2, boost_pp and slice_tap. The rest
+of the request (the sum, carry and interface cells, the array, the routed block, the signature proof and
+the report) is not built yet and stands as rows of `signoff/pending`.
 
 ## Set-up
 
