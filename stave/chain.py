@@ -9,10 +9,9 @@ from pathlib import Path
 from . import circuits, template
 from .benches import number, simulate
 from .char import evaluate, sensitising
-from .corners import BUILD, StaveError, corner, corner_list, model_lines, pdk_root, thresholds, write_file
+from .corners import BUILD, StaveError, corner_list, model_lines, pdk_root, thresholds, write_file
 
 FLOOR = {"typ": 750e6, "slow": 475e6}
-STRETCH = {"typ": 1e9, "slow": 650e6}
 STAGES = 6
 PATTERN = (1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0)
 LEAD = 2
@@ -135,11 +134,16 @@ def offsets(name, pin, value, coefficients):
             for (kind, output, net, sense, width), variance in zip(devices, variances)]
 
 
+SCALES = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
 def finger_width(words):
+    """The w of a transistor line in um, from a SPICE value in metres with an optional scale letter."""
     for word in words[6:]:
         key, _, value = word.partition("=")
         if key.lower() == "w":
-            return number(value.lower().removesuffix("u"), "w")
+            match = re.fullmatch(r"(.*?)([munp]?)", value.lower())
+            return number(match[1], "w") * SCALES[match[2]]
     raise StaveError(f"no width on {' '.join(words)}")
 
 
@@ -314,6 +318,15 @@ def worst(verdicts):
                    max(verdicts, key=lambda verdict: verdict.low).low_at)
 
 
+def chain(name, pin, corner_name, fclk, header, netlist, folder, vphi, offset):
+    """The worst of one run without offsets, or of the two runs with offsets against each decision."""
+    if not offset:
+        return run(name, pin, corner_name, fclk, header, netlist, Path(folder) / "nominal", vphi)
+    coefficients = mismatch()
+    return worst([run(name, pin, corner_name, fclk, header, netlist, Path(folder) / f"against_{value}", vphi,
+                      offsets(name, pin, value, coefficients)) for value in (1, 0)])
+
+
 def under_signoff(name, pin, offset):
     """One corner as the sign-off command runs it: its header, netlist, folder and parameters."""
     try:
@@ -325,11 +338,7 @@ def under_signoff(name, pin, offset):
         vphi = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
     except KeyError as error:
         raise StaveError(f"the sign-off command set no {error.args[0]}") from None
-    runs = [(folder / "nominal", None)]
-    if offset:
-        coefficients = mismatch()
-        runs = [(folder / f"against_{value}", offsets(name, pin, value, coefficients)) for value in (1, 0)]
-    return worst([run(name, pin, corner_name, fclk, header, netlist, path, vphi, moves) for path, moves in runs])
+    return chain(name, pin, corner_name, fclk, header, netlist, folder, vphi, offset)
 
 
 def main(argv=None):
@@ -358,16 +367,12 @@ def main(argv=None):
         netlist = Path(arguments.extracted) / f"{arguments.cell}.spice"
         if not netlist.is_file():
             raise StaveError(f"no netlist {netlist}; run stave cell {arguments.cell} first")
-        coefficients = mismatch() if arguments.offset else None
         for corner_ in corner_list(arguments.corners):
             fclk = arguments.fclk or FLOOR[corner_.name]
             for pin in pins:
                 folder = BUILD / "chain" / arguments.cell / f"{pin}_{corner_.name}_{fclk / 1e6:g}"
-                values = [1, 0] if arguments.offset else [None]
-                verdict = worst([run(arguments.cell, pin, corner_.name, fclk, local_header(corner_), netlist,
-                                     folder / ("nominal" if value is None else f"against_{value}"), corner_.vphi,
-                                     offsets(arguments.cell, pin, value, coefficients) if value is not None else None)
-                                 for value in values])
+                verdict = chain(arguments.cell, pin, corner_.name, fclk, local_header(corner_), netlist, folder,
+                                corner_.vphi, arguments.offset)
                 print(f"{arguments.cell} {pin} {corner_.name} {fclk / 1e6:g} MHz{' offsets' * arguments.offset}: "
                       f"high {verdict.high:.4f} (stage {verdict.high_at[0]}, cycle {verdict.high_at[1]}), "
                       f"low {verdict.low:.4f} (stage {verdict.low_at[0]}, cycle {verdict.low_at[1]})", flush=True)

@@ -1,7 +1,6 @@
 import concurrent.futures
 import dataclasses
 import itertools
-import math
 import os
 import re
 import shutil

@@ -214,3 +214,15 @@ def test_top_device_of_a_series_network(value, output, literal):
     # the pattern on B of boost_pp: A sits at Y_N in the series network, B_N at Y in the parallel one
     moves = chain.offsets("boost_pp", "B", value, {"nmos": 0.0039, "pmos": 0.0022})
     assert moves[0][1:3] == (output, literal)
+
+
+@pytest.mark.parametrize("word, width", [("w=1.3u", 1.3), ("w=1.3e-6", 1.3), ("w=1300n", 1.3), ("w=0.0013m", 1.3)])
+def test_finger_width_reads_spice_values(word, width):
+    words = ["X0", "d", "g", "s", "b", "sg13_lv_nmos", "l=0.13u", word]
+    assert chain.finger_width(words) == pytest.approx(width, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("word", ["w=1.3x", "w=", "l=0.13u"])
+def test_garbled_or_missing_width_fails(word):
+    with pytest.raises(StaveError):
+        chain.finger_width(["X0", "d", "g", "s", "b", "sg13_lv_nmos", word])
