@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 STAVE := $(VENV)/bin/stave
-CELLS := boost_buf boost_buf_2 boost_pp slice_tap
+CELLS := boost_buf boost_buf_2 boost_pp boost_xor2 boost_maj3 slice_tap
 CORNERS := typ,slow
 JOBS ?= $(shell nproc)
 

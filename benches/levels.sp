@@ -1,4 +1,4 @@
-evaluated output levels of boost_buf, boost_buf_2 and boost_pp while phi is low
+evaluated output levels of boost_buf, boost_buf_2, boost_pp, boost_xor2 and boost_maj3 while phi is low
 .param vdd=1.2 vth=0.4532
 .csparam vphi={vdd}
 vphi phi 0 0
@@ -16,6 +16,14 @@ xbuf2 high low ybuf2 ybuf2_n phi phib vddp vssp vdd 0 boost_buf_2
 xbuf2n low high zbuf2 zbuf2_n phi phib vddp vssp vdd 0 boost_buf_2
 xpp high low high low ypp ypp_n phi phib vddp vssp vdd 0 boost_pp
 xppn high low low high zpp zpp_n phi phib vddp vssp vdd 0 boost_pp
+xxor2 high low low high yxor2 yxor2_n phi phib vddp vssp vdd 0 boost_xor2
+xxor2n high low high low zxor2 zxor2_n phi phib vddp vssp vdd 0 boost_xor2
+
+* boost_maj3 with one series path conducting, through the a branch and through the b-c branch
+xmaj3a high low high low low high ymaj3a ymaj3a_n phi phib vddp vssp vdd 0 boost_maj3
+xmaj3b low high high low high low ymaj3b ymaj3b_n phi phib vddp vssp vdd 0 boost_maj3
+xmaj3an low high low high high low zmaj3a zmaj3a_n phi phib vddp vssp vdd 0 boost_maj3
+xmaj3bn high low low high low high zmaj3b zmaj3b_n phi phib vddp vssp vdd 0 boost_maj3
 
 .control
 op
@@ -29,7 +37,15 @@ echo "buf_low = $&buf_low"
 echo "buf_high = $&buf_high"
 echo "buf2_low = $&buf2_low"
 echo "buf2_high = $&buf2_high"
+let xor2_low = max(v(yxor2_n), v(zxor2)) / vphi
+let xor2_high = min(v(yxor2), v(zxor2_n)) / vphi
+let maj3_low = max(max(v(ymaj3a_n), v(ymaj3b_n)), max(v(zmaj3a), v(zmaj3b))) / vphi
+let maj3_high = min(min(v(ymaj3a), v(ymaj3b)), min(v(zmaj3a_n), v(zmaj3b_n))) / vphi
 echo "pp_low = $&pp_low"
 echo "pp_high = $&pp_high"
+echo "xor2_low = $&xor2_low"
+echo "xor2_high = $&xor2_high"
+echo "maj3_low = $&maj3_low"
+echo "maj3_high = $&maj3_high"
 .endc
 .end

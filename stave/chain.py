@@ -23,15 +23,10 @@ MINUTES = 10
 # (18.18 aF/um2 and 34.8 aF/um a side)
 WIRE_PER_UM = (0.20 * 18.18 + 2 * 34.8) * 1e-18
 
-# The bit pitch holds a boost_maj3 beside a boost_xor3, which are not drawn yet. Until they are, it is
-# taken at the width per device of boost_pp (15.36 um for 12 devices) for their 18 and 24 devices.
+# The bit pitch holds the widest content of one bit column in any stage row, which is not fixed until
+# the tiler is built. It is taken at the width per device of boost_pp (15.36 um for 12 devices) for a
+# boost_maj3 beside a boost_xor3 (18 and 24 devices).
 BIT_PITCH = 112 * template.SITE_WIDTH
-
-# Tree widths of the cells that are not drawn yet, from their first sizing. The heaviest input of
-# boost_maj3 drives two devices a rail; in the bridge boost_xor3 the input of the middle level drives
-# two middle devices (1.4 um) of one network and one bottom device (2.0 um) of the other.
-MAJ3_INPUT = (1.4, 1.4)
-XOR3_INPUT = (1.4, 1.4, 2.0)
 
 SAMPLE = re.compile(r"^sample (\d+) (\d+) (\S+) (\S+)\s*$")
 
@@ -41,10 +36,27 @@ class Net:
     about: str
     gates: tuple
     wire: float
+    member: tuple = None
 
     @property
     def wire_capacitance(self):
         return self.wire * WIRE_PER_UM
+
+    def loads(self, name, pin):
+        """Tree widths that each stage drives beside its next stage.
+
+        Where the net holds an input of the chain's own cell, the next stage stands for as much of that
+        input as its own pin drives, so those devices are left out once.
+        """
+        if not self.member or self.member[0] != name:
+            return self.gates
+        others, left = list(self.gates), list(self.member[1])
+        for width in left:
+            others.remove(width)
+        for width in input_widths(name, pin):
+            if width in left:
+                left.remove(width)
+        return tuple(others + left)
 
 
 def input_widths(name, pin):
@@ -57,16 +69,29 @@ def input_widths(name, pin):
     return tuple(max(rails, key=sum))
 
 
+def heaviest_input(name):
+    """The input whose rail drives the most tree width, the first of equal ones."""
+    gate = circuits.GATES[name]
+    return max(gate.inputs, key=lambda pin: (sum(input_widths(name, pin)), -gate.inputs.index(pin)))
+
+
 def array_net(name):
-    """The heaviest net that a cell drives in the array."""
+    """The heaviest net that a cell drives in the array.
+
+    A full adder is a boost_xor2 beside a boost_maj3, then a second boost_xor2, so a sum, a carry and a
+    partial product each reach one input of both cells of the next adder stage.
+    """
     if name in ("boost_buf_2", "boost_s2d"):
         return Net("the B inputs of four boost_pp in one row, plus four bit pitches of Metal2",
                    input_widths("boost_pp", "B") * 4, 4 * BIT_PITCH)
     if name == "boost_buf":
         return Net("one boost_pp input, plus one bit pitch of Metal2", input_widths("boost_pp", "A"), BIT_PITCH)
-    if name in ("boost_pp", "boost_maj3", "boost_xor3", "boost_xor2"):
-        return Net("one boost_xor3 input and one boost_maj3 input of the next row, plus one row height of Metal2",
-                   XOR3_INPUT + MAJ3_INPUT, template.HEIGHT)
+    if name in ("boost_pp", "boost_maj3", "boost_xor2"):
+        inputs = {cell: heaviest_input(cell) for cell in ("boost_xor2", "boost_maj3")}
+        gates = tuple(width for cell, pin in inputs.items() for width in input_widths(cell, pin))
+        member = (name, input_widths(name, inputs[name])) if name in inputs else None
+        return Net("one boost_xor2 input and one boost_maj3 input of the next adder stage, plus one row height of Metal2",
+                   gates, template.HEIGHT, member)
     raise StaveError(f"no array net is known for {name}")
 
 
@@ -226,7 +251,7 @@ def deck(name, pin, corner_name, fclk, header, netlist):
                  "VDDP": "vddp", "VSSP": "vssp", "VDD": "vdd", "VSS": "0"}
         lines.append(f"xstage{stage} {' '.join(pins[port] for port in gate.ports)} {name}")
         for output in (f"y{stage}", f"y{stage}_n"):
-            for number_, width in enumerate(net.gates, 1):
+            for number_, width in enumerate(net.loads(name, pin), 1):
                 lines.append(f"xload_{output}_{number_} vssp {output} vssp 0 sg13_lv_nmos w={width:g}u l={circuits.LENGTH:g}u")
             lines.append(f"cwire_{output} {output} 0 {net.wire_capacitance:.4g}")
         if stage == STAGES:

@@ -303,35 +303,55 @@ def checked(name):
     return gate
 
 
-def search(name):
-    """The narrowest drawing over every arrangement and routing attempt, and the choice that made it."""
+def attempt_drawing(task):
+    """One routing attempt, as a worker process runs it: the drawn shapes without the PDKMaster objects."""
+    gate, rows, width, attempt, coupled = task
+    try:
+        one = draw_gate(gate, rows, width, attempt, coupled)
+    except RoutingError as error:
+        return None, str(error)
+    return dataclasses.replace(one, layout=None, circuit=None), None
+
+
+def search(name, jobs=None):
+    """The narrowest drawing over every arrangement and routing attempt, and the choice that made it.
+
+    The attempts at one width run in parallel; the result is the same as one after the other.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+    from multiprocessing import get_context
+    from .char import workers
+
     gate = checked(name)
     found, failure, tried = [], None, set()
-    for limit, compact, euler in itertools.product(tp.FINGER_LIMITS, (True, False), (False, True)):
-        rows = arrangement(gate, limit, compact, euler)
-        key = repr(sorted((row, place.items) for row, place in rows.items()))
-        if key in tried:
-            continue
-        tried.add(key)
-        span = max(item[2] for place in rows.values() for item in place.items)
-        width = tp.sites_for(2 * tp.EDGE + span * tp.COLUMN) * tp.SITE_WIDTH
-        if found and width > narrowest([one for one, _ in found]).width:
-            continue
-        for extra in range(3):
-            wide = round(width + extra * tp.SITE_WIDTH, 3)
-            for attempt, coupled in [(attempt, True) for attempt in range(ATTEMPTS)] + [(attempt, False) for attempt in range(3)]:
-                try:
-                    one = draw_gate(gate, rows, wide, attempt, coupled)
-                except RoutingError as error:
-                    failure = error
-                    continue
-                found.append((one, Choice(limit, compact, euler, wide, attempt, coupled)))
-            if found and narrowest([one for one, _ in found]).width <= wide + 1e-9:
-                break
+    with ProcessPoolExecutor(jobs or workers(), mp_context=get_context("fork")) as pool:
+        for limit, compact, euler in itertools.product(tp.FINGER_LIMITS, (True, False), (False, True)):
+            rows = arrangement(gate, limit, compact, euler)
+            key = repr(sorted((row, place.items) for row, place in rows.items()))
+            if key in tried:
+                continue
+            tried.add(key)
+            span = max(item[2] for place in rows.values() for item in place.items)
+            width = tp.sites_for(2 * tp.EDGE + span * tp.COLUMN) * tp.SITE_WIDTH
+            if found and width > narrowest([one for one, _ in found]).width:
+                continue
+            for extra in range(3):
+                wide = round(width + extra * tp.SITE_WIDTH, 3)
+                tries = [(attempt, True) for attempt in range(ATTEMPTS)] + [(attempt, False) for attempt in range(3)]
+                drawn = pool.map(attempt_drawing, [(gate, rows, wide, attempt, coupled) for attempt, coupled in tries])
+                for (attempt, coupled), (one, error) in zip(tries, drawn):
+                    if one is None:
+                        failure = error
+                        continue
+                    found.append((one, Choice(limit, compact, euler, wide, attempt, coupled)))
+                if found and narrowest([one for one, _ in found]).width <= wide + 1e-9:
+                    break
     if not found:
         raise StaveError(f"{name} could not be drawn: {failure}")
     best = narrowest([one for one, _ in found])
-    return best, next(choice for one, choice in found if one is best)
+    choice = next(choice for one, choice in found if one is best)
+    return draw_gate(gate, arrangement(gate, choice.limit, choice.compact, choice.euler), choice.width,
+                     choice.attempt, choice.coupled), choice
 
 
 @dataclasses.dataclass(frozen=True)
