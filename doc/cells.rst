@@ -259,5 +259,8 @@ frequency on the worst input, in 50 MHz steps with ``--fclk``, was:
 
 No gate reaches the stretch goal of 1 GHz at typ and 650 MHz at slow on its array net.
 
-Delay and energy against the kit cells, and the truth-table proof of each equivalence, are not built
-yet (``open/report:kit_compare`` in ``signoff/pending``).
+``stave compare`` sets every built gate against its kit equivalent at typ and slow and writes the
+report "Boost gates against their kit equivalents". It proves each equivalence on the truth table of
+the kit cells' Liberty functions, reads the area from the LEF and the kit Liberty, reads the delay of
+the data arc from both Liberty libraries at one stated input edge and load, and runs both sides in
+ngspice at the floor for the energy per cycle.

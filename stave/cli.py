@@ -1,4 +1,5 @@
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
@@ -62,6 +63,13 @@ def char_command(arguments):
     char.run(arguments.cell, corners)
 
 
+def compare_command(arguments):
+    corners = corner_list(arguments.corners)
+    from . import compare
+    words = ["stave", "compare", *arguments.words]
+    compare.run(corners, out=Path(arguments.out), command=shlex.join(words))
+
+
 def planned_command(arguments):
     not_built(f"stave {arguments.command}", PLANNED_COMMANDS[arguments.command])
 
@@ -86,6 +94,11 @@ def parser():
     char.add_argument("--corners", default="typ,slow")
     char.set_defaults(run=char_command)
 
+    compare = commands.add_parser("compare", help="area, delay, energy and transistors of every Boost gate against its kit cells")
+    compare.add_argument("--corners", default="typ,slow")
+    compare.add_argument("--out", default=str(ROOT / "reports" / "kit_compare.md"))
+    compare.set_defaults(run=compare_command)
+
     tile = commands.add_parser("tile", help="the abutted array (not built yet)")
     tile.add_argument("--bits", type=int, default=4)
     block = commands.add_parser("block", help="the LFSR-fed array and its signature (not built yet)")
@@ -100,7 +113,9 @@ def parser():
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser().parse_args(words)
+    arguments.words = words[1:]
     try:
         arguments.run(arguments)
     except StaveError as error:

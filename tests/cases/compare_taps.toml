@@ -1,0 +1,3 @@
+# hand-made sign-off configuration without a Boost gate
+[library]
+cells = ["slice_tap"]

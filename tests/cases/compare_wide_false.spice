@@ -1,0 +1,15 @@
+* hand-made boost_pp whose Y network holds three devices and Y_N network one
+.subckt boost_pp A A_N B B_N Y Y_N PHI PHI_B VDDP VSSP VDD VSS
+Xtree_y_n_1 Y_N A foot_y_n VSS sg13_lv_nmos l=1.3e-07 w=2.2e-06
+Xfooter_y_n foot_y_n PHI_B VSSP VSS sg13_lv_nmos l=1.3e-07 w=1.2e-05
+Xheader_y_n Y_N PHI VDDP VDDP sg13_lv_pmos l=1.3e-07 w=1.1e-06
+Xtree_y_1 Y A_N n1 VSS sg13_lv_nmos l=1.3e-07 w=2.2e-06
+Xtree_y_2 n1 B_N foot_y VSS sg13_lv_nmos l=1.3e-07 w=2.2e-06
+Xtree_y_3 Y B_N foot_y VSS sg13_lv_nmos l=1.3e-07 w=2.2e-06
+Xfooter_y foot_y PHI_B VSSP VSS sg13_lv_nmos l=1.3e-07 w=1.2e-05
+Xheader_y Y PHI VDDP VDDP sg13_lv_pmos l=1.3e-07 w=1.1e-06
+Xboost_p_y Y Y_N PHI VDDP sg13_lv_pmos l=1.3e-07 w=3e-06
+Xboost_n_y Y Y_N PHI_B VSS sg13_lv_nmos l=1.3e-07 w=2.2e-06
+Xboost_p_y_n Y_N Y PHI VDDP sg13_lv_pmos l=1.3e-07 w=3e-06
+Xboost_n_y_n Y_N Y PHI_B VSS sg13_lv_nmos l=1.3e-07 w=2.2e-06
+.ends boost_pp

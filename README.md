@@ -45,6 +45,7 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 | `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes `build/rails/corners.toml` with the rails |
 | `stave cell CELL [--corner typ] [--search]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract`; `--search` first searches every arrangement for the narrowest slice and records it in `stave/drawings.toml` |
 | `stave char CELL --corners typ,slow` | characterises the extracted netlist and writes Liberty per corner and the Verilog model |
+| `stave compare [--corners typ,slow]` | sets every Boost gate of the library against its kit cells (area, delay, energy at the floor and transistor count) from the built views, the kit's Liberty and netlist and its own ngspice runs, and writes `reports/kit_compare.md` |
 | `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
 | `python -m stave.chain CELL [--input A] [--offset] [--fclk F]` | the chain bench on the extracted netlist, on every input at the floor of each corner unless told otherwise |
 | `python -m stave.sta CHAIN` | times a chain of latches in OpenSTA with PHI and PHI_B as two clocks at the floor (`doc/sta.rst`) |
