@@ -24,10 +24,10 @@ Ports
      - Direction
      - Layer
      - Meaning
-   * - A, A_N, B, B_N
+   * - A, A_N, B, B_N, C, C_N
      - input
      - Metal2
-     - dual-rail data inputs, true and complement
+     - dual-rail data inputs, true and complement (C only on boost_maj3)
    * - Y, Y_N
      - output
      - Metal2
@@ -79,6 +79,16 @@ Cell list
      - 12
      - 12
      - sg13g2_and2_1 with sg13g2_dlhq_1
+   * - boost_xor2
+     - Y = A ^ B, the half-adder sum and both stages of the full adder's sum
+     - 16
+     - 16
+     - sg13g2_xor2_1 with sg13g2_dlhq_1
+   * - boost_maj3
+     - Y = maj(A, B, C), the carry
+     - 18
+     - 18
+     - sg13g2_xor2_1 and sg13g2_mux2_1 with sg13g2_dlhq_1
    * - slice_tap
      - one ntap1 on VDDP and one ptap1 on VSS
      - 0
@@ -116,11 +126,28 @@ so it stays at about half the tree, and the boost stage grows with the load.
      - 5.00
      - 4.00
    * - boost_pp
-     - 2.20
+     - 2.60
      - 12.00
-     - 1.10
+     - 1.30
+     - 4.00
      - 3.00
-     - 2.20
+   * - boost_xor2
+     - 3.00
+     - 14.00
+     - 1.50
+     - 4.00
+     - 3.00
+   * - boost_maj3
+     - 2.60
+     - 12.00
+     - 1.50
+     - 4.00
+     - 3.00
+
+The networks of boost_xor2 are (A & B_N) | (A_N & B) on Y_N and (A & B) | (A_N & B_N) on Y. The networks
+of boost_maj3 are A B + C (A + B) and its complement, so A and B drive two devices a rail and C one.
+This order of the same function is the one that the layout generator could route; with A alone at the
+top (A (B + C) + B C) no arrangement routed at these widths.
 
 The layout generator searches every device arrangement and routing attempt for the narrowest slice,
 which takes minutes for the larger gates. ``stave cell CELL --search`` runs that search and records the
@@ -128,8 +155,8 @@ choice in ``stave/drawings.toml`` together with the gate's sizes, and ``stave ce
 choice directly while the sizes are unchanged. Changed sizes without a record are searched again.
 
 Every slice is 7.56 um high (18 tracks). The area is the ``lvs`` figure of ``signoff run
-signoff/stave.toml`` on the sources of the frequency-floor change, and the kit's area is its LEF size.
-The Boost gates are two to four times the area of their kit equivalents, because the sizes are set by
+signoff/stave.toml`` on the sources of the adder-cell change, and the kit's area is its Liberty area.
+The Boost gates are 2.7 to 5.2 times the area of their kit equivalents, because the sizes are set by
 the frequency floor on the array's nets.
 
 .. list-table::
@@ -151,10 +178,20 @@ the frequency floor on the array's nets.
      - sg13g2_dlhq_1
      - 30.84 um2
    * - boost_pp
-     - 16.80 um (35 sites)
-     - 127.01 um2
+     - 17.76 um (37 sites)
+     - 134.27 um2
      - sg13g2_and2_1 with sg13g2_dlhq_1
      - 39.92 um2
+   * - boost_xor2
+     - 23.52 um (49 sites)
+     - 177.81 um2
+     - sg13g2_xor2_1 with sg13g2_dlhq_1
+     - 45.36 um2
+   * - boost_maj3
+     - 26.88 um (56 sites)
+     - 203.21 um2
+     - sg13g2_xor2_1 and sg13g2_mux2_1 with sg13g2_dlhq_1
+     - 63.50 um2
    * - slice_tap
      - 1.44 um (3 sites)
      - 10.89 um2
@@ -180,19 +217,24 @@ slow).
      - Load a rail
    * - boost_buf
      - one boost_pp input, plus one bit pitch of Metal2
-     - one 2.2 um tree device, 3.9 fF of wire
+     - one 2.6 um tree device, 3.9 fF of wire
    * - boost_buf_2
      - the B inputs of four boost_pp in one row, plus four bit pitches of Metal2
-     - four 2.2 um tree devices, 15.7 fF of wire
-   * - boost_pp
-     - one boost_xor3 input and one boost_maj3 input of the next row, plus one row height of Metal2
-     - tree devices of 1.4, 1.4, 2.0, 1.4 and 1.4 um, 0.55 fF of wire
+     - four 2.6 um tree devices, 15.7 fF of wire
+   * - boost_pp, boost_xor2, boost_maj3
+     - one boost_xor2 input and one boost_maj3 input of the next adder stage, plus one row height of Metal2
+     - two 3.0 um and two 2.6 um tree devices, 0.55 fF of wire
 
-Each stage also drives the next stage's input, so the load is one input above the array's net. The
-tree devices of boost_maj3 and boost_xor3, which are not drawn yet, are stand-in devices at their first
-sizing, and the bit pitch is taken as 112 sites (53.76 um). Both are estimates until those cells exist
-(``open/chain:array_loads``). Wire is Metal2 of the least width at 73.2 aF/um, the area and fringe
-capacitance to substrate of the kit's Magic extraction rules.
+The adder net follows the full adder of the array, a boost_xor2 beside a boost_maj3 and then a second
+boost_xor2 (DR-23), so a sum, a carry and a partial product each reach one input of both cells of the
+next adder stage. The input of each cell is its heaviest (A of boost_xor2, A of boost_maj3). Each stage
+also drives the next stage's input. Where the net holds an input of the chain's own cell, the next
+stage stands for as much of that input as its own pin drives, so the load is the net itself. For
+boost_pp, which drives no boost_pp, the load is one input above the net. The bit pitch is taken as 112
+sites (53.76 um), an estimate until the tiler fixes the widest bit column (``open/chain:array_loads``).
+Wire is Metal2 of the least width at 73.2 aF/um, the area and fringe capacitance to substrate of the
+kit's Magic extraction rules. A carry or partial product that waits a stage before the next adder
+stage drives the adder net from a buffer, which must be boost_buf_2 (DR-25).
 
 The offset rows run the same chain with the top tree device of the pulling network and the four
 devices of the boost pair moved against each decision, once for each value, on every stage. The moves
@@ -200,9 +242,9 @@ add up to 4 sigma of their sum by the kit's mismatch coefficients (3.9 mV um for
 2.2 mV um for sg13_lv_pmos), each device taking a share in proportion to its own variance. For
 boost_buf the sigma of the sum is 19.0 mV.
 
-The chain was run on every input of every gate at the floor, on the extracted netlists of this
-release (``python -m stave.chain CELL`` and ``python -m stave.chain CELL --offset``). Each figure is
-least high / greatest low, in shares of Vphi.
+The chain was run on every input of every gate on the extracted netlists of this release
+(``python -m stave.chain CELL`` and ``python -m stave.chain CELL --offset``). Each figure is least high /
+greatest low, in shares of Vphi.
 
 .. list-table::
    :header-rows: 1
@@ -215,31 +257,78 @@ least high / greatest low, in shares of Vphi.
      - slow, offsets
    * - boost_buf
      - A (worst)
-     - 0.9811 / 0.0086
-     - 0.9815 / 0.0091
-     - 0.9742 / 0.0113
-     - 0.9710 / 0.0164
+     - 0.9788 / 0.0089
+     - 0.9789 / 0.0096
+     - 0.9699 / 0.0136
+     - 0.9650 / 0.0205
    * - boost_buf_2
      - A (worst)
-     - 0.9791 / 0.0098
-     - 0.9750 / 0.0145
-     - 0.9704 / 0.0158
-     - 0.9553 / 0.0269
+     - 0.9725 / 0.0132
+     - 0.9637 / 0.0208
+     - 0.9582 / 0.0222
+     - 0.9290 / 0.0430
    * - boost_pp
      - A
-     - 0.9812 / 0.0179
-     - 0.9806 / 0.0202
-     - 0.9769 / 0.0213
-     - 0.9729 / 0.0251
+     - 0.9719 / 0.0222
+     - 0.9626 / 0.0290
+     - 0.9610 / 0.0280
+     - 0.9368 / 0.0446
    * - boost_pp
      - B (worst)
-     - 0.9811 / 0.0177
-     - 0.9801 / 0.0206
-     - 0.9767 / 0.0216
-     - 0.9722 / 0.0262
+     - 0.9699 / 0.0227
+     - 0.9589 / 0.0305
+     - 0.9584 / 0.0293
+     - 0.9332 / 0.0483
+   * - boost_xor2
+     - A
+     - 0.9782 / 0.0221
+     - 0.9775 / 0.0293
+     - 0.9758 / 0.0241
+     - 0.9714 / 0.0331
+   * - boost_xor2
+     - B (worst)
+     - 0.9768 / 0.0222
+     - 0.9691 / 0.0274
+     - 0.9741 / 0.0243
+     - 0.9633 / 0.0317
 
-The sign-off run holds each gate's worst input at both corners, with and without offsets. The highest
-frequency on the worst input, in 50 MHz steps with ``--fclk``, was:
+boost_maj3 does not hold the floor. On every input its outputs keep the old value at 750 MHz (typ) and
+475 MHz (slow), with and without offsets, so it is held at the frequency that it reaches, below, with
+the floor rows left open (DR-26). With offsets input A is the worst, and at 400 MHz (slow) it misses
+by 0.001, so the held rows are at 650 MHz (typ) and 375 MHz (slow), where A with offsets gives 0.9747 /
+0.0319.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Input
+     - typ, 650 MHz
+     - slow, 400 MHz
+     - typ, offsets
+     - slow, offsets
+   * - boost_maj3
+     - A
+     - 0.9658 / 0.0414
+     - 0.9582 / 0.0465
+     - 0.9344 / 0.0529
+     - 0.8991 / 0.0794
+   * - boost_maj3
+     - B (worst without offsets)
+     - 0.9525 / 0.0360
+     - 0.9503 / 0.0402
+     - 0.9436 / 0.0435
+     - 0.9381 / 0.0518
+   * - boost_maj3
+     - C
+     - 0.9757 / 0.0257
+     - 0.9760 / 0.0262
+     - 0.9537 / 0.0368
+     - 0.9440 / 0.0454
+
+The sign-off run holds each gate's worst input at both corners, with and without offsets, at the floor,
+and boost_maj3 also at 650 and 375 MHz. The highest frequency on the worst input without offsets, in
+50 MHz steps with ``--fclk``, was:
 
 .. list-table::
    :header-rows: 1
@@ -248,16 +337,23 @@ frequency on the worst input, in 50 MHz steps with ``--fclk``, was:
      - typ
      - slow
    * - boost_buf
-     - 950 MHz
+     - 900 MHz
      - 550 MHz
    * - boost_buf_2
-     - 850 MHz
+     - 800 MHz
      - 500 MHz
    * - boost_pp
-     - 900 MHz
+     - 800 MHz
      - 500 MHz
+   * - boost_xor2
+     - 800 MHz
+     - 500 MHz
+   * - boost_maj3
+     - 650 MHz
+     - 400 MHz
 
-No gate reaches the stretch goal of 1 GHz at typ and 650 MHz at slow on its array net.
+No gate reaches the stretch goal of 1 GHz at typ and 650 MHz at slow on its array net. boost_buf and
+boost_buf_2 lost 50 MHz at typ against the former boost_pp, whose inputs are now 2.6 um wide.
 
 ``stave compare`` sets every built gate against its kit equivalent at typ and slow and writes the
 report "Boost gates against their kit equivalents". It proves each equivalence on the truth table of

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the request a
 finding below was shown with a failing case. Findings DR-1 to DR-14 come from the first review; DR-15 to
 DR-18 come from a second reading of the plan and the specification, in which nothing was simulated, and
 each was then checked here by the shortest run that shows it. DR-19 to DR-23 come from the review of the
-frequency-floor change, and the cases of the speed study follow the table. A finding whose part is not built yet
+frequency-floor change, and the cases of the speed study follow the table. DR-24 to DR-26 were found while
+the adder cells were built and wait for the next review of the plan. A finding whose part is not built yet
 names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
@@ -61,13 +62,14 @@ names the row of ``signoff/pending`` that holds it.
      - The array needs half adders and a boost_xor3 with a tied input cannot be made.
      - medium
      - boost_xor2 joins the first release.
-     - ``boost_xor2:cell`` (pending).
+     - Every check of ``signoff run`` on boost_xor2 at typ and slow.
    * - DR-7
      - A boost_maj3 with one cross-coupled gate connection cut still passes ``logic``, because the stated
        swing must accept the good cell's Vdd' level while PHI is low.
      - medium
      - The fault names the swing bench row of boost_maj3.
-     - ``fault:maj3_cut_gate`` (pending); the swing bench exists for every gate built.
+     - The ``maj3_cut_gate`` fault of ``signoff/stave.toml``, whose patch is
+       ``tests/faults/maj3_cut_gate.patch``.
    * - DR-8
      - boost_d2s capturing on its own row's PHI rising samples the trailing edge of its data.
      - medium
@@ -181,7 +183,39 @@ names the row of ``signoff/pending`` that holds it.
      - high
      - The array's sum is two boost_xor2 stages, and boost_xor3 stays a library cell at the frequency
        that it holds.
-     - ``boost_xor2:cell``, ``boost_maj3:cell`` and ``boost_xor3:cell`` (pending).
+     - The chain rows of boost_xor2, which hold the floor; ``boost_xor3:cell`` (pending).
+   * - DR-24
+     - The plan's table of array nets gives boost_pp, boost_maj3 and boost_xor2 one boost_xor3 input and one
+       boost_maj3 input, and the chain loaded stand-ins of both at their first sizing (9.8 um of tree gate
+       on boost_pp). After DR-23 the next adder stage is boost_xor2 beside boost_maj3, and the drawn cells
+       put 11.2 um on that net. boost_pp at its former sizes then fell to 0.871 of Vphi in the offset row
+       at slow.
+     - high
+     - The chain loads one drawn boost_xor2 input and one drawn boost_maj3 input, and where the chain's
+       own next stage is one of them it stands for that input. boost_pp was resized (tree 2.6, header 1.3,
+       boost stage 4.0/3.0 um) and holds 0.933 of Vphi in that row. The plan's table is to be changed at
+       the next review.
+     - The chain rows of boost_pp, boost_xor2 and boost_maj3; ``tests/test_chain.py``.
+   * - DR-25
+     - In the two-stage adder the carry and the partial product wait one stage in a buffer, which then
+       drives one boost_xor2 and one boost_maj3 input. The plan gives boost_buf only a boost_pp input and
+       a bit pitch. On the adder net boost_buf reached 0.729 (typ) and 0.425 (slow) of Vphi at the floor.
+     - high
+     - The tiler must place boost_buf_2 there, which held 0.989 and 0.991 of Vphi on the same net.
+     - ``open/chain:adder_buffer`` (pending), until the tiler exists.
+   * - DR-26
+     - boost_maj3 cannot hold both the floor and its levels rows on the 18-track slice. On its extracted
+       netlist it holds 650 MHz (typ) and 400 MHz (slow) on its array net, and at the floor its outputs
+       keep the old value. The 10.9 fF that the drawn outputs carry, 1.9 fF of it between Y and Y_N, is
+       what tips it: without the output wiring the same netlist holds 0.99 of Vphi at the floor. A 1.5 um
+       header reached 700 and 425 MHz but put the extracted low level at 0.427 of Vphi, and trees of 3.0 to
+       3.4 um could not be routed by the layout generator.
+     - high
+     - None yet. The architecture puts the timing model to review in this case (a flip-flop on PHI rising,
+       with output thresholds that only the boosted swing crosses), which would free the header. A larger
+       slice or a router that uses Metal2 for the tree's inner nodes would allow the wider tree. Until
+       then boost_maj3 is also held at 650 and 375 MHz, where it holds with offsets too.
+     - ``stave:spec:chain_maj3_*`` and ``open/array4:fclk_floor`` (pending); the held chain rows (``held_chain_maj3_*``).
 
 Speed study
 -----------

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from . import circuits, template
 from .benches import number, simulate
-from .char import evaluate, sensitising
+from .char import sensitising
+from .logic import evaluate
 from .corners import BUILD, StaveError, corner_list, model_lines, pdk_root, thresholds, write_file
 
 FLOOR = {"typ": 750e6, "slow": 475e6}

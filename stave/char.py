@@ -12,6 +12,7 @@ import numpy as np
 
 from . import circuits, liberty, spice, verilog
 from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails
+from .logic import evaluate
 from .thresholds import LOWER, MIDDLE, UPPER
 
 CONFIG = ROOT / "signoff" / "stave.toml"
@@ -227,6 +228,17 @@ def simulate(folder, stem, body, minutes=30):
     return text
 
 
+def constraint_session(folder, stem, deck):
+    """A constraint search; where the trapezoidal rule loses the time step, the session is run again with gear."""
+    try:
+        return simulate(folder, stem, deck)
+    except StaveError:
+        log = Path(folder) / f"{stem}.log"
+        if "Timestep too small" not in (log.read_text(errors="replace") if log.is_file() else ""):
+            raise
+    return simulate(folder, f"{stem}_gear", deck.replace(CONSTRAINT_OPTIONS, OPTIONS))
+
+
 def node(pin):
     return pin.lower()
 
@@ -380,9 +392,6 @@ def settle(load):
 
 # functions
 
-def evaluate(function, levels):
-    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return int(bool(eval(text.replace("^", " != "), {"__builtins__": {}}, dict(levels))))
 
 
 def sensitising(spec, pin):
@@ -761,7 +770,7 @@ class Characterisation:
         stem = f"{kind}_{node(pin)}_{'rise' if rising else 'fall'}"
         what = f"{self.cell} at {self.corner.name}, {kind} of {pin} {'rising' if rising else 'falling'}"
         deck, points, sides = self.constraint_deck(pin, rising, kind, stem, grid, bounds)
-        text = simulate(self.folder / stem, stem, deck)
+        text = constraint_session(self.folder / stem, stem, deck)
         trials, ends = {}, {}
         for words in re.findall(r"^(TRIAL|SEARCH) (\d+) (\d+) (\d+) (.*?)\s*$", text, re.M):
             point = tuple(int(word) for word in words[1:4])
@@ -1096,16 +1105,18 @@ def assemble(work, found):
         for pin in spec.inputs:
             tables = found[corner, "data", pin]
             for value in (1, 0):
-                keys = [key for key in tables if key[:2] == (output, value)]
-                if len(keys) != 1:
-                    raise StaveError(f"{work.cell} at {corner}: {pin} sets {output} {'high' if value else 'low'} in {len(keys)} ways")
-            positive = all(key[2] == key[1] for key in tables if key[0] == output)
+                if not any(key[:2] == (output, value) for key in tables):
+                    raise StaveError(f"{work.cell} at {corner}: {pin} never sets {output} {'high' if value else 'low'}")
+            senses = {key[2] == key[1] for key in tables if key[0] == output}
             for name, inverted in ((pin, False), (f"{pin}_N", True)):
-                sense = "positive_unate" if positive != inverted else "negative_unate"
+                if len(senses) > 1:
+                    sense = "non_unate"
+                else:
+                    sense = "positive_unate" if (senses == {True}) != inverted else "negative_unate"
                 arc = Arc(output, name, "combinational", sense)
                 for value in (1, 0):
-                    key, = [key for key in tables if key[:2] == (output, value)]
-                    arc.delay[value], arc.slew[value], arc.energy[value] = tables[key]
+                    arc.delay[value], arc.slew[value], arc.energy[value] = slowest(
+                        [tables[key] for key in sorted(tables) if key[:2] == (output, value)])
                 result.arcs.append(arc)
     for pin in spec.inputs:
         for kind in ("setup", "hold"):
@@ -1115,6 +1126,16 @@ def assemble(work, found):
     result.capacitance, result.clock_energy, result.leakage = found[corner, "extras"]
     result.searches = list(work.searches)
     return result
+
+
+def slowest(ways):
+    """The tables of an output edge that more than one input edge can cause (a non-unate arc), point by point
+    from the way with the longer delay, with that way's slew and energy."""
+    delay, slew, energy = (np.array(table, dtype=float) for table in ways[0])
+    for other in ways[1:]:
+        later = other[0] > delay
+        delay, slew, energy = (np.where(later, new, old) for new, old in zip(other, (delay, slew, energy)))
+    return delay, slew, energy
 
 
 def characterise(cell, corners, netlist, count=None, config=CONFIG):

@@ -54,15 +54,15 @@ GATES = {
     "boost_buf_2": Gate("boost_buf_2", "A", ("A",), "A", "A_N", tree_width=2.4, footer_width=12.0,
                         header_width=1.6, boost_p_width=5.0, boost_n_width=4.0),
     "boost_pp": Gate("boost_pp", "A & B", ("A", "B"), series("A", "B"), parallel("A_N", "B_N"),
-                     tree_width=2.2, footer_width=12.0, header_width=1.1, boost_p_width=3.0, boost_n_width=2.2),
+                     tree_width=2.6, footer_width=12.0, header_width=1.3, boost_p_width=4.0, boost_n_width=3.0),
     "boost_xor2": Gate("boost_xor2", "A ^ B", ("A", "B"),
                        parallel(series("A", "B_N"), series("A_N", "B")),
                        parallel(series("A", "B"), series("A_N", "B_N")),
                        tree_width=3.0, footer_width=14.0, header_width=1.5, boost_p_width=4.0, boost_n_width=3.0),
     "boost_maj3": Gate("boost_maj3", "(A & B) | (A & C) | (B & C)", ("A", "B", "C"),
-                       parallel(series("A", parallel("B", "C")), series("B", "C")),
-                       parallel(series("A_N", parallel("B_N", "C_N")), series("B_N", "C_N")),
-                       tree_width=3.0, footer_width=14.0, header_width=1.5, boost_p_width=4.0, boost_n_width=3.0),
+                       parallel(series("A", "B"), series("C", parallel("A", "B"))),
+                       parallel(series("A_N", "B_N"), series("C_N", parallel("A_N", "B_N"))),
+                       tree_width=2.6, footer_width=12.0, header_width=1.3, boost_p_width=4.0, boost_n_width=3.0),
 }
 TAPS = {"slice_tap": Tap("slice_tap")}
 CELLS = {**GATES, **TAPS}

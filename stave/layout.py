@@ -458,6 +458,9 @@ def signal_metal(drawn):
 
 ATTEMPTS = 10
 
+# rounds of negotiation without fewer shared grid places before an attempt gives up
+PATIENCE = 8
+
 
 class RoutingError(Exception):
     pass
@@ -562,6 +565,12 @@ def draw_gate(gate, rows, width, attempt, coupled=True):
         random.Random(attempt).shuffle(units)
     units.sort(key=lambda unit: (len({member[0] for member in unit[0]}) == 1, unit[0][0][0] != PMOS))
 
+    # a gate net that reaches nothing else is drawn as bare poly, with no contact to route
+    counts = {}
+    for members, _ in units:
+        counts[members[0][2][3]] = counts.get(members[0][2][3], 0) + 1
+    lone = {net for net, count in counts.items() if count == 1 and net not in gate.ports and net not in terminals}
+
     for members, choices in units:
         net = members[0][2][3]
         mine = [own_poly[(row, column)] for row, column, _ in members]
@@ -601,6 +610,9 @@ def draw_gate(gate, rows, width, attempt, coupled=True):
             polys.append(reach)
             if reach.top > reach.bottom:
                 drawer.rect("GatPoly", reach.left, reach.bottom, reach.right, reach.top, net)
+        if net in lone:
+            drawer.rect("GatPoly", pad.left, pad.bottom, pad.right, pad.top, net)
+            continue
         drawer.layouter.add_wire(net=drawer.net(net), wire=primitives["Cont"], x=x, y=y, bottom=primitives["GatPoly"])
         grid.owner[METAL1][(place, track)] = net
         grid.pads[(place, track)] = net
@@ -815,6 +827,10 @@ class Router:
         return [resource for node in nodes for resource in self.resources(node)] + \
                [resource for k, j in vias for resource in self.resources(("via", k, j))]
 
+    def described(self, crowded):
+        resource = min(crowded)
+        return f"{resource} of {', '.join(sorted(self.usage[resource]))}"
+
     def use(self, net, route, sign):
         for resource in self.claimed(route):
             users = self.usage.setdefault(resource, {})
@@ -840,13 +856,13 @@ class Router:
             if not crowded:
                 break
             best, since = (len(crowded), 0) if best is None or len(crowded) < best else (best, since + 1)
-            if since > 8:
-                raise RoutingError(f"{len(crowded)} grid places stay shared")
+            if since > PATIENCE:
+                raise RoutingError(f"{len(crowded)} grid places stay shared, first {self.described(crowded)}")
             for resource in crowded:
                 self.history[resource] = self.history.get(resource, 0.0) + 1.0
             self.pressure *= 1.5
         else:
-            raise RoutingError(f"{len(crowded)} grid places stay shared")
+            raise RoutingError(f"{len(crowded)} grid places stay shared, first {self.described(crowded)}")
 
         # rip up each net once more with all others in place, keeping the new route only where it is free
         for net in nets:

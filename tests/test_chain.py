@@ -110,6 +110,44 @@ def test_input_widths_of_each_rail():
         chain.input_widths("boost_pp", "C")
 
 
+def test_adder_net_is_one_xor2_and_one_maj3_input():
+    xor2, maj3 = chain.input_widths("boost_xor2", "A"), chain.input_widths("boost_maj3", "A")
+    assert len(xor2) == 2 and len(maj3) == 2
+    for name in ("boost_pp", "boost_xor2", "boost_maj3"):
+        net = chain.array_net(name)
+        assert sorted(net.gates) == sorted(xor2 + maj3)
+        assert net.wire == pytest.approx(7.56, abs=1e-9)
+
+
+def test_next_stage_stands_for_its_own_input():
+    xor2, maj3 = chain.input_widths("boost_xor2", "A"), chain.input_widths("boost_maj3", "A")
+    assert sorted(chain.array_net("boost_maj3").loads("boost_maj3", "B")) == sorted(xor2)
+    assert sorted(chain.array_net("boost_xor2").loads("boost_xor2", "B")) == sorted(maj3)
+
+
+def test_lighter_input_leaves_the_rest_of_the_member():
+    # C of boost_maj3 drives one device a rail, so one device of the net's boost_maj3 input stays
+    xor2, maj3 = chain.input_widths("boost_xor2", "A"), chain.input_widths("boost_maj3", "A")
+    assert chain.input_widths("boost_maj3", "C") == maj3[:1]
+    assert sorted(chain.array_net("boost_maj3").loads("boost_maj3", "C")) == sorted(xor2 + maj3[:1])
+
+
+def test_other_cells_drive_the_whole_net():
+    net = chain.array_net("boost_pp")
+    assert net.loads("boost_pp", "B") == net.gates
+
+
+@pytest.mark.parametrize("networks", [
+    (circuits.parallel("A", circuits.series("B", "A")), "A"),
+    (circuits.parallel("B", circuits.series("A", "B")), "B"),
+])
+def test_heaviest_input_in_both_orders(monkeypatch, networks):
+    network, heavy = networks
+    gate = circuits.Gate("trial", "A | B", ("A", "B"), network, "X", 1.0, 2.0)
+    monkeypatch.setitem(circuits.GATES, "trial", gate)
+    assert chain.heaviest_input("trial") == heavy
+
+
 def test_unknown_net_fails():
     with pytest.raises(StaveError):
         chain.array_net("slice_tap")

@@ -319,3 +319,50 @@ def test_latch_data_reads_each_complement(name):
             levels = dict(zip(gate.inputs, values)) | {pin: 1}
             both = levels | {f"{port}_N": 1 - level for port, level in levels.items()} | {f"{pin}_N": 1}
             assert char.evaluate(data, both) == char.evaluate(gate.function, levels | {pin: 0})
+
+
+# constraint sessions
+
+def lost_step(calls, log_text):
+    def simulate(folder, stem, deck):
+        calls.append((stem, deck))
+        if len(calls) == 1:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{stem}.log").write_text(log_text)
+            raise StaveError("ngspice failed")
+        return "done"
+    return simulate
+
+
+def test_lost_time_step_is_run_again_with_gear(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(char, "simulate", lost_step(calls, "doAnalyses: TRAN:  Timestep too small; time = 3.6e-09"))
+    deck = f"title\n{char.CONSTRAINT_OPTIONS}\n.end\n"
+    assert char.constraint_session(tmp_path / "setup", "setup", deck) == "done"
+    assert [stem for stem, _ in calls] == ["setup", "setup_gear"]
+    assert char.OPTIONS in calls[1][1] and char.CONSTRAINT_OPTIONS not in calls[1][1]
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(char, "simulate", lost_step(calls, "Error: measure end_y find(AT) : out of interval"))
+    with pytest.raises(StaveError):
+        char.constraint_session(tmp_path / "setup", "setup", f"title\n{char.CONSTRAINT_OPTIONS}\n.end\n")
+    assert len(calls) == 1
+
+
+# arcs that more than one input edge can cause
+
+def test_slowest_way_in_both_orders():
+    early = (np.array([[1.0, 5.0]]), np.array([[10.0, 50.0]]), np.array([[0.1, 0.5]]))
+    late = (np.array([[2.0, 4.0]]), np.array([[20.0, 40.0]]), np.array([[0.2, 0.4]]))
+    for ways in ([early, late], [late, early]):
+        delay, slew, energy = char.slowest(ways)
+        assert delay.tolist() == [[2.0, 5.0]]
+        assert slew.tolist() == [[20.0, 50.0]]
+        assert energy.tolist() == [[0.2, 0.5]]
+
+
+def test_one_way_is_kept():
+    only = (np.array([[1.0]]), np.array([[2.0]]), np.array([[3.0]]))
+    assert [table.tolist() for table in char.slowest([only])] == [[[1.0]], [[2.0]], [[3.0]]]

@@ -241,3 +241,24 @@ def test_garbled_drawings_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(StaveError):
         layout.recorded(path)
+
+
+# a gate net that reaches nothing else
+
+def test_lone_gate_net_is_bare_poly(monkeypatch):
+    original = circuits.devices
+
+    def cut(gate):
+        return [(*device[:3], "cut_gate" if device[0] == "boost_p_y" else device[3], *device[4:]) for device in original(gate)]
+
+    monkeypatch.setattr(circuits, "devices", cut)
+    slice_ = layout.plan("boost_buf")
+    layers = {shape.layer for shape in slice_.shapes if shape.net == "cut_gate"}
+    assert layers == {"GatPoly"}
+    assert "cut_gate" not in slice_.pins
+
+
+def test_gate_nets_of_a_drawn_gate_are_contacted():
+    slice_ = drawn("boost_buf")
+    for net in ("Y", "Y_N", "A", "A_N", "PHI", "PHI_B"):
+        assert "Metal1" in {shape.layer for shape in slice_.shapes if shape.net == net}, net

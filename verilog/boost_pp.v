@@ -14,19 +14,19 @@ module boost_pp (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.2319, 0.1540);
-    (A => Y) = (0.1160, 0.0772);
-    (A_N => Y) = (0.1160, 0.0772);
-    (B => Y) = (0.1141, 0.0758);
-    (B_N => Y) = (0.1141, 0.0758);
-    (negedge PHI => (Y_N +: A)) = (0.2771, 0.2678);
-    (A => Y_N) = (0.0928, 0.1811);
-    (A_N => Y_N) = (0.0928, 0.1811);
-    (B => Y_N) = (0.1173, 0.1951);
-    (B_N => Y_N) = (0.1173, 0.1951);
-    $setuphold(posedge PHI, A, 0.1199, 0.0417);
-    $setuphold(posedge PHI, A_N, 0.1199, 0.0417);
-    $setuphold(posedge PHI, B, 0.1253, 0.0447);
-    $setuphold(posedge PHI, B_N, 0.1253, 0.0447);
+    (negedge PHI => (Y +: A)) = (0.2359, 0.1537);
+    (A => Y) = (0.1181, 0.0772);
+    (A_N => Y) = (0.1181, 0.0772);
+    (B => Y) = (0.1184, 0.0763);
+    (B_N => Y) = (0.1184, 0.0763);
+    (negedge PHI => (Y_N +: A)) = (0.2833, 0.2661);
+    (A => Y_N) = (0.0964, 0.1781);
+    (A_N => Y_N) = (0.0964, 0.1781);
+    (B => Y_N) = (0.1249, 0.1933);
+    (B_N => Y_N) = (0.1249, 0.1933);
+    $setuphold(posedge PHI, A, 0.1306, 0.0325);
+    $setuphold(posedge PHI, A_N, 0.1306, 0.0325);
+    $setuphold(posedge PHI, B, 0.1413, 0.0294);
+    $setuphold(posedge PHI, B_N, 0.1413, 0.0294);
   endspecify
 endmodule

@@ -6,9 +6,10 @@ followed by a cross-coupled boost stage whose supply is the sinusoidal power clo
 pitch-matched slices on one template so that they tile into a carry-save array multiplier, and every
 view is rebuilt from source and signed off after extraction.
 
-The cells built so far are boost_buf, its drive variant boost_buf_2, boost_pp and slice_tap. The rest
-of the request (the sum, carry and interface cells, the array, the routed block, the signature proof and
-the report) is not built yet and stands as rows of `signoff/pending`.
+The cells built so far are boost_buf, its drive variant boost_buf_2, boost_pp, the adder cells
+boost_xor2 and boost_maj3, and slice_tap. The rest of the request (boost_xor3, the interface and edge
+cells, the array, the routed block, the signature proof and the sweep) is not built yet and stands as
+rows of `signoff/pending`.
 
 ## Set-up
 
@@ -108,11 +109,15 @@ sign-off command cannot judge the design, with the project's own check named bes
 
 | bench | deck | what it prints | bound |
 |---|---|---|---|
-| swing | `benches/swing.sp` | boost-phase output levels of each gate with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
-| window | `benches/window.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
+| swing | `benches/swing.sp`, `benches/swing_adder.sp` | boost-phase output levels of each gate with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
+| window | `benches/window.sp`, `benches/window_adder.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
 | levels | `benches/levels.sp` | output levels of every pull-down network while PHI is low, as shares of Vphi | low at most 0.41, high at least 0.59 |
 | chain | `python -m stave.chain CELL --signoff` | least high and greatest low output of six stages on the gate's heaviest array net at every PHI peak, as shares of Vphi, on the worst input at 750 MHz (typ) and 475 MHz (slow) | high at least 0.9, low at most 0.1 |
 | chain with offsets | the same with `--offset` | the same with 4 sigma offsets against each decision | the same |
+
+The adder cells have their own swing and window decks, so that the decks of the earlier cells keep their
+time limits. boost_maj3 misses the floor, so its chain is also run
+at the frequency that it holds with offsets (650 MHz typ, 375 MHz slow) in the `held_chain_maj3_*` rows.
 
 The chain bench is a `command` of the sign-off run: `stave/chain.py` reads the header, the extracted
 netlist and the frequency that `signoff` gives it, writes its own deck and prints the two figures. Its
@@ -130,22 +135,30 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 ## Status
 
-The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` on the frequency-floor sizing. drc,
-abutment, lvs, pex, lef, original, logic, liberty, rebuilt and every spec row pass for boost_buf,
-boost_buf_2, boost_pp and slice_tap at typ and slow, the chain rows at the floor included. The open
-items, each a row of `signoff/pending`, are:
+The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` on the adder-cell sources. drc,
+abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults pass for every cell, and the
+spec rows of boost_buf, boost_buf_2, boost_pp and boost_xor2 pass at typ and slow, the chain rows at the
+floor included, except one window row. The open items, each a row of `signoff/pending`, are:
 
 | check | item | reason |
 |---|---|---|
 | routed | the routed block | the 4-bit array is not built yet |
-| arcs | two energy items (boost_buf_2 PHI and boost_pp Y_N at slow) | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
+| spec | the chain rows of boost_maj3 at the floor | it holds 650 MHz (typ) and 400 MHz (slow); its held rows at 650 and 375 MHz pass (DR-26) |
+| spec | the swing rows of boost_maj3 at slow | with FO4 load on its heaviest input it reaches 0.841 of Vphi |
+| spec | the window rows of boost_xor2 and boost_maj3 at slow | 1.55 and 1.73 footer windows at 350 MHz with FO4 load |
+| arcs | energy items | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
 
 The arcs delay and slew items pass, but with `levels` on the outputs they accept a range of ngspice
 values too wide to catch a factor of 2, which is the `tool:` row `open/tool:arcs_levels`. One data point
 and one PHI point stand in for both (`tests/test_char.py`, `tests/test_clock_point.py`). The highest
 frequency of each gate in the chain on its array net is in `doc/cells.rst`, and on the FO4 swing and
 window benches in `reports/bench_fmax.md`. The six-stage chain of `tests/cases/sta_chain.toml` is timed
-in OpenSTA at the floor with every latch-to-latch path passing (`reports/sta_chain.md`).
+in OpenSTA at the floor with every latch-to-latch path passing (`reports/sta_chain.md`). The cells are
+set against their kit equivalents in `reports/kit_compare.md`.
+
+The fault of the request that this release can hold, the cut cross-coupled gate of boost_maj3, is a
+`[[fault]]` of the sign-off run: `tests/faults/maj3_cut_gate.patch` cuts the gate of the boost pMOS at
+Y from Y_N in `stave/circuits.py`, and the held chain row at typ then falls to 0.007 of Vphi.
 
 ## CI budget
 
