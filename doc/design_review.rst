@@ -67,7 +67,9 @@ names the row of ``signoff/pending`` that holds it.
      - A boost_maj3 with one cross-coupled gate connection cut still passes ``logic``, because the stated
        swing must accept the good cell's Vdd' level while PHI is low.
      - medium
-     - The fault names the swing bench row of boost_maj3.
+     - The fault names a boost-phase row of boost_maj3. The swing row at slow fails on the good cell
+       (DR-26), so the fault names the held chain row at typ, which the cut gate takes from 0.952 to
+       0.007 of Vphi.
      - The ``maj3_cut_gate`` fault of ``signoff/stave.toml``, whose patch is
        ``tests/faults/maj3_cut_gate.patch``.
    * - DR-8

@@ -392,8 +392,6 @@ def settle(load):
 
 # functions
 
-
-
 def sensitising(spec, pin):
     """Side levels of the other inputs under which pin sets the output."""
     others = [name for name in spec.inputs if name != pin]
@@ -542,6 +540,10 @@ class Characterisation:
             at, marks = 0.2e-9 + ramp / 2, []
             for number, side in enumerate(sides):
                 if number:
+                    # the change of side state ends the window of the edge before it, whose output
+                    # would otherwise take in the glitch that the side inputs cause
+                    level = self.level(current)
+                    marks.append((at, self.shape.ramp(QUICK_SLEW), level, level, tuple(sorted(side.items())), None))
                     for name, value in side.items():
                         if current[name] != value:
                             toggle_data(drives, name, at, QUICK_SLEW)

@@ -148,6 +148,22 @@ def test_one_point_against_a_plain_transient(schematic, tmp_path):
 
 # worst of several side states
 
+def test_side_change_ends_the_window_of_the_edge_before(tmp_path):
+    netlist = tmp_path / "boost_maj3.spice"
+    netlist.write_text(circuits.netlist("boost_maj3"))
+    work = char.Characterisation("boost_maj3", TYP, netlist, tmp_path / "char")
+    work.data_slews, work.loads = work.data_slews[:1], work.loads[:1]
+    runs, events = work.data_runs("A")
+    marks = events[0]
+    changes = [number for number, mark in enumerate(marks) if mark[5] is None]
+    assert len(changes) == len(char.sensitising(work.spec, "A")) - 1 == 1
+    change = marks[changes[0]]
+    assert change[2] == change[3]
+    before = marks[changes[0] - 1]
+    assert before[5] is not None and before[0] < change[0]
+    assert all(mark[5] is not None for mark in marks[changes[0] + 1:])
+    assert min(mark[0] for mark in marks[changes[0] + 1:]) > change[0] + change[1] / 2
+
 @pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
 def test_worst_picks_the_greatest_delay_in_either_order(order):
     values = {"low": (100e-12, 40e-12, 1e-15), "high": (130e-12, 35e-12, 2e-15)}
