@@ -128,7 +128,11 @@ spec` on two cores (`taskset -c 0,1`) beside a clean-clone CI run of commit 94a4
 cores, with each run's time read by polling `ps`. One swing run took 171 to 180 s and one window run
 209 to 216 s, so both limits are 8 minutes. A chain run took 22 s (boost_buf) to 83 s (boost_buf_2),
 and a run with offsets, which is two ngspice runs, 47 to 142 s, so the limits are 3 and 5 minutes. A
-levels run takes a few seconds and keeps its 1-minute limit. Every row passed in that run.
+levels run takes a few seconds and keeps its 1-minute limit. Every row passed in that run. The decks
+and chains of the adder cells were timed on two cores (`taskset -c 6,7`) beside a clean-clone CI run on
+the other six: one swing or window run of the adder decks took 121 s, so their limits are 8 minutes, and
+a chain of boost_maj3, the largest netlist, took 46 s and 94 s with offsets, inside the 3 and 5 minutes
+of the chain benches.
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
@@ -184,7 +188,13 @@ from 24.2 to 4.45 core-minutes for both corners, but the gates of the floor sizi
 extracted netlists, and ten cells at this rate would take about 60 core-minutes against the 25
 planned (`open/ci:char_budget`).
 
-The chain bench runs 18 ngspice runs: three gates at two corners, each once without and twice with
+The adder cells were characterised on two cores (`taskset -c 0,1`, `STAVE_JOBS=2`) while other runs
+used the remaining cores: boost_maj3 took 1,723 s (55 core-minutes, 600 setup and hold points a corner)
+and boost_xor2 972 s (31 core-minutes). With them characterisation alone needs more than the whole
+60 minutes on two cores, so a two-core CI no longer fits (`open/ci:char_budget`). A whole CI on two
+cores was not run on the adder-cell sources.
+
+On commit 94a4d07 the chain bench ran 18 ngspice runs: three gates at two corners, each once without and twice with
 offsets. Alone on one idle core they took 440 s of core time (`python -m stave.chain CELL --input
 PIN [--offset]` for each gate), 7.3 core-minutes of the sign-off run's 17.0. One run took 8 s
 (boost_buf) to 37 s (boost_buf_2) without offsets and 22 s to 67 s with them.
