@@ -192,7 +192,9 @@ The adder cells were characterised on two cores (`taskset -c 0,1`, `STAVE_JOBS=2
 used the remaining cores: boost_maj3 took 1,723 s (55 core-minutes, 600 setup and hold points a corner)
 and boost_xor2 972 s (31 core-minutes). With them characterisation alone needs more than the whole
 60 minutes on two cores, so a two-core CI no longer fits (`open/ci:char_budget`). A whole CI on two
-cores was not run on the adder-cell sources.
+cores was not run on the adder-cell sources. A clean-clone CI of commit 303d92b on eight cores took
+1,836 s and 177 core-minutes: 109 for characterisation, 64 for the sign-off run with its benches and
+the fault, 1.8 for pytest and 1.2 for the cells.
 
 On commit 94a4d07 the chain bench ran 18 ngspice runs: three gates at two corners, each once without and twice with
 offsets. Alone on one idle core they took 440 s of core time (`python -m stave.chain CELL --input
