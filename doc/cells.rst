@@ -140,7 +140,7 @@ so it stays at about half the tree, and the boost stage grows with the load.
    * - boost_maj3
      - 2.60
      - 12.00
-     - 1.50
+     - 1.30
      - 4.00
      - 3.00
 

@@ -6,8 +6,10 @@ finding below was shown with a failing case. Findings DR-1 to DR-14 come from th
 DR-18 come from a second reading of the plan and the specification, in which nothing was simulated, and
 each was then checked here by the shortest run that shows it. DR-19 to DR-23 come from the review of the
 frequency-floor change, and the cases of the speed study follow the table. DR-24 to DR-26 were found while
-the adder cells were built and wait for the next review of the plan. A finding whose part is not built yet
-names the row of ``signoff/pending`` that holds it.
+the adder cells were built, and the third review of the plan answered them. DR-27 to DR-32 come from that
+review: DR-27 from a second set of chain runs on the extracted cells with decks of their own, and DR-28 to
+DR-32 from a reviewer who worked cases through the plan. A finding whose part is not built yet names the
+row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -195,16 +197,18 @@ names the row of ``signoff/pending`` that holds it.
      - high
      - The chain loads one drawn boost_xor2 input and one drawn boost_maj3 input, and where the chain's
        own next stage is one of them it stands for that input. boost_pp was resized (tree 2.6, header 1.3,
-       boost stage 4.0/3.0 um) and holds 0.933 of Vphi in that row. The plan's table is to be changed at
-       the next review.
+       boost stage 4.0/3.0 um) and holds 0.933 of Vphi in that row. The third review changed the plan's
+       table of array nets, which the chain now follows (DR-27).
      - The chain rows of boost_pp, boost_xor2 and boost_maj3; ``tests/test_chain.py``.
    * - DR-25
      - In the two-stage adder the carry and the partial product wait one stage in a buffer, which then
        drives one boost_xor2 and one boost_maj3 input. The plan gives boost_buf only a boost_pp input and
        a bit pitch. On the adder net boost_buf reached 0.729 (typ) and 0.425 (slow) of Vphi at the floor.
      - high
-     - The tiler must place boost_buf_2 there, which held 0.989 and 0.991 of Vphi on the same net.
-     - ``open/chain:adder_buffer`` (pending), until the tiler exists.
+     - The tiler must place boost_buf_2 there, which held 0.989 and 0.991 of Vphi on the same net. The
+       third review made it the plan: the waiting adder input z sits in boost_buf_2, which drives one
+       boost_xor2 and one boost_ao21 input.
+     - ``open/chain:adder_buffer`` (pending), until boost_ao21 and the tiler exist.
    * - DR-26
      - boost_maj3 cannot hold both the floor and its levels rows on the 18-track slice. On its extracted
        netlist it holds 650 MHz (typ) and 400 MHz (slow) on its array net, and at the floor its outputs
@@ -215,9 +219,62 @@ names the row of ``signoff/pending`` that holds it.
      - high
      - None yet. The architecture puts the timing model to review in this case (a flip-flop on PHI rising,
        with output thresholds that only the boosted swing crosses), which would free the header. A larger
-       slice or a router that uses Metal2 for the tree's inner nodes would allow the wider tree. Until
-       then boost_maj3 is also held at 650 and 375 MHz, where it holds with offsets too.
-     - ``stave:spec:chain_maj3_*`` and ``open/array4:fclk_floor`` (pending); the held chain rows (``held_chain_maj3_*``).
+       slice or a router that uses Metal2 for the tree's inner nodes would allow the wider tree. The third
+       review kept the latch model and took boost_maj3 out of the fast array (DR-27).
+     - DR-27.
+   * - DR-27
+     - The chain bench that gates the floor had three faults. Its pattern source ran on along its last
+       segment after the last change (``v(data)`` about -54 V at cycle 22), only the first sensitising
+       side value of each input was run, and the loads were bare nMOS gates without the input pins'
+       wiring. With extracted cells as load, boost_maj3 held only 600 MHz (typ) and 350 MHz (slow) on A
+       with B = 1 and C = 0, below the static multiplier.
+     - high
+     - The pattern holds its last value past the end of the run. Every input is run with every side value
+       that sensitises it, and the rows run on the worst. Every load is an extracted instance of the
+       cell that sits on the net in the array, loaded in turn by one more such input, and the chain's
+       own next stage stands for one load of its own cell. The fast array's carry moves to a two-deep
+       boost_ao21, and boost_maj3 and boost_xor3 serve a single-stage array at the frequency that each
+       holds, with the floor as their stretch rows.
+     - ``tests/test_chain.py`` (the pattern source alone in ngspice, the choice of the worst case, the
+       loads of a deck); the repaired chain rows of every gate (``doc/cells.rst``); MAJ3_COVER
+       ``open/boost_ao21:cell`` (pending).
+   * - DR-28
+     - Both regions of array4 shared one PHI and PHI_B pair, so the block ran at one frequency, and at
+       the floor the single-stage region gives wrong products.
+     - high
+     - Each region has its own PHI and PHI_B pins, slice_clkstrap column, straps, harness clock, LFSR and
+       MISR.
+     - ``open/array4:tile``, ``open/array4:signature/typ`` and ``open/harness:signature`` (pending).
+   * - DR-29
+     - The CI budget did not close. Side-value pruning saves 18 to 33 % of the constraint points, and all
+       levers together make a cell about twice as cheap.
+     - high
+     - The budget is planned at 108 core-minutes (60 minutes on two cores) with a hard limit of 200.
+     - ``open/ci:char_budget`` (pending) with the measured figures; the README's budget table.
+   * - DR-30
+     - Constraint tables of 3 by 3 points are optimistic between their points: keeping points 1, 3 and 5
+       of the committed 5 by 5 tables left 324 of 2,304 dropped points optimistic by more than 2 ps and
+       5 %, up to 137 ps.
+     - medium
+     - Five clock-slew points stay, with the floor's PHI edges among them, and a data-slew point is
+       dropped only where a test shows every dropped point within 5 % or 2 ps of the interpolated value.
+     - ``open/ci:char_budget`` (pending); the constraint tables are still 5 by 5.
+   * - DR-31
+     - OpenSTA's ``write_timing_model`` puts a latch chain's input constraint on the opening edge and
+       writes no function, no pg_pin and the instances' summed area.
+     - medium
+     - stave's own Liberty writer writes array4's file from OpenSTA's figures, and one setup and one
+       clock-to-p figure are compared with ngspice.
+     - ``open/array4:liberty`` (pending).
+   * - DR-32
+     - The bit pitch grows with the fast adder to about 130 sites, and the b operand drives four boost_pp
+       B inputs across four pitches, on which boost_buf_2 fell to 0.8715 of Vphi at slow with offsets.
+     - high
+     - The plan step fixes the pitch first and computes every net's load, and a net heavier than its
+       driver's proven load is split over two drivers or gets a drive variant.
+     - The repaired chain rows of boost_buf_2, which miss the floor on the four boost_pp B inputs of
+       extracted cells at a pitch of 112 sites (BUF2_COVER, ``stave:spec:chain_buf2_*``);
+       ``open/chain:array_loads`` and ``open/array4:tile`` (pending).
 
 Speed study
 -----------

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -7,18 +8,24 @@ import sys
 from pathlib import Path
 
 from . import circuits, template
-from .benches import number, simulate
-from .char import sensitising
+from .benches import limits, number, simulate
+from .char import check_netlist, sensitising, workers
 from .logic import evaluate
 from .corners import BUILD, StaveError, corner_list, model_lines, pdk_root, thresholds, write_file
 
 FLOOR = {"typ": 750e6, "slow": 475e6}
+LOWEST = 10e6
+HIGHEST = 10e9
 STAGES = 6
 PATTERN = (1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0)
 LEAD = 2
 TAIL = 4
 SIGMAS = 4
 MINUTES = 10
+# a largest step of a fiftieth of the period kept every sample of boost_buf at 750 MHz typ within 0.13 % of
+# Vphi of a hundredth, at 1.85 times less CPU
+STEPS = 50
+PREFIXES = {"boost_buf": "buf", "boost_buf_2": "buf2", "boost_pp": "pp", "boost_xor2": "xor2", "boost_maj3": "maj3"}
 
 # Metal2 of the least width, area and fringe to substrate, from the kit's Magic extraction rules
 # (18.18 aF/um2 and 34.8 aF/um a side)
@@ -33,31 +40,67 @@ SAMPLE = re.compile(r"^sample (\d+) (\d+) (\S+) (\S+)\s*$")
 
 
 @dataclasses.dataclass(frozen=True)
+class Load:
+    cell: str
+    pin: str
+    count: int = 1
+
+
+@dataclasses.dataclass(frozen=True)
 class Net:
     about: str
-    gates: tuple
+    loads: tuple
     wire: float
-    member: tuple = None
 
     @property
     def wire_capacitance(self):
         return self.wire * WIRE_PER_UM
 
-    def loads(self, name, pin):
-        """Tree widths that each stage drives beside its next stage.
+    @property
+    def cells(self):
+        return tuple(dict.fromkeys(load.cell for load in self.loads))
 
-        Where the net holds an input of the chain's own cell, the next stage stands for as much of that
-        input as its own pin drives, so those devices are left out once.
+    def beside(self, name):
+        """The loads that a stage drives beside the chain's next stage.
+
+        Where the net holds an input of the chain's own cell, the next stage stands for one such input.
         """
-        if not self.member or self.member[0] != name:
-            return self.gates
-        others, left = list(self.gates), list(self.member[1])
-        for width in left:
-            others.remove(width)
-        for width in input_widths(name, pin):
-            if width in left:
-                left.remove(width)
-        return tuple(others + left)
+        found, stood = [], False
+        for load in self.loads:
+            if load.cell == name and not stood:
+                stood = True
+                if load.count > 1:
+                    found.append(Load(load.cell, load.pin, load.count - 1))
+                continue
+            found.append(load)
+        return tuple(found)
+
+
+# The adder net follows the fast array: a sum or a partial product is an adder input x or y, which the next
+# stage takes into boost_xor2 (t = x ^ y) and boost_pp (g = x y). boost_maj3 drives the next row of the
+# single-stage array, where a boost_xor2 input stands for the boost_xor3 input until boost_xor3 is drawn.
+ADDER = Net("one boost_xor2 input and one boost_pp input of the next stage, plus one row height of Metal2",
+            (Load("boost_xor2", "A"), Load("boost_pp", "A")), template.HEIGHT)
+NETS = {
+    "boost_buf": Net("one boost_pp input, plus one bit pitch of Metal2", (Load("boost_pp", "A"),), BIT_PITCH),
+    "boost_buf_2": Net("the B inputs of four boost_pp in one row, plus four bit pitches of Metal2",
+                       (Load("boost_pp", "B", 4),), 4 * BIT_PITCH),
+    "boost_pp": ADDER,
+    "boost_xor2": ADDER,
+    "boost_maj3": Net("one boost_maj3 input and one boost_xor2 input in place of the boost_xor3 input of the next row, "
+                      "plus one row height of Metal2", (Load("boost_xor2", "A"), Load("boost_maj3", "A")), template.HEIGHT),
+}
+
+
+def array_net(name):
+    if name not in NETS:
+        raise StaveError(f"no array net is known for {name}; the chain takes {', '.join(NETS)}")
+    return NETS[name]
+
+
+def cells_of(name):
+    """Every cell that the chain of a gate instantiates, its own first."""
+    return tuple(dict.fromkeys((name, *array_net(name).cells)))
 
 
 def input_widths(name, pin):
@@ -70,30 +113,65 @@ def input_widths(name, pin):
     return tuple(max(rails, key=sum))
 
 
-def heaviest_input(name):
-    """The input whose rail drives the most tree width, the first of equal ones."""
-    gate = circuits.GATES[name]
-    return max(gate.inputs, key=lambda pin: (sum(input_widths(name, pin)), -gate.inputs.index(pin)))
+# cases
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    """The input that carries the pattern and the side value that the other inputs hold."""
+    pin: str
+    side: tuple = ()
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+    def __str__(self):
+        held = ",".join(f"{name}={level}" for name, level in self.side)
+        return f"{self.pin} with {held}" if held else self.pin
 
 
-def array_net(name):
-    """The heaviest net that a cell drives in the array.
+def cases(name, pins=None):
+    """Every input with every side value that sensitises it, in the gate's order."""
+    gate = gate_of(name)
+    return [Case(pin, tuple(sorted(side.items()))) for pin in (pins or gate.inputs) for side in sensitising(gate, pin)]
 
-    A full adder is a boost_xor2 beside a boost_maj3, then a second boost_xor2, so a sum, a carry and a
-    partial product each reach one input of both cells of the next adder stage.
-    """
-    if name in ("boost_buf_2", "boost_s2d"):
-        return Net("the B inputs of four boost_pp in one row, plus four bit pitches of Metal2",
-                   input_widths("boost_pp", "B") * 4, 4 * BIT_PITCH)
-    if name == "boost_buf":
-        return Net("one boost_pp input, plus one bit pitch of Metal2", input_widths("boost_pp", "A"), BIT_PITCH)
-    if name in ("boost_pp", "boost_maj3", "boost_xor2"):
-        inputs = {cell: heaviest_input(cell) for cell in ("boost_xor2", "boost_maj3")}
-        gates = tuple(width for cell, pin in inputs.items() for width in input_widths(cell, pin))
-        member = (name, input_widths(name, inputs[name])) if name in inputs else None
-        return Net("one boost_xor2 input and one boost_maj3 input of the next adder stage, plus one row height of Metal2",
-                   gates, template.HEIGHT, member)
-    raise StaveError(f"no array net is known for {name}")
+
+def gate_of(name):
+    if name not in circuits.GATES:
+        raise StaveError(f"{name} is no Boost gate; the gates are {', '.join(circuits.GATES)}")
+    return circuits.GATES[name]
+
+
+def parse_case(name, pin, side=None):
+    """The case of an input and a side value written as B=1,C=0; the only sensitising one where none is given."""
+    gate = gate_of(name)
+    if pin not in gate.inputs:
+        raise StaveError(f"{name} has no input {pin}; its inputs are {', '.join(gate.inputs)}")
+    found = cases(name, [pin])
+    if side is None:
+        if len(found) > 1:
+            raise StaveError(f"input {pin} of {name} is sensitised by {' or '.join(str(case) for case in found)}; "
+                             f"name one with --side")
+        return found[0]
+    levels = {}
+    for part in filter(None, (part.strip() for part in side.split(","))):
+        other, equals, level = part.partition("=")
+        if not equals or level.strip() not in ("0", "1"):
+            raise StaveError(f"cannot read the side value {part!r}; write it as B=1,C=0")
+        levels[other.strip()] = int(level)
+    case = Case(pin, tuple(sorted(levels.items())))
+    if case not in found:
+        raise StaveError(f"{name} input {pin} is not sensitised by {side!r}; "
+                         f"its side values are {' or '.join(str(one) for one in found)}")
+    return case
+
+
+def frequency(value, what="the phi frequency"):
+    """A phi frequency in Hz that the chain can run: positive, finite and from 10 MHz to 10 GHz."""
+    if not (math.isfinite(value) and LOWEST <= value <= HIGHEST):
+        raise StaveError(f"{what} must lie from {LOWEST / 1e6:g} MHz to {HIGHEST / 1e9:g} GHz, "
+                         f"not {value:g} Hz; give it in Hz, as 7.5e8")
+    return value
 
 
 def mismatch():
@@ -118,6 +196,25 @@ def sigma(coefficient, width, length=circuits.LENGTH):
 
 # offsets
 
+def subcircuit(text, cell):
+    """The lines of one cell's subcircuit, from .subckt to .ends."""
+    lines = text.splitlines()
+    first = next((index for index, line in enumerate(lines)
+                  if line.split()[:2] in ([".subckt", cell], [".SUBCKT", cell])), None)
+    if first is None:
+        raise StaveError(f"the netlist holds no subcircuit {cell}")
+    last = next((index for index in range(first + 1, len(lines)) if lines[index].split()[:1] in ([".ends"], [".ENDS"])), None)
+    if last is None:
+        raise StaveError(f"the subcircuit {cell} has no .ends")
+    return lines[first:last + 1]
+
+
+def renamed(lines, cell, name):
+    """A subcircuit under another name, so that the chain's stages and its loads can differ."""
+    head, *body, tail = lines
+    return [head.replace(f" {cell}", f" {name}", 1), *body, f"{tail.split()[0]} {name}"]
+
+
 def instances(text, cell):
     """(line index, words) of every kit transistor in a cell's subcircuit."""
     lines = text.splitlines()
@@ -137,7 +234,7 @@ def instances(text, cell):
     return lines, found
 
 
-def offsets(name, pin, value, coefficients):
+def offsets(name, case, value, coefficients):
     """(kind, output, gate net, shift of the gate voltage, width) for each device that an offset moves.
 
     The offsets weaken the decision of the outputs for `value` of the function: the top tree device
@@ -146,6 +243,7 @@ def offsets(name, pin, value, coefficients):
     which is the likeliest way for the decision to lose that much.
     """
     gate = circuits.GATES[name]
+    pin = case.pin
     low = "Y_N" if value else "Y"
     high = "Y" if value else "Y_N"
     literal = top_device(gate, low, pin if value else f"{pin}_N")
@@ -204,62 +302,101 @@ def apply_offsets(text, name, moves):
 
 # deck
 
-def data_points(bits):
-    """pwl pairs of the data in cycles: each value holds from the middle of one phase-A boost to the next."""
-    pairs = [f"0,{bits[0]}"]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            pairs += [f"{index - 0.55:g},{bits[index - 1]}", f"{index - 0.45:g},{bits[index]}"]
-    return ", ".join(pairs)
-
-
 def bits():
     return (0,) * LEAD + PATTERN + (PATTERN[-1],) * TAIL
 
 
-def deck(name, pin, corner_name, fclk, header, netlist):
-    gate = circuits.GATES[name]
-    side = sensitising(gate, pin)[0]
+def data_points(bits_, end):
+    """pwl pairs of the data in cycles: each value holds from the middle of one phase-A boost to the next.
+
+    ngspice carries a B source's pwl() on along its last segment, so a last pair at `end`, which must lie
+    past the end of the run, holds the last value.
+    """
+    pairs, last = [f"0,{bits_[0]}"], 0.0
+    for index in range(1, len(bits_)):
+        if bits_[index] != bits_[index - 1]:
+            pairs += [f"{index - 0.55:g},{bits_[index - 1]}", f"{index - 0.45:g},{bits_[index]}"]
+            last = index - 0.45
+    if not end > max(last, len(bits_) - 1):
+        raise StaveError(f"the pattern's last pair at cycle {end:g} does not lie past its {len(bits_)} cycles")
+    return ", ".join([*pairs, f"{end:g},{bits_[-1]}"])
+
+
+def source_lines(fclk):
+    """Power clocks, rails, the pattern's phase-B source and the held inputs of either phase."""
+    return [f".param fclk={fclk:.6g}",
+            "vphi phi 0 dc 0 sin({vdd / 2} {vdd / 2} {fclk} 0 0 -90)",
+            "vphib phib 0 dc {vdd} sin({vdd / 2} {vdd / 2} {fclk} 0 0 90)",
+            "vvddp vddp 0 {(vdd + vth) / 2}",
+            "vvssp vssp 0 {(vdd - vth) / 2}",
+            "vvdd vdd 0 {vdd}",
+            "",
+            "* pattern and boost-like source of phase B",
+            f"bdata data 0 v = pwl(time * {{fclk}}, {data_points(bits(), len(bits()) + 1)})",
+            "bsource y0 0 v = v(data) * max(v(phib), v(vddp)) + (1 - v(data)) * min(v(phi), v(vssp))",
+            "bsource_n y0_n 0 v = (1 - v(data)) * max(v(phib), v(vddp)) + v(data) * min(v(phi), v(vssp))",
+            "",
+            "* held inputs, as outputs of either phase",
+            "bhold_b true_b 0 v = max(v(phib), v(vddp))",
+            "bhold_b_n false_b 0 v = min(v(phi), v(vssp))",
+            "bhold_a true_a 0 v = max(v(phi), v(vddp))",
+            "bhold_a_n false_a 0 v = min(v(phib), v(vssp))"]
+
+
+def phase(stage):
+    return "a" if stage % 2 else "b"
+
+
+def instance(label, cell, case, source, output, phase_, subckt=None, count=1):
+    """One gate on a phase: the case's input on the source pair, its side inputs held by the other phase.
+
+    Equal loads on one net are one instance with m, which ngspice simulates exactly as that many in parallel.
+    """
+    gate = circuits.GATES[cell]
+    held = "b" if phase_ == "a" else "a"
+    pins = {case.pin: source, f"{case.pin}_N": f"{source}_n"}
+    for other, level in case.side:
+        pins[other] = f"{'true' if level else 'false'}_{held}"
+        pins[f"{other}_N"] = f"{'false' if level else 'true'}_{held}"
+    clocks = ("phi", "phib") if phase_ == "a" else ("phib", "phi")
+    pins |= {"Y": output, "Y_N": f"{output}_n", "PHI": clocks[0], "PHI_B": clocks[1],
+             "VDDP": "vddp", "VSSP": "vssp", "VDD": "vdd", "VSS": "0"}
+    return f"x{label} {' '.join(pins[port] for port in gate.ports)} {subckt or cell}" + (f" m={count}" if count > 1 else "")
+
+
+def load_lines(name, case, stage):
+    """The array net on a stage's outputs: extracted cells on the next phase, each loaded by one more such input.
+
+    The last stage also drives the chain's next stage, which is one more instance of the gate.
+    """
     net = array_net(name)
+    loads = [(load, Case(load.pin, tuple(sorted(sensitising(circuits.GATES[load.cell], load.pin)[0].items()))))
+             for load in net.beside(name)]
+    if stage == STAGES:
+        loads.append((Load(name, case.pin), case))
+    lines = []
+    for count, (load, load_case) in enumerate(loads, 1):
+        node = f"l{stage}_{count}"
+        lines += [instance(f"load{stage}_{count}", load.cell, load_case, f"y{stage}", node, phase(stage + 1),
+                           count=load.count),
+                  instance(f"after{stage}_{count}", load.cell, load_case, node, f"m{stage}_{count}", phase(stage),
+                           count=load.count)]
+    lines += [f"cwire_y{stage} y{stage} 0 {net.wire_capacitance:.4g}",
+              f"cwire_y{stage}_n y{stage}_n 0 {net.wire_capacitance:.4g}"]
+    return lines
+
+
+def deck(name, case, corner_name, fclk, header, includes, cells=(), steps=STEPS):
+    """The chain deck; `includes` are netlist files, and `cells` the stages' own copy of the gate with offsets."""
     cycles = len(bits())
-    lines = [f"chain of six {name} on input {pin} at {corner_name}, {fclk / 1e6:g} MHz", *header, *netlist,
-             f".param fclk={fclk:.6g}",
-             "vphi phi 0 dc 0 sin({vdd / 2} {vdd / 2} {fclk} 0 0 -90)",
-             "vphib phib 0 dc {vdd} sin({vdd / 2} {vdd / 2} {fclk} 0 0 90)",
-             "vvddp vddp 0 {(vdd + vth) / 2}",
-             "vvssp vssp 0 {(vdd - vth) / 2}",
-             "vvdd vdd 0 {vdd}",
-             "",
-             "* pattern and boost-like source of phase B",
-             f"bdata data 0 v = pwl(time * {{fclk}}, {data_points(bits())})",
-             "bsource y0 0 v = v(data) * max(v(phib), v(vddp)) + (1 - v(data)) * min(v(phi), v(vssp))",
-             "bsource_n y0_n 0 v = (1 - v(data)) * max(v(phib), v(vddp)) + v(data) * min(v(phi), v(vssp))",
-             "",
-             "* held inputs, as outputs of either phase",
-             "bhold_b true_b 0 v = max(v(phib), v(vddp))",
-             "bhold_b_n false_b 0 v = min(v(phi), v(vssp))",
-             "bhold_a true_a 0 v = max(v(phi), v(vddp))",
-             "bhold_a_n false_a 0 v = min(v(phib), v(vssp))",
-             ""]
+    subckt = f"{name}_offset" if cells else name
+    lines = [f"chain of six {name} on input {case} at {corner_name}, {fclk / 1e6:g} MHz", *header,
+             *(f'.include "{path}"' for path in includes), *cells, *source_lines(fclk), ""]
     for stage in range(1, STAGES + 1):
-        clocks = ("phi", "phib") if stage % 2 else ("phib", "phi")
-        fan_in = "b" if stage % 2 else "a"
-        pins = {pin: f"y{stage - 1}", f"{pin}_N": f"y{stage - 1}_n"}
-        for other, level in side.items():
-            pins[other] = f"{'true' if level else 'false'}_{fan_in}"
-            pins[f"{other}_N"] = f"{'false' if level else 'true'}_{fan_in}"
-        pins |= {"Y": f"y{stage}", "Y_N": f"y{stage}_n", "PHI": clocks[0], "PHI_B": clocks[1],
-                 "VDDP": "vddp", "VSSP": "vssp", "VDD": "vdd", "VSS": "0"}
-        lines.append(f"xstage{stage} {' '.join(pins[port] for port in gate.ports)} {name}")
-        for output in (f"y{stage}", f"y{stage}_n"):
-            for number_, width in enumerate(net.loads(name, pin), 1):
-                lines.append(f"xload_{output}_{number_} vssp {output} vssp 0 sg13_lv_nmos w={width:g}u l={circuits.LENGTH:g}u")
-            lines.append(f"cwire_{output} {output} 0 {net.wire_capacitance:.4g}")
-        if stage == STAGES:
-            for output in (f"y{stage}", f"y{stage}_n"):
-                for number_, width in enumerate(input_widths(name, pin), 1):
-                    lines.append(f"xnext_{output}_{number_} vssp {output} vssp 0 sg13_lv_nmos w={width:g}u l={circuits.LENGTH:g}u")
-    lines += ["", f".tran {{1 / fclk / 100}} {{{cycles} / fclk}} 0 {{1 / fclk / 100}}", "", ".control", "run"]
+        lines.append(instance(f"stage{stage}", name, case, f"y{stage - 1}", f"y{stage}", phase(stage), subckt))
+        lines += load_lines(name, case, stage)
+    lines += ["", f".save {' '.join(f'v(y{stage}) v(y{stage}_n)' for stage in range(1, STAGES + 1))}",
+              f".tran {{1 / fclk / {steps}}} {{{cycles} / fclk}} 0 {{1 / fclk / {steps}}}", "", ".control", "run"]
     for stage in range(1, STAGES + 1):
         for cycle in range(LEAD, LEAD + len(PATTERN)):
             when = (cycle + stage / 2) / fclk
@@ -281,19 +418,18 @@ def samples(text):
             if key in found:
                 raise StaveError(f"stage {key[0]} cycle {key[1]} was printed twice")
             found[key] = (number(match[3], "v(Y)"), number(match[4], "v(Y_N)"))
-    expected = {(stage, cycle) for stage in range(1, STAGES + 1) for cycle in range(LEAD, LEAD + len(PATTERN))}
-    missing = sorted(expected - set(found))
+    expected_ = {(stage, cycle) for stage in range(1, STAGES + 1) for cycle in range(LEAD, LEAD + len(PATTERN))}
+    missing = sorted(expected_ - set(found))
     if missing:
         raise StaveError(f"no sample of stage {missing[0][0]} at cycle {missing[0][1]} ({len(missing)} missing)")
     return found
 
 
-def expected(name, pin, stage, cycle):
+def expected(name, case, stage, cycle):
     gate = circuits.GATES[name]
-    side = sensitising(gate, pin)[0]
     value = bits()[cycle]
     for _ in range(stage):
-        value = evaluate(gate.function, side | {pin: value})
+        value = evaluate(gate.function, case.levels | {case.pin: value})
     return value
 
 
@@ -304,12 +440,17 @@ class Verdict:
     high_at: tuple
     low_at: tuple
 
+    @property
+    def weaker(self):
+        """The output that lies further from its rail, as its level towards that rail in shares of Vphi."""
+        return min(self.high, 1 - self.low)
 
-def judge(name, pin, found, vphi):
+
+def judge(name, case, found, vphi):
     """Least high and greatest low output at the boost peaks, as shares of Vphi, with where they were."""
     high, low = (math.inf, None), (-math.inf, None)
     for (stage, cycle), (y, y_n) in sorted(found.items()):
-        value = expected(name, pin, stage, cycle)
+        value = expected(name, case, stage, cycle)
         true, false = (y, y_n) if value else (y_n, y)
         if true / vphi < high[0]:
             high = (true / vphi, (stage, cycle))
@@ -318,15 +459,74 @@ def judge(name, pin, found, vphi):
     return Verdict(high[0], low[0], high[1], low[1])
 
 
+def worst(verdicts):
+    return Verdict(min(verdict.high for verdict in verdicts), max(verdict.low for verdict in verdicts),
+                   min(verdicts, key=lambda verdict: verdict.high).high_at,
+                   max(verdicts, key=lambda verdict: verdict.low).low_at)
+
+
+def worst_case(results, expected_cases):
+    """The case whose weaker output lies furthest from its rail, and the cases that tie with it.
+
+    Every expected case must have its result; ties go to the first in the gate's order.
+    """
+    missing = [str(case) for case in expected_cases if case not in results]
+    if missing:
+        raise StaveError(f"no chain result for {', '.join(missing)}")
+    unknown = [str(case) for case in results if case not in expected_cases]
+    if unknown:
+        raise StaveError(f"chain results for cases that are not the gate's: {', '.join(unknown)}")
+    least = min(results[case].weaker for case in expected_cases)
+    tied = [case for case in expected_cases if results[case].weaker == least]
+    return tied[0], tied[1:]
+
+
+def holds(verdict, bounds):
+    high, low = bounds
+    return verdict.high >= high and verdict.low <= low
+
+
+def bounds(name, path=None):
+    """The least high and greatest low output that the gate's chain rows allow."""
+    rows = (limits(path) if path else limits()).get(f"chain_{PREFIXES.get(name, name)}", {})
+    high, low = rows.get("high", (None,) * 3)[0], rows.get("low", (None,) * 3)[1]
+    if high is None or low is None:
+        raise StaveError(f"the specification has no chain rows of {name} with a least high and a greatest low output")
+    return high, low
+
+
 # runs
 
-def run(name, pin, corner_name, fclk, header, netlist, folder, vphi, moves=None):
-    netlist_text = netlist.read_text() if isinstance(netlist, Path) else netlist
+def cause(text):
+    """The lines of an ngspice log that say why it stopped: each error line and the two lines after it."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    found = []
+    for index, line in enumerate(lines):
+        if re.search(r"(?i)\berror\b|invalid|aborted|too small|could not|unable to|no such", line):
+            found += [one for one in lines[index:index + 3] if one not in found]
+    return found[:6]
+
+
+def run(name, case, corner_name, fclk, header, netlists, folder, vphi, moves=None):
+    """One chain; `netlists` gives the netlist file of each cell that the chain instantiates."""
+    for cell in cells_of(name):
+        if cell not in netlists:
+            raise StaveError(f"no netlist of {cell}, which the chain of {name} loads its outputs with")
+        check_netlist(cell, netlists[cell])
+    cells = []
     if moves:
-        netlist_text = apply_offsets(netlist_text, name, moves)
-    text = simulate(deck(name, pin, corner_name, fclk, header, [netlist_text]), folder, minutes=MINUTES)
-    verdict = judge(name, pin, samples(text), vphi)
-    lines = [f"{name} input {pin} at {corner_name}, {fclk / 1e6:g} MHz",
+        lines = subcircuit(Path(netlists[name]).read_text(), name)
+        cells = renamed(apply_offsets("\n".join(lines), name, moves).splitlines(), name, f"{name}_offset")
+    includes = [str(Path(path).resolve()) for path in dict.fromkeys(netlists[cell] for cell in cells_of(name))]
+    text_ = deck(name, case, corner_name, fclk, header, includes, cells)
+    try:
+        text = simulate(text_, folder, minutes=MINUTES)
+    except StaveError as error:
+        log = Path(folder) / "run.log"
+        said = cause(log.read_text(errors="replace")) if log.is_file() else []
+        raise StaveError("\n  ".join([str(error).splitlines()[0], *said, f"(log: {log})"])) from None
+    verdict = judge(name, case, samples(text), vphi)
+    lines = [f"{name} input {case} at {corner_name}, {fclk / 1e6:g} MHz",
              f"least high {verdict.high:.4f} of Vphi at stage {verdict.high_at[0]}, cycle {verdict.high_at[1]}",
              f"greatest low {verdict.low:.4f} of Vphi at stage {verdict.low_at[0]}, cycle {verdict.low_at[1]}", ""]
     write_file(Path(folder) / "chain.txt", "\n".join(lines))
@@ -338,22 +538,17 @@ def local_header(corner_):
     return [*model_lines(corner_), f".temp {corner_.temp:g}", f".param vdd={corner_.vphi:g} vth={vth:g}"]
 
 
-def worst(verdicts):
-    return Verdict(min(verdict.high for verdict in verdicts), max(verdict.low for verdict in verdicts),
-                   min(verdicts, key=lambda verdict: verdict.high).high_at,
-                   max(verdicts, key=lambda verdict: verdict.low).low_at)
-
-
-def chain(name, pin, corner_name, fclk, header, netlist, folder, vphi, offset):
+def chain(name, case, corner_name, fclk, header, netlists, folder, vphi, offset):
     """The worst of one run without offsets, or of the two runs with offsets against each decision."""
+    frequency(fclk)
     if not offset:
-        return run(name, pin, corner_name, fclk, header, netlist, Path(folder) / "nominal", vphi)
+        return run(name, case, corner_name, fclk, header, netlists, Path(folder) / "nominal", vphi)
     coefficients = mismatch()
-    return worst([run(name, pin, corner_name, fclk, header, netlist, Path(folder) / f"against_{value}", vphi,
-                      offsets(name, pin, value, coefficients)) for value in (1, 0)])
+    return worst([run(name, case, corner_name, fclk, header, netlists, Path(folder) / f"against_{value}", vphi,
+                      offsets(name, case, value, coefficients)) for value in (1, 0)])
 
 
-def under_signoff(name, pin, offset):
+def under_signoff(name, case, offset):
     """One corner as the sign-off command runs it: its header, netlist, folder and parameters."""
     try:
         corner_name = os.environ["SIGNOFF_CORNER"]
@@ -364,7 +559,53 @@ def under_signoff(name, pin, offset):
         vphi = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
     except KeyError as error:
         raise StaveError(f"the sign-off command set no {error.args[0]}") from None
-    return chain(name, pin, corner_name, fclk, header, netlist, folder, vphi, offset)
+    frequency(fclk, "SIGNOFF_FCLK")
+    netlists = {cell: netlist for cell in cells_of(name)}
+    return chain(name, case, corner_name, fclk, header, netlists, folder, vphi, offset)
+
+
+def local_netlists(name, folder):
+    netlists = {cell: Path(folder) / f"{cell}.spice" for cell in cells_of(name)}
+    for cell, path in netlists.items():
+        if not path.is_file():
+            raise StaveError(f"no netlist {path}; run stave cell {cell} first")
+    return netlists
+
+
+def search(name, chosen, corner_, fclk, offset, extracted):
+    """The chain of every chosen case at one corner and frequency, run side by side."""
+    netlists = local_netlists(name, extracted)
+    header = local_header(corner_)
+
+    def one(case):
+        folder = BUILD / "chain" / name / f"{case.pin}{''.join(f'_{k}{v}' for k, v in case.side)}_{corner_.name}_" \
+                                          f"{fclk / 1e6:g}{'_offset' * offset}"
+        return chain(name, case, corner_.name, fclk, header, netlists, folder, corner_.vphi, offset)
+
+    with concurrent.futures.ThreadPoolExecutor(min(workers(), len(chosen))) as pool:
+        return dict(zip(chosen, pool.map(one, chosen)))
+
+
+def fmax(name, case, corner_, start, step, stop, offset, extracted):
+    """Highest frequency of a fixed-step search upwards at which the chain holds its rows' bounds, 0 if none."""
+    if step <= 0 or stop < start:
+        raise StaveError("an fmax search needs START below STOP and a step above zero")
+    limit, best, steps = bounds(name), 0.0, round((stop - start) / step)
+    for index in range(steps + 1):
+        fclk = frequency(start + index * step)
+        verdict = search(name, [case], corner_, fclk, offset, extracted)[case]
+        print(f"{name} {case} {corner_.name} {fclk / 1e6:g} MHz{' offsets' * offset}: "
+              f"high {verdict.high:.4f}, low {verdict.low:.4f}", flush=True)
+        if not holds(verdict, limit):
+            break
+        best = fclk
+    return best
+
+
+def report(name, case, corner_, fclk, offset, verdict):
+    return (f"{name} {case} {corner_.name} {fclk / 1e6:g} MHz{' offsets' * offset}: "
+            f"high {verdict.high:.4f} (stage {verdict.high_at[0]}, cycle {verdict.high_at[1]}), "
+            f"low {verdict.low:.4f} (stage {verdict.low_at[0]}, cycle {verdict.low_at[1]})")
 
 
 def main(argv=None):
@@ -372,36 +613,46 @@ def main(argv=None):
                                      description="six-stage chain of a Boost gate on its heaviest array net")
     parser.add_argument("cell")
     parser.add_argument("--input", help="the input that carries the pattern (default: every input in turn)")
+    parser.add_argument("--side", help="the side value, as B=1,C=0 (default: every one that sensitises the input)")
     parser.add_argument("--offset", action="store_true", help="4 sigma offsets against each decision")
     parser.add_argument("--corners", default="typ,slow")
     parser.add_argument("--fclk", type=float, help="phi frequency in Hz (default: the floor of each corner)")
+    parser.add_argument("--fmax", nargs=3, type=float, metavar=("START", "STEP", "STOP"),
+                        help="fixed-step search upwards in Hz for the highest frequency that holds the rows")
     parser.add_argument("--extracted", default=str(BUILD / "extracted"), help="folder of CELL.spice")
     parser.add_argument("--signoff", action="store_true", help="run one corner as a [[bench]] command of signoff")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.cell not in circuits.GATES:
-            raise StaveError(f"{arguments.cell} is no Boost gate")
-        gate = circuits.GATES[arguments.cell]
-        pins = [arguments.input] if arguments.input else list(gate.inputs)
-        if any(pin not in gate.inputs for pin in pins):
-            raise StaveError(f"{arguments.cell} has no input {arguments.input}")
+        array_net(gate_of(arguments.cell).name)
+        if arguments.input:
+            chosen = [parse_case(arguments.cell, arguments.input, arguments.side)]
+        elif arguments.side is not None or arguments.signoff:
+            raise StaveError(f"name the input with --input; the inputs of {arguments.cell} are "
+                             f"{', '.join(circuits.GATES[arguments.cell].inputs)}")
+        else:
+            chosen = cases(arguments.cell)
         if arguments.signoff:
-            verdict = under_signoff(arguments.cell, pins[0], arguments.offset)
+            verdict = under_signoff(arguments.cell, chosen[0], arguments.offset)
             print(f"high = {verdict.high:.5f}")
             print(f"low = {verdict.low:.5f}")
             return 0
-        netlist = Path(arguments.extracted) / f"{arguments.cell}.spice"
-        if not netlist.is_file():
-            raise StaveError(f"no netlist {netlist}; run stave cell {arguments.cell} first")
+        if arguments.fclk is not None:
+            frequency(arguments.fclk)
         for corner_ in corner_list(arguments.corners):
+            if arguments.fmax:
+                for case in chosen:
+                    found = fmax(arguments.cell, case, corner_, *arguments.fmax, arguments.offset, arguments.extracted)
+                    print(f"{arguments.cell} {case} {corner_.name}{' offsets' * arguments.offset}: "
+                          f"highest {found / 1e6:g} MHz", flush=True)
+                continue
             fclk = arguments.fclk or FLOOR[corner_.name]
-            for pin in pins:
-                folder = BUILD / "chain" / arguments.cell / f"{pin}_{corner_.name}_{fclk / 1e6:g}"
-                verdict = chain(arguments.cell, pin, corner_.name, fclk, local_header(corner_), netlist, folder,
-                                corner_.vphi, arguments.offset)
-                print(f"{arguments.cell} {pin} {corner_.name} {fclk / 1e6:g} MHz{' offsets' * arguments.offset}: "
-                      f"high {verdict.high:.4f} (stage {verdict.high_at[0]}, cycle {verdict.high_at[1]}), "
-                      f"low {verdict.low:.4f} (stage {verdict.low_at[0]}, cycle {verdict.low_at[1]})", flush=True)
+            results = search(arguments.cell, chosen, corner_, fclk, arguments.offset, arguments.extracted)
+            for case, verdict in results.items():
+                print(report(arguments.cell, case, corner_, fclk, arguments.offset, verdict), flush=True)
+            if len(chosen) > 1:
+                found, tied = worst_case(results, chosen)
+                print(f"{arguments.cell} {corner_.name} {fclk / 1e6:g} MHz{' offsets' * arguments.offset}: worst {found}"
+                      + (f", tied with {', '.join(map(str, tied))}" if tied else ""), flush=True)
     except StaveError as error:
         print(f"stave: {error}", file=sys.stderr)
         return 1

@@ -640,7 +640,7 @@ def boost_circuit(cell, corner, fclk, netlist, load=LOAD):
              "* data from boost-like sources of phase B"]
     for name, bits in patterns(gate).items():
         pin = name.lower()
-        lines += [f"bdata_{pin} data_{pin} 0 v = pwl(time * {{fclk}}, {chain.data_points(bits)})",
+        lines += [f"bdata_{pin} data_{pin} 0 v = pwl(time * {{fclk}}, {chain.data_points(bits, window()[1] + 1)})",
                   f"bin_{pin} {pin} 0 v = v(data_{pin}) * max(v(phi_b), v(vddp)) + (1 - v(data_{pin})) * min(v(phi), v(vssp))",
                   f"bin_{pin}_n {pin}_n 0 v = (1 - v(data_{pin})) * max(v(phi_b), v(vddp)) + v(data_{pin}) * min(v(phi), v(vssp))"]
     nodes = {port: port.lower() for port in gate.ports} | {"VSS": "0"}

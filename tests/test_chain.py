@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from stave import chain, circuits
+from stave.benches import simulate
 from stave.corners import StaveError, corner
 
 CASES = Path(__file__).parent / "cases"
@@ -11,7 +12,7 @@ VPHI = 1.2
 
 
 def verdict(name):
-    return chain.judge("boost_buf", "A", chain.samples((CASES / name).read_text()), VPHI)
+    return chain.judge("boost_buf", chain.Case("A"), chain.samples((CASES / name).read_text()), VPHI)
 
 
 # judgement
@@ -74,19 +75,220 @@ def test_worst_of_two_runs_in_either_order(order):
 
 def test_expected_value_runs_one_stage_a_half_cycle():
     bits = chain.bits()
-    assert [chain.expected("boost_pp", "B", stage, 9) for stage in range(1, 7)] == [bits[9]] * 6
+    case = chain.Case("B", (("A", 1),))
+    assert [chain.expected("boost_pp", case, stage, 9) for stage in range(1, 7)] == [bits[9]] * 6
 
 
-# pattern and loads
+def test_expected_value_follows_the_side_value():
+    # maj3 on A: with B = 1, C = 0 and with B = 0, C = 1 the output follows A, and xor2 on A with B = 1 inverts it
+    bits = chain.bits()
+    for side in ((("B", 1), ("C", 0)), (("B", 0), ("C", 1))):
+        assert chain.expected("boost_maj3", chain.Case("A", side), 3, 9) == bits[9]
+    assert chain.expected("boost_xor2", chain.Case("A", (("B", 1),)), 1, 9) == 1 - bits[9]
+    assert chain.expected("boost_xor2", chain.Case("A", (("B", 1),)), 2, 9) == bits[9]
+
+
+# worst case
+
+def fake(high, low):
+    return chain.Verdict(high, low, (1, 2), (1, 2))
+
+
+MAJ3_A = [chain.Case("A", (("B", 0), ("C", 1))), chain.Case("A", (("B", 1), ("C", 0)))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_in_either_order(order):
+    results = dict([(MAJ3_A[0], fake(0.97, 0.02)), (MAJ3_A[1], fake(0.87, 0.10))][::order])
+    assert chain.worst_case(results, MAJ3_A) == (MAJ3_A[1], [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_reads_the_low_output_too(order):
+    # 1 - 0.15 = 0.85 lies below the other case's 0.88
+    results = dict([(MAJ3_A[0], fake(0.95, 0.15)), (MAJ3_A[1], fake(0.88, 0.05))][::order])
+    assert chain.worst_case(results, MAJ3_A) == (MAJ3_A[0], [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tied_side_values_go_to_the_first_and_are_named(order):
+    results = dict([(MAJ3_A[0], fake(0.91, 0.02)), (MAJ3_A[1], fake(0.95, 0.09))][::order])
+    assert chain.worst_case(results, MAJ3_A) == (MAJ3_A[0], [MAJ3_A[1]])
+
+
+def test_missing_run_fails():
+    with pytest.raises(StaveError, match="no chain result for A with B=1,C=0"):
+        chain.worst_case({MAJ3_A[0]: fake(0.95, 0.02)}, MAJ3_A)
+
+
+def test_result_of_another_case_fails():
+    results = {MAJ3_A[0]: fake(0.95, 0.02), MAJ3_A[1]: fake(0.95, 0.02), chain.Case("D"): fake(0.99, 0.0)}
+    with pytest.raises(StaveError, match="not the gate's"):
+        chain.worst_case(results, MAJ3_A)
+
+
+def test_every_sensitising_side_value_is_a_case():
+    assert [str(case) for case in chain.cases("boost_maj3")] == [
+        "A with B=0,C=1", "A with B=1,C=0", "B with A=0,C=1", "B with A=1,C=0", "C with A=0,B=1", "C with A=1,B=0"]
+    assert [str(case) for case in chain.cases("boost_xor2")] == ["A with B=0", "A with B=1", "B with A=0", "B with A=1"]
+    assert [str(case) for case in chain.cases("boost_buf")] == ["A"]
+
+
+@pytest.mark.parametrize("high, low, holds", [(0.9, 0.1, True), (0.8999, 0.05, False), (0.95, 0.1001, False)])
+def test_bounds_just_inside_and_past(high, low, holds):
+    assert chain.holds(fake(high, low), chain.bounds("boost_buf")) is holds
+
+
+def test_bounds_are_the_specification_rows():
+    assert chain.bounds("boost_maj3") == (0.9, 0.1)
+
+
+def test_missing_bounds_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "chain_buf_high_typ"\nfigure = "chain_buf.high"\nmin = 0.9\n')
+    with pytest.raises(StaveError, match="no chain rows of boost_buf"):
+        chain.bounds("boost_buf", path)
+
+
+def test_fmax_stops_at_the_first_step_past_the_bound(monkeypatch):
+    levels = {500e6: 0.95, 550e6: 0.9, 600e6: 0.8999, 650e6: 0.95}
+    monkeypatch.setattr(chain, "search", lambda name, chosen, corner_, fclk, offset, extracted:
+                        {chosen[0]: fake(levels[round(fclk)], 0.05)})
+    assert chain.fmax("boost_buf", chain.Case("A"), corner("typ"), 500e6, 50e6, 650e6, False, "") == 550e6
+
+
+def test_fmax_of_a_chain_that_never_holds_is_zero(monkeypatch):
+    monkeypatch.setattr(chain, "search", lambda *arguments: {arguments[1][0]: fake(0.5, 0.5)})
+    assert chain.fmax("boost_buf", chain.Case("A"), corner("typ"), 500e6, 50e6, 650e6, False, "") == 0.0
+
+
+# cases and frequencies
+
+def test_only_side_value_needs_no_naming():
+    assert chain.parse_case("boost_pp", "B") == chain.Case("B", (("A", 1),))
+
+
+@pytest.mark.parametrize("side, words", [(None, "name one with --side"), ("B=1", "not sensitised"),
+                                         ("B=1,C=1", "not sensitised"), ("B:1", "cannot read"), ("B=2", "cannot read")])
+def test_side_value_must_be_one_that_sensitises(side, words):
+    with pytest.raises(StaveError, match=words):
+        chain.parse_case("boost_maj3", "A", side)
+
+
+def test_side_value_is_read():
+    assert chain.parse_case("boost_maj3", "A", "C=0, B=1") == MAJ3_A[1]
+
+
+@pytest.mark.parametrize("value", [9.99e6, 10.01e9, 0.0, -1.0, 750.0, math.inf, math.nan])
+def test_frequency_outside_its_range_fails(value):
+    with pytest.raises(StaveError, match="from 10 MHz to 10 GHz"):
+        chain.frequency(value)
+
+
+@pytest.mark.parametrize("value", [10e6, 750e6, 10e9])
+def test_frequency_inside_its_range(value):
+    assert chain.frequency(value) == value
+
+
+@pytest.mark.parametrize("argument", ["0", "750", "-1", "nan"])
+def test_command_refuses_the_frequency(argument, capsys):
+    assert chain.main(["boost_buf", "--input", "A", "--corners", "typ", "--fclk", argument]) == 1
+    assert "from 10 MHz to 10 GHz" in capsys.readouterr().err
+
+
+def test_unknown_input_lists_the_inputs(capsys):
+    assert chain.main(["boost_pp", "--input", "C", "--corners", "typ"]) == 1
+    assert "its inputs are A, B" in capsys.readouterr().err
+
+
+def test_unknown_gate_lists_the_gates(capsys):
+    assert chain.main(["boost_nand", "--corners", "typ"]) == 1
+    assert "the gates are boost_buf, boost_buf_2, boost_pp" in capsys.readouterr().err
+
+
+def test_signoff_mode_names_its_input(capsys):
+    assert chain.main(["boost_pp", "--signoff"]) == 1
+    assert "name the input with --input" in capsys.readouterr().err
+
+
+def test_value_that_is_no_number_fails_with_file_and_line(tmp_path):
+    path = tmp_path / "boost_buf.spice"
+    text = circuits.netlist("boost_buf").replace(".ends boost_buf", "Cw0 A A_N 6.3x-16\n.ends boost_buf")
+    path.write_text(text)
+    line = text.splitlines().index("Cw0 A A_N 6.3x-16") + 1
+    netlists = {"boost_buf": path, "boost_pp": path}
+    with pytest.raises(StaveError, match=rf"boost_buf.spice:{line}: .*'6.3x-16'"):
+        chain.run("boost_buf", chain.Case("A"), "typ", 750e6, [], netlists, tmp_path / "run", VPHI)
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_load_netlist_fails(tmp_path):
+    (tmp_path / "boost_buf.spice").write_text(circuits.netlist("boost_buf"))
+    with pytest.raises(StaveError, match="no netlist .*boost_pp.spice; run stave cell boost_pp first"):
+        chain.local_netlists("boost_buf", tmp_path)
+
+
+def test_ngspice_cause_is_read_from_the_log():
+    said = chain.cause((CASES / "chain_tstep.log").read_text())
+    assert said[:2] == ["Error on line 163 or its substitute:",
+                        ".tran   -1.000000000000000e-02       -2.200000000000000e+01     0   -1.000000000000000e-02"]
+    assert "TSTEP is invalid, must be greater than zero." in said
+
+
+def test_failed_run_prints_the_cause(tmp_path):
+    typ = corner("typ")
+    netlists = {name: tmp_path / f"{name}.spice" for name in chain.cells_of("boost_buf")}
+    for name, path in netlists.items():
+        path.write_text(circuits.netlist(name))
+    netlists["boost_buf"].write_text(circuits.netlist("boost_buf").replace("sg13_lv_nmos", "nokit_nmos"))
+    with pytest.raises(StaveError) as raised:
+        chain.run("boost_buf", chain.Case("A"), "typ", 750e6, chain.local_header(typ), netlists, tmp_path / "run", typ.vphi)
+    assert "nokit_nmos" in str(raised.value) and "run.log" in str(raised.value)
+
+
+# pattern
 
 def test_pattern_holds_each_value_from_boost_to_boost():
-    assert chain.data_points((0, 1, 1, 0)) == "0,0, 0.45,0, 0.55,1, 2.45,1, 2.55,0"
+    assert chain.data_points((0, 1, 1, 0), 5) == "0,0, 0.45,0, 0.55,1, 2.45,1, 2.55,0, 5,0"
+
+
+def test_pattern_without_a_change_holds_its_value():
+    assert chain.data_points((1, 1, 1), 4) == "0,1, 4,1"
+
+
+@pytest.mark.parametrize("end", [3, 2.55])
+def test_pattern_end_inside_the_run_fails(end):
+    with pytest.raises(StaveError, match="does not lie past"):
+        chain.data_points((0, 1, 1, 0), end)
 
 
 def test_pattern_has_every_transition():
     pairs = set(zip(chain.PATTERN, chain.PATTERN[1:]))
     assert pairs == {(0, 0), (0, 1), (1, 0), (1, 1)} and len(chain.PATTERN) == 16
 
+
+def test_pattern_source_stays_within_the_rails(tmp_path):
+    typ = corner("typ")
+    fclk = 750e6
+    cycles = len(chain.bits())
+    deck = ["pattern source alone", *chain.local_header(typ), *chain.source_lines(fclk),
+            f".tran {{1 / fclk / 100}} {{{cycles} / fclk}}", ".control", "run"]
+    for node in ("data", "y0", "y0_n"):
+        deck += [f"meas tran top_{node} max v({node})", f"meas tran bottom_{node} min v({node})",
+                 f'echo "range {node} $&top_{node} $&bottom_{node}"']
+    deck += ["meas tran last_data find v(data) at={:.6e}".format(cycles / fclk), 'echo "last $&last_data"',
+             "quit", ".endc", ".end", ""]
+    text = simulate("\n".join(deck), tmp_path, minutes=2)
+    ranges = {line.split()[1]: (float(line.split()[2]), float(line.split()[3]))
+              for line in text.splitlines() if line.startswith("range ")}
+    assert ranges["data"][0] <= 1.0 + 1e-9 and ranges["data"][1] >= -1e-9
+    for node in ("y0", "y0_n"):
+        assert ranges[node][0] <= typ.vphi + 1e-6 and ranges[node][1] >= -1e-6
+    last = [float(line.split()[1]) for line in text.splitlines() if line.startswith("last ")]
+    assert last == [pytest.approx(chain.bits()[-1], abs=1e-9)]
+
+
+# loads
 
 def test_wire_capacitance_by_hand():
     # 0.2 um x 18.18 aF/um2 + 2 x 34.8 aF/um = 73.2 aF/um
@@ -97,60 +299,63 @@ def test_wire_capacitance_by_hand():
 
 
 def test_buffer_nets():
-    width = circuits.GATES["boost_pp"].tree_width
-    assert chain.array_net("boost_buf_2").gates == (width,) * 4
-    assert chain.array_net("boost_buf").gates == (width,)
+    assert chain.array_net("boost_buf_2").loads == (chain.Load("boost_pp", "B", 4),)
+    assert chain.array_net("boost_buf").loads == (chain.Load("boost_pp", "A"),)
     assert chain.array_net("boost_buf").wire == pytest.approx(112 * 0.48, abs=1e-9)
 
 
-def test_input_widths_of_each_rail():
-    width = circuits.GATES["boost_pp"].tree_width
-    assert chain.input_widths("boost_pp", "A") == (width,)
-    with pytest.raises(StaveError):
-        chain.input_widths("boost_pp", "C")
-
-
-def test_adder_net_is_one_xor2_and_one_maj3_input():
-    xor2, maj3 = chain.input_widths("boost_xor2", "A"), chain.input_widths("boost_maj3", "A")
-    assert len(xor2) == 2 and len(maj3) == 2
-    for name in ("boost_pp", "boost_xor2", "boost_maj3"):
+def test_adder_net_is_one_xor2_and_one_pp_input():
+    for name in ("boost_pp", "boost_xor2"):
         net = chain.array_net(name)
-        assert sorted(net.gates) == sorted(xor2 + maj3)
+        assert sorted(net.cells) == ["boost_pp", "boost_xor2"]
         assert net.wire == pytest.approx(7.56, abs=1e-9)
 
 
 def test_next_stage_stands_for_its_own_input():
-    xor2, maj3 = chain.input_widths("boost_xor2", "A"), chain.input_widths("boost_maj3", "A")
-    assert sorted(chain.array_net("boost_maj3").loads("boost_maj3", "B")) == sorted(xor2)
-    assert sorted(chain.array_net("boost_xor2").loads("boost_xor2", "B")) == sorted(maj3)
-
-
-def test_lighter_input_leaves_the_rest_of_the_member():
-    # C of boost_maj3 drives one device a rail, so one device of the net's boost_maj3 input stays
-    xor2, maj3 = chain.input_widths("boost_xor2", "A"), chain.input_widths("boost_maj3", "A")
-    assert chain.input_widths("boost_maj3", "C") == maj3[:1]
-    assert sorted(chain.array_net("boost_maj3").loads("boost_maj3", "C")) == sorted(xor2 + maj3[:1])
-
-
-def test_other_cells_drive_the_whole_net():
-    net = chain.array_net("boost_pp")
-    assert net.loads("boost_pp", "B") == net.gates
-
-
-@pytest.mark.parametrize("networks", [
-    (circuits.parallel("A", circuits.series("B", "A")), "A"),
-    (circuits.parallel("B", circuits.series("A", "B")), "B"),
-])
-def test_heaviest_input_in_both_orders(monkeypatch, networks):
-    network, heavy = networks
-    gate = circuits.Gate("trial", "A | B", ("A", "B"), network, "X", 1.0, 2.0)
-    monkeypatch.setitem(circuits.GATES, "trial", gate)
-    assert chain.heaviest_input("trial") == heavy
+    assert chain.array_net("boost_pp").beside("boost_pp") == (chain.Load("boost_xor2", "A"),)
+    assert chain.array_net("boost_xor2").beside("boost_xor2") == (chain.Load("boost_pp", "A"),)
+    assert chain.array_net("boost_maj3").beside("boost_maj3") == (chain.Load("boost_xor2", "A"),)
+    assert chain.array_net("boost_buf_2").beside("boost_buf_2") == (chain.Load("boost_pp", "B", 4),)
+    assert chain.Net("", (chain.Load("boost_pp", "B", 4),), 0).beside("boost_pp") == (chain.Load("boost_pp", "B", 3),)
 
 
 def test_unknown_net_fails():
-    with pytest.raises(StaveError):
+    with pytest.raises(StaveError, match="no array net is known for slice_tap"):
         chain.array_net("slice_tap")
+
+
+def instances_of(deck):
+    return [line.split() for line in deck.splitlines() if line.startswith("x")]
+
+
+def test_loads_are_extracted_cells_on_the_next_phase():
+    deck = chain.deck("boost_buf_2", chain.Case("A"), "typ", 750e6, [], ["cells.spice"])
+    lines = instances_of(deck)
+    loads = [words for words in lines if words[0].startswith("xload1_")]
+    assert len(loads) == 1 and loads[0][-2:] == ["boost_pp", "m=4"]
+    # boost_pp ports: A A_N B B_N Y Y_N PHI PHI_B; B on y1, A held true by phase A, PHI on phib
+    assert loads[0][1:5] == ["true_a", "false_a", "y1", "y1_n"] and loads[0][7:9] == ["phib", "phi"]
+    after = [words for words in lines if words[0].startswith("xafter1_")]
+    assert len(after) == 1 and after[0][3] == "l1_1" and after[0][7:9] == ["phi", "phib"] and after[0][-1] == "m=4"
+    assert [words[-1] for words in lines if words[0].startswith("xload6_")] == ["m=4", "boost_buf_2"]
+
+
+def test_offsets_apply_to_the_stages_only():
+    cells = chain.renamed(chain.subcircuit((CASES / "chain_offset_boost_buf.spice").read_text(), "boost_buf"),
+                          "boost_buf", "boost_buf_offset")
+    assert cells[0].startswith(".subckt boost_buf_offset ") and cells[-1] == ".ends boost_buf_offset"
+    deck = chain.deck("boost_buf", chain.Case("A"), "typ", 750e6, [], ["cells.spice"], cells)
+    lines = instances_of(deck)
+    assert all(words[-1] == "boost_buf_offset" for words in lines if words[0].startswith("xstage"))
+    assert all(words[-1] in ("boost_buf", "boost_pp") for words in lines if not words[0].startswith("xstage"))
+
+
+def test_side_inputs_are_held_by_the_other_phase():
+    deck = chain.deck("boost_maj3", MAJ3_A[1], "typ", 475e6, [], ["cells.spice"])
+    stages = {words[0]: words for words in instances_of(deck) if words[0].startswith("xstage")}
+    # ports: A A_N B B_N C C_N; B = 1 and C = 0
+    assert stages["xstage1"][3:7] == ["true_b", "false_b", "false_b", "true_b"]
+    assert stages["xstage2"][3:7] == ["true_a", "false_a", "false_a", "true_a"]
 
 
 # offsets
@@ -173,7 +378,7 @@ def test_missing_kit_fails(monkeypatch):
 
 @pytest.mark.parametrize("value, low, literal", [(1, "Y_N", "A"), (0, "Y", "A_N")])
 def test_offsets_weaken_the_decision(value, low, literal):
-    moves = chain.offsets("boost_buf", "A", value, {"nmos": 0.0039, "pmos": 0.0022})
+    moves = chain.offsets("boost_buf", chain.Case("A"), value, {"nmos": 0.0039, "pmos": 0.0022})
     tree, boost_low, boost_high, boost_p_high, boost_p_low = moves
     assert tree[:3] == ("nmos", low, literal) and tree[3] < 0 and tree[4] == circuits.GATES["boost_buf"].tree_width
     assert boost_low[1] == low and boost_low[3] < 0
@@ -192,7 +397,7 @@ def combined_sigma(name):
 
 def test_offsets_by_hand():
     # boost_buf: tree 1.0 um, boost nMOS 1.2 um, boost pMOS 1.5 um, so sigma of the sum is 19.0 mV
-    moves = chain.offsets("boost_buf", "A", 1, {"nmos": 0.0039, "pmos": 0.0022})
+    moves = chain.offsets("boost_buf", chain.Case("A"), 1, {"nmos": 0.0039, "pmos": 0.0022})
     assert combined_sigma("boost_buf") == pytest.approx(0.01902, abs=1e-5)
     tree = 0.0039 ** 2 / 0.13
     assert moves[0][3] == pytest.approx(-4 * tree / combined_sigma("boost_buf"), rel=1e-9, abs=0)
@@ -201,7 +406,7 @@ def test_offsets_by_hand():
 
 def test_offsets_move_every_finger():
     text = (CASES / "chain_offset_boost_buf.spice").read_text()
-    moves = chain.offsets("boost_buf", "A", 1, {"nmos": 0.0039, "pmos": 0.0022})
+    moves = chain.offsets("boost_buf", chain.Case("A"), 1, {"nmos": 0.0039, "pmos": 0.0022})
     moved = chain.apply_offsets(text, "boost_buf", moves)
     lines = moved.splitlines()
     tree = [line for line in lines if line.startswith("X") and " A__offset0 " in line]
@@ -216,7 +421,7 @@ def test_offsets_move_every_finger():
                                              (" A ", " B ", "no nmos at Y_N with its gate on A")])
 def test_offset_on_a_missing_finger_fails(old, new, words):
     text = (CASES / "chain_offset_boost_buf.spice").read_text().replace(old, new)
-    moves = chain.offsets("boost_buf", "A", 1, {"nmos": 0.0039, "pmos": 0.0022})
+    moves = chain.offsets("boost_buf", chain.Case("A"), 1, {"nmos": 0.0039, "pmos": 0.0022})
     with pytest.raises(StaveError, match=words):
         chain.apply_offsets(text, "boost_buf", moves)
 
@@ -225,32 +430,14 @@ def test_netlist_of_another_cell_fails():
     text = (CASES / "chain_offset_boost_buf.spice").read_text()
     with pytest.raises(StaveError):
         chain.apply_offsets(text, "boost_pp", [])
-
-
-# signoff mode
-
-def test_signoff_mode_needs_its_variables(monkeypatch):
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_FCLK", "SIGNOFF_VDD"):
-        monkeypatch.delenv(name, raising=False)
-    assert chain.main(["boost_buf", "--input", "A", "--signoff"]) == 1
-
-
-def test_unknown_input_fails():
-    assert chain.main(["boost_pp", "--input", "C", "--corners", "typ"]) == 1
-
-
-def test_chain_runs_in_ngspice(tmp_path):
-    typ = corner("typ")
-    netlist = circuits.netlist("boost_buf")
-    result = chain.run("boost_buf", "A", "typ", 300e6, chain.local_header(typ), netlist, tmp_path, typ.vphi)
-    assert result.high > 0.9 and result.low < 0.1
-    assert (tmp_path / "chain.txt").read_text().startswith("boost_buf input A at typ, 300 MHz")
+    with pytest.raises(StaveError, match="no subcircuit boost_pp"):
+        chain.subcircuit(text, "boost_pp")
 
 
 @pytest.mark.parametrize("value, output, literal", [(1, "Y_N", "A"), (0, "Y", "B_N")])
 def test_top_device_of_a_series_network(value, output, literal):
     # the pattern on B of boost_pp: A sits at Y_N in the series network, B_N at Y in the parallel one
-    moves = chain.offsets("boost_pp", "B", value, {"nmos": 0.0039, "pmos": 0.0022})
+    moves = chain.offsets("boost_pp", chain.Case("B", (("A", 1),)), value, {"nmos": 0.0039, "pmos": 0.0022})
     assert moves[0][1:3] == (output, literal)
 
 
@@ -264,3 +451,62 @@ def test_finger_width_reads_spice_values(word, width):
 def test_garbled_or_missing_width_fails(word):
     with pytest.raises(StaveError):
         chain.finger_width(["X0", "d", "g", "s", "b", "sg13_lv_nmos", word])
+
+
+# signoff mode and ngspice
+
+def test_signoff_mode_needs_its_variables(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_FCLK", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert chain.main(["boost_buf", "--input", "A", "--signoff"]) == 1
+
+
+def test_signoff_frequency_is_checked(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_CORNER", "typ"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_FCLK", "750"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, value)
+    with pytest.raises(StaveError, match="SIGNOFF_FCLK must lie from 10 MHz"):
+        chain.under_signoff("boost_buf", chain.Case("A"), False)
+
+
+def test_chain_runs_in_ngspice(tmp_path):
+    typ = corner("typ")
+    netlists = {}
+    for name in chain.cells_of("boost_buf"):
+        netlists[name] = tmp_path / f"{name}.spice"
+        netlists[name].write_text(circuits.netlist(name))
+    result = chain.run("boost_buf", chain.Case("A"), "typ", 300e6, chain.local_header(typ), netlists, tmp_path / "run",
+                       typ.vphi)
+    assert result.high > 0.9 and result.low < 0.1
+    assert (tmp_path / "run" / "chain.txt").read_text().startswith("boost_buf input A at typ, 300 MHz")
+
+
+def test_fiftieth_step_keeps_every_sample_of_a_hundredth(tmp_path):
+    typ = corner("typ")
+    includes = []
+    for name in chain.cells_of("boost_buf"):
+        includes.append(tmp_path / f"{name}.spice")
+        includes[-1].write_text(circuits.netlist(name))
+    found = {}
+    for steps in (50, 100):
+        deck = chain.deck("boost_buf", chain.Case("A"), "typ", 750e6, chain.local_header(typ), includes, steps=steps)
+        found[steps] = chain.samples(simulate(deck, tmp_path / str(steps), minutes=5))
+    assert found[50].keys() == found[100].keys()
+    assert max(abs(a - b) for key in found[50] for a, b in zip(found[50][key], found[100][key])) < 0.002 * typ.vphi
+
+
+def test_equal_loads_as_one_instance_with_m(tmp_path):
+    typ = corner("typ")
+    netlist = tmp_path / "boost_pp.spice"
+    netlist.write_text(circuits.netlist("boost_pp"))
+    case = chain.Case("B", (("A", 1),))
+    separate = [chain.instance(f"load{index}", "boost_pp", case, "y", f"l{index}", "b") for index in range(4)]
+    merged = [chain.instance("load0", "boost_pp", case, "y", "l0", "b", count=4)]
+    found = []
+    for loads in (separate, merged):
+        deck = ["equal loads", *chain.local_header(typ), f'.include "{netlist}"', *chain.source_lines(750e6), *loads,
+                "rnet y0 y 1k", "rnet_n y0_n y_n 1k", ".tran 13p 5.3n", ".control", "run", "meas tran net find v(y) at=4.2n",
+                "meas tran load find v(l0) at=4.5n", 'echo "found $&net $&load"', "quit", ".endc", ".end", ""]
+        text = simulate("\n".join(deck), tmp_path / str(len(loads)), minutes=2)
+        found.append([line.split()[1:] for line in text.splitlines() if line.startswith("found ")])
+    assert found[0] == found[1] and len(found[0]) == 1
