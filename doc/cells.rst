@@ -100,9 +100,11 @@ Sizes and area
 
 All devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. Widths are in um and are held in
 ``stave/circuits.py``, from which the schematics in ``spice/`` are written. The gates are sized on their
-extracted netlists so that the chain bench holds the frequency floor on each gate's heaviest array net
-while the levels bench holds the evaluated levels. The header is the lever that the levels rows bound,
-so it stays at about half the tree, and the boost stage grows with the load.
+extracted netlists for the chain bench on each gate's heaviest array net, while the levels bench holds
+the evaluated levels. The header is the lever that the levels rows bound, so it stays at about half the
+tree, and the boost stage grows with the load. boost_buf, boost_pp and boost_xor2 hold the frequency
+floor. boost_buf_2 misses it on the four boost_pp B inputs of the b operand, and boost_maj3 holds
+600 MHz (typ) and 350 MHz (slow), as the chain section below gives.
 
 .. list-table::
    :header-rows: 1
@@ -201,159 +203,244 @@ the frequency floor on the array's nets.
 Chain on the array's nets
 -------------------------
 
-The chain bench (``stave/chain.py``) runs six stages of one gate on alternating phases. Each stage
-drives the heaviest net that the gate drives in the array, and the first stage is fed by a source that
-follows a phase-B output. One input carries a fixed 16-cycle pattern that holds every transition, and
-the other inputs hold a value under which the pattern sets the output. Every stage's outputs are
-sampled at each peak of its own PHI, and the bench prints the least high and the greatest low output
-as shares of Vphi. The rows hold them within 10 % of the rails at the floor (750 MHz typ, 475 MHz
-slow).
+The chain bench (``stave/chain.py``) runs six stages of one gate on alternating phases. The first stage
+is fed by a source that follows a phase-B output, and one input carries a fixed 16-cycle pattern that
+holds every transition, while the other inputs hold a side value under which the pattern sets the
+output. ngspice carries a ``pwl()`` source on along its last segment, so the pattern ends with a point
+past the end of the run that holds its last value. Every stage's outputs are sampled at each peak of
+its own PHI, and the bench prints the least high and the greatest low output as shares of Vphi. The
+rows hold them within 10 % of the rails.
+
+Each stage drives the heaviest net that the gate drives in the array. Every load on that net is an
+instance of the extracted cell that sits there, on the next phase, with its side inputs held at a
+value that sensitises the loaded input, so that its outputs switch against the input's wiring. Each
+load's outputs are loaded in turn by one more input of the same cell. Where the net holds an input of
+the gate itself, the chain's next stage stands for it, and the sixth stage drives a seventh instance
+of the gate. Equal loads on one net are one instance with ``m``, which ngspice simulates exactly as
+that many in parallel (``tests/test_chain.py``). Metal2 is a capacitance to ground at 73.2 aF/um, the
+area and fringe capacitance of the least width in the kit's Magic extraction rules.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
+   * - Gate
      - Heaviest array net
-     - Load a rail
+     - Extracted loads beside the next stage
+     - Metal2
    * - boost_buf
-     - one boost_pp input, plus one bit pitch of Metal2
-     - one 2.6 um tree device, 3.9 fF of wire
+     - one boost_pp input, plus one bit pitch
+     - boost_pp on A
+     - 53.76 um, 3.9 fF
    * - boost_buf_2
-     - the B inputs of four boost_pp in one row, plus four bit pitches of Metal2
-     - four 2.6 um tree devices, 15.7 fF of wire
-   * - boost_pp, boost_xor2, boost_maj3
-     - one boost_xor2 input and one boost_maj3 input of the next adder stage, plus one row height of Metal2
-     - two 3.0 um and two 2.6 um tree devices, 0.55 fF of wire
+     - the B inputs of four boost_pp in one row, plus four bit pitches
+     - four boost_pp on B
+     - 215.04 um, 15.7 fF
+   * - boost_pp, boost_xor2
+     - one boost_xor2 input and one boost_pp input of the next stage, plus one row height
+     - boost_xor2 on A (boost_pp), boost_pp on A (boost_xor2)
+     - 7.56 um, 0.55 fF
+   * - boost_maj3
+     - one boost_maj3 input and one boost_xor3 input of the next row, plus one row height
+     - boost_xor2 on A, standing in for boost_xor3
+     - 7.56 um, 0.55 fF
 
-The adder net follows the full adder of the array, a boost_xor2 beside a boost_maj3 and then a second
-boost_xor2 (DR-23), so a sum, a carry and a partial product each reach one input of both cells of the
-next adder stage. The input of each cell is its heaviest (A of boost_xor2, A of boost_maj3). Each stage
-also drives the next stage's input. Where the net holds an input of the chain's own cell, the next
-stage stands for as much of that input as its own pin drives, so the load is the net itself. For
-boost_pp, which drives no boost_pp, the load is one input above the net. The bit pitch is taken as 112
-sites (53.76 um), an estimate until the tiler fixes the widest bit column (``open/chain:array_loads``).
-Wire is Metal2 of the least width at 73.2 aF/um, the area and fringe capacitance to substrate of the
-kit's Magic extraction rules. A carry or partial product that waits a stage before the next adder
-stage drives the adder net from a buffer, which must be boost_buf_2 (DR-25).
+The adder net follows the fast array, where a sum or a partial product is an adder input that the next
+stage takes into boost_xor2 (t) and boost_pp (g). boost_maj3 serves the single-stage array, and a
+boost_xor2 input stands in for the boost_xor3 input until boost_xor3 is drawn. The nets that hold a
+boost_d2s or a boost_ao21 input, and the boost_xor3 input itself, wait for those cells
+(``open/chain:unbuilt_loads``). The bit pitch is taken as 112 sites (53.76 um) until the tiler fixes
+it (``open/chain:array_loads``).
 
 The offset rows run the same chain with the top tree device of the pulling network and the four
-devices of the boost pair moved against each decision, once for each value, on every stage. The moves
-add up to 4 sigma of their sum by the kit's mismatch coefficients (3.9 mV um for sg13_lv_nmos and
-2.2 mV um for sg13_lv_pmos), each device taking a share in proportion to its own variance. For
-boost_buf the sigma of the sum is 19.0 mV.
+devices of the boost pair moved against each decision, once for each value, on every stage but not
+on the loads. The moves add up to 4 sigma of their sum by the kit's mismatch coefficients (3.9 mV um
+for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos), each device taking a share in proportion to its own
+variance. For boost_buf the sigma of the sum is 19.0 mV.
 
-The chain was run on every input of every gate on the extracted netlists of this release
-(``python -m stave.chain CELL`` and ``python -m stave.chain CELL --offset``). Each figure is least high /
-greatest low, in shares of Vphi.
+The largest time step is a fiftieth of the period. At 750 MHz (typ) it kept every sample of the
+boost_buf chain within 0.13 % of Vphi of a run at a hundredth, at 1.85 times less CPU, and a test
+holds the two within 0.2 % on the schematic netlists.
 
-.. list-table::
-   :header-rows: 1
+Worst input and side value
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Cell
-     - Input
-     - typ, 750 MHz
-     - slow, 475 MHz
-     - typ, offsets
-     - slow, offsets
-   * - boost_buf
-     - A (worst)
-     - 0.9788 / 0.0089
-     - 0.9789 / 0.0096
-     - 0.9699 / 0.0136
-     - 0.9650 / 0.0205
-   * - boost_buf_2
-     - A (worst)
-     - 0.9725 / 0.0132
-     - 0.9637 / 0.0208
-     - 0.9582 / 0.0222
-     - 0.9290 / 0.0430
-   * - boost_pp
-     - A
-     - 0.9719 / 0.0222
-     - 0.9626 / 0.0290
-     - 0.9610 / 0.0280
-     - 0.9368 / 0.0446
-   * - boost_pp
-     - B (worst)
-     - 0.9699 / 0.0227
-     - 0.9589 / 0.0305
-     - 0.9584 / 0.0293
-     - 0.9332 / 0.0483
-   * - boost_xor2
-     - A
-     - 0.9782 / 0.0221
-     - 0.9775 / 0.0293
-     - 0.9758 / 0.0241
-     - 0.9714 / 0.0331
-   * - boost_xor2
-     - B (worst)
-     - 0.9768 / 0.0222
-     - 0.9691 / 0.0274
-     - 0.9741 / 0.0243
-     - 0.9633 / 0.0317
-
-boost_maj3 does not hold the floor. On every input its outputs keep the old value at 750 MHz (typ) and
-475 MHz (slow), with and without offsets, so it is held at the frequency that it reaches, below, with
-the floor rows left open (DR-26). With offsets input A is the worst, and at 400 MHz (slow) it misses
-by 0.001, so the held rows are at 650 MHz (typ) and 375 MHz (slow), where A with offsets gives 0.9747 /
-0.0319.
+Every input was run with every side value that sensitises it, at both corners, with and without
+offsets, on the extracted netlists of this release with the chain bench of commit 22650df
+(``python -m stave.chain CELL --input PIN --side S [--offset] --corners C``; the first runs of
+boost_buf_2 had four separate load instances, which give the same samples as one with ``m = 4``). The
+worst case is the one whose weaker output lies furthest from its rail, the least of the least high
+output and one less the greatest low output, taken over both corners. Each chain row runs on the worst
+case of its bench. Each figure is least high / greatest low, in shares of Vphi, at the floor (750 MHz
+typ, 475 MHz slow).
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Input
-     - typ, 650 MHz
-     - slow, 400 MHz
-     - typ, offsets
-     - slow, offsets
-   * - boost_maj3
-     - A
-     - 0.9658 / 0.0414
-     - 0.9582 / 0.0465
-     - 0.9344 / 0.0529
-     - 0.8991 / 0.0794
-   * - boost_maj3
-     - B (worst without offsets)
-     - 0.9525 / 0.0360
-     - 0.9503 / 0.0402
-     - 0.9436 / 0.0435
-     - 0.9381 / 0.0518
-   * - boost_maj3
-     - C
-     - 0.9757 / 0.0257
-     - 0.9760 / 0.0262
-     - 0.9537 / 0.0368
-     - 0.9440 / 0.0454
-
-The sign-off run holds each gate's worst input at both corners, with and without offsets, at the floor,
-and boost_maj3 also at 650 and 375 MHz. The highest frequency on the worst input without offsets, in
-50 MHz steps with ``--fclk``, was:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
+   * - Gate
+     - Case
      - typ
      - slow
+     - typ, offsets
+     - slow, offsets
    * - boost_buf
-     - 900 MHz
-     - 550 MHz
+     - A (worst)
+     - 0.9692 / 0.0145
+     - 0.9679 / 0.0187
+     - 0.9436 / 0.0353
+     - 0.9207 / 0.0601
    * - boost_buf_2
-     - 800 MHz
-     - 500 MHz
+     - A (worst)
+     - 0.9109 / 0.0502
+     - 0.8320 / 0.1406
+     - 0.5659 / 0.4679
+     - 0.0052 / 0.9908
    * - boost_pp
-     - 800 MHz
-     - 500 MHz
+     - A with B = 1 (worst without offsets)
+     - 0.9926 / 0.0114
+     - 0.9929 / 0.0130
+     - 0.9920 / 0.0130
+     - 0.9915 / 0.0153
+   * - boost_pp
+     - B with A = 1 (worst with offsets)
+     - 0.9931 / 0.0111
+     - 0.9931 / 0.0130
+     - 0.9924 / 0.0128
+     - 0.9912 / 0.0154
    * - boost_xor2
-     - 800 MHz
-     - 500 MHz
-   * - boost_maj3
-     - 650 MHz
-     - 400 MHz
+     - A with B = 0
+     - 0.9884 / 0.0190
+     - 0.9864 / 0.0197
+     - 0.9859 / 0.0196
+     - 0.9804 / 0.0230
+   * - boost_xor2
+     - A with B = 1
+     - 0.9887 / 0.0182
+     - 0.9871 / 0.0187
+     - 0.9879 / 0.0189
+     - 0.9853 / 0.0200
+   * - boost_xor2
+     - B with A = 0 (worst without offsets)
+     - 0.9830 / 0.0189
+     - 0.9790 / 0.0223
+     - 0.9813 / 0.0205
+     - 0.9754 / 0.0252
+   * - boost_xor2
+     - B with A = 1 (worst with offsets)
+     - 0.9841 / 0.0182
+     - 0.9805 / 0.0211
+     - 0.9797 / 0.0213
+     - 0.9737 / 0.0259
 
-No gate reaches the stretch goal of 1 GHz at typ and 650 MHz at slow on its array net. boost_buf and
-boost_buf_2 lost 50 MHz at typ against the former boost_pp, whose inputs are now 2.6 um wide.
+boost_buf_2 misses the floor on the b operand's net. The four boost_pp B inputs carry their pin
+wiring, part of it to the loads' own outputs, and with offsets its outputs keep the old value at slow
+(``stave:spec:chain_buf2_*``). On two boost_pp B inputs and two bit pitches it holds 0.9866 / 0.0055
+(typ) and 0.9876 / 0.0061 (slow), and 0.9859 / 0.0065 and 0.9864 / 0.0078 with offsets, so the plan
+step must split the b operand over two drivers (DR-32). That net was run once with the net changed in
+a script, not by a chain row.
+
+boost_maj3 serves the single-stage array at the frequency that it holds, and the floor is its stretch
+(DR-27). At the floor its outputs keep the old value on every input but C, so its cases were run again
+at 600 MHz (typ) and 350 MHz (slow), where it holds on every case with offsets. Its held rows run
+there on A with B = 1 and C = 0, the worst case with and without offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Case
+     - typ, 600 MHz
+     - slow, 350 MHz
+     - typ, offsets
+     - slow, offsets
+   * - boost_maj3
+     - A with B = 0, C = 1
+     - 0.9879 / 0.0208
+     - 0.9937 / 0.0159
+     - 0.9810 / 0.0248
+     - 0.9907 / 0.0192
+   * - boost_maj3
+     - A with B = 1, C = 0 (worst)
+     - 0.9812 / 0.0231
+     - 0.9918 / 0.0178
+     - 0.9540 / 0.0396
+     - 0.9823 / 0.0230
+   * - boost_maj3
+     - B with A = 0, C = 1
+     - 0.9871 / 0.0191
+     - 0.9942 / 0.0151
+     - 0.9839 / 0.0216
+     - 0.9931 / 0.0163
+   * - boost_maj3
+     - B with A = 1, C = 0
+     - 0.9869 / 0.0188
+     - 0.9941 / 0.0153
+     - 0.9785 / 0.0228
+     - 0.9906 / 0.0174
+   * - boost_maj3
+     - C with A = 0, B = 1
+     - 0.9949 / 0.0151
+     - 0.9960 / 0.0129
+     - 0.9943 / 0.0164
+     - 0.9960 / 0.0142
+   * - boost_maj3
+     - C with A = 1, B = 0
+     - 0.9951 / 0.0134
+     - 0.9958 / 0.0117
+     - 0.9947 / 0.0144
+     - 0.9959 / 0.0128
+
+The highest frequency on a 50 MHz grid was searched upwards on each gate's worst case without offsets
+(``python -m stave.chain CELL --input PIN --side S --corners C --fmax START 5e7 STOP``), and with
+offsets for the two gates that miss the floor. The figures before the repair are those of the former
+bench, with bare-gate loads and the first side value only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Case
+     - typ
+     - slow
+     - before the repair, typ / slow
+   * - boost_buf
+     - A
+     - 850 MHz
+     - 500 MHz
+     - 900 / 550 MHz
+   * - boost_buf_2
+     - A
+     - 750 MHz
+     - 450 MHz
+     - 800 / 500 MHz
+   * - boost_buf_2, offsets
+     - A
+     - 700 MHz
+     - 400 MHz
+     -
+   * - boost_pp
+     - A with B = 1
+     - 950 MHz
+     - 550 MHz
+     - 800 / 500 MHz
+   * - boost_xor2
+     - B with A = 0
+     - 850 MHz
+     - 500 MHz
+     - 800 / 500 MHz
+   * - boost_maj3
+     - A with B = 1, C = 0
+     - 600 MHz
+     - 350 MHz
+     - 650 / 400 MHz
+   * - boost_maj3, offsets
+     - A with B = 1, C = 0
+     - 600 MHz
+     - 350 MHz
+     - 650 / 375 MHz
+
+boost_pp and boost_xor2 gained because the adder net now holds a boost_pp input in place of the heavier
+boost_maj3 input of the former plan. boost_buf and boost_buf_2 lost 50 MHz to the loads' pin wiring. No
+gate reaches the stretch goal of 1 GHz at typ and 650 MHz at slow on its array net.
 
 ``stave compare`` sets every built gate against its kit equivalent at typ and slow and writes the
 report "Boost gates against their kit equivalents". It proves each equivalence on the truth table of

@@ -236,8 +236,8 @@ row of ``signoff/pending`` that holds it.
        boost_ao21, and boost_maj3 and boost_xor3 serve a single-stage array at the frequency that each
        holds, with the floor as their stretch rows.
      - ``tests/test_chain.py`` (the pattern source alone in ngspice, the choice of the worst case, the
-       loads of a deck); the repaired chain rows of every gate (``doc/cells.rst``); MAJ3_COVER
-       ``open/boost_ao21:cell`` (pending).
+       loads of a deck); the repaired chain rows of every gate (``doc/cells.rst``); the held rows of
+       boost_maj3 at 600 and 350 MHz (``held_chain_maj3_*``); ``open/boost_ao21:cell`` (pending).
    * - DR-28
      - Both regions of array4 shared one PHI and PHI_B pair, so the block ran at one frequency, and at
        the floor the single-stage region gives wrong products.
@@ -273,7 +273,8 @@ row of ``signoff/pending`` that holds it.
      - The plan step fixes the pitch first and computes every net's load, and a net heavier than its
        driver's proven load is split over two drivers or gets a drive variant.
      - The repaired chain rows of boost_buf_2, which miss the floor on the four boost_pp B inputs of
-       extracted cells at a pitch of 112 sites (BUF2_COVER, ``stave:spec:chain_buf2_*``);
+       extracted cells at a pitch of 112 sites (0.832 of Vphi at slow, 0.005 with offsets,
+       ``stave:spec:chain_buf2_*``) and hold it on two (0.986 with offsets);
        ``open/chain:array_loads`` and ``open/array4:tile`` (pending).
 
 Speed study
@@ -295,8 +296,8 @@ Each case below was run on the netlists that ``signoff extract`` writes, with th
        boost_pp at slow, which missed on the former rails.
      - ``stave rails``; ``signoff run signoff/stave.toml``
    * - Chain on array nets against the FO4 benches
-     - On its array net boost_pp holds 900 MHz (typ) and 500 MHz (slow) on its worst input, boost_buf
-       950 and 550 MHz, and boost_buf_2 850 and 500 MHz. With FO4 load the swing rows of all
+     - With the bench's former bare-gate loads, boost_pp held 900 MHz (typ) and 500 MHz (slow) on its
+       array net on its worst input, boost_buf 950 and 550 MHz, and boost_buf_2 850 and 500 MHz. With FO4 load the swing rows of all
        three hold at 900 MHz (typ) and 550 MHz (slow), so the array nets, not FO4, set the floor's
        margin. The window bench measures boost_pp at 1.43 (typ) and 1.50 (slow) footer windows at the
        floor, where its chain holds, because the boost stage resolves a smaller split than the
@@ -307,6 +308,14 @@ Each case below was run on the netlists that ``signoff extract`` writes, with th
        (typ) and 0.380 (slow) of Vphi against the bound of 0.41.
      - levels rows of ``signoff run``
    * - Offset rows
-     - With 4 sigma offsets every gate keeps its outputs within 10 % of the rails at the floor. The
-       least margin is boost_buf_2 at slow (0.955 of Vphi).
+     - With the former bare-gate loads and 4 sigma offsets every gate of the frequency-floor sizing kept
+       its outputs within 10 % of the rails at the floor. The least margin was boost_buf_2 at slow
+       (0.955 of Vphi).
      - chain offset rows of ``signoff run``
+   * - Chain on extracted loads (DR-27)
+     - With extracted cells as loads and every sensitising side value, the highest frequencies are
+       850/500 MHz (boost_buf), 750/450 (boost_buf_2), 950/550 (boost_pp), 850/500 (boost_xor2) and
+       600/350 (boost_maj3), typ/slow. boost_buf_2 on the b operand's four boost_pp B inputs falls to
+       0.005 of Vphi with offsets at slow and holds 0.986 on two.
+     - ``python -m stave.chain CELL --input PIN --side S [--offset] --fmax START 5e7 STOP``, commit
+       22650df (``doc/cells.rst``)

@@ -48,7 +48,7 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 | `stave char CELL --corners typ,slow` | characterises the extracted netlist and writes Liberty per corner and the Verilog model |
 | `stave compare [--corners typ,slow]` | sets every Boost gate of the library against its kit cells (area, delay, energy at the floor and transistor count) from the built views, the kit's Liberty and netlist and its own ngspice runs, and writes `reports/kit_compare.md` |
 | `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
-| `python -m stave.chain CELL [--input A] [--offset] [--fclk F]` | the chain bench on the extracted netlist, on every input at the floor of each corner unless told otherwise |
+| `python -m stave.chain CELL [--input A [--side B=1]] [--offset] [--fclk F \| --fmax START STEP STOP]` | the chain bench on the extracted netlists, on every input and side value at the floor of each corner unless told otherwise, naming the worst case; `--fmax` searches upwards in fixed steps |
 | `python -m stave.sta CHAIN` | times a chain of latches in OpenSTA with PHI and PHI_B as two clocks at the floor (`doc/sta.rst`) |
 
 Built files go under `build/`. Characterisation, the benches and `signoff` read the committed corner
@@ -112,27 +112,31 @@ sign-off command cannot judge the design, with the project's own check named bes
 | swing | `benches/swing.sp`, `benches/swing_adder.sp` | boost-phase output levels of each gate with FO4 load, as shares of Vphi | high at least 0.9, low at most 0.1 |
 | window | `benches/window.sp`, `benches/window_adder.sp` | evaluation time of each gate as a share of the footer window | at most 1.0 |
 | levels | `benches/levels.sp` | output levels of every pull-down network while PHI is low, as shares of Vphi | low at most 0.41, high at least 0.59 |
-| chain | `python -m stave.chain CELL --signoff` | least high and greatest low output of six stages on the gate's heaviest array net at every PHI peak, as shares of Vphi, on the worst input at 750 MHz (typ) and 475 MHz (slow) | high at least 0.9, low at most 0.1 |
+| chain | `python -m stave.chain CELL --input PIN --side S --signoff` | least high and greatest low output of six stages on the gate's heaviest array net of extracted cells at every PHI peak, as shares of Vphi, on the worst input and side value at 750 MHz (typ) and 475 MHz (slow) | high at least 0.9, low at most 0.1 |
 | chain with offsets | the same with `--offset` | the same with 4 sigma offsets against each decision | the same |
 
 The adder cells have their own swing and window decks, so that the decks of the earlier cells keep their
-time limits. boost_maj3 misses the floor, so its chain is also run
-at the frequency that it holds with offsets (650 MHz typ, 375 MHz slow) in the `held_chain_maj3_*` rows.
+time limits. boost_maj3 serves the single-stage array, so its chain rows hold it at the frequency that it
+reaches with offsets (600 MHz typ, 350 MHz slow) in the `held_chain_maj3_*` rows, and its rows at the
+floor are stretch rows.
 
 The chain bench is a `command` of the sign-off run: `stave/chain.py` reads the header, the extracted
-netlist and the frequency that `signoff` gives it, writes its own deck and prints the two figures. Its
-loads and offsets are described in `doc/cells.rst`.
+netlists of the gate and of the cells that load it (the bench's `cell` list) and the frequency that
+`signoff` gives it, writes its own deck and prints the two figures. It reads every netlist line as
+`stave char` does, refuses a frequency outside 10 MHz to 10 GHz, and prints the cause of an ngspice
+failure from the log. Its loads, cases and offsets are described in `doc/cells.rst`.
 
 Each bench run has a time limit, `minutes` in `signoff/stave.toml`, set from a `signoff run --only
 spec` on two cores (`taskset -c 0,1`) beside a clean-clone CI run of commit 94a4d07 on the same two
 cores, with each run's time read by polling `ps`. One swing run took 171 to 180 s and one window run
 209 to 216 s, so both limits are 8 minutes. A chain run took 22 s (boost_buf) to 83 s (boost_buf_2),
-and a run with offsets, which is two ngspice runs, 47 to 142 s, so the limits are 3 and 5 minutes. A
-levels run takes a few seconds and keeps its 1-minute limit. Every row passed in that run. The decks
-and chains of the adder cells were timed on two cores (`taskset -c 6,7`) beside a clean-clone CI run on
-the other six: one swing or window run of the adder decks took 121 s, so their limits are 8 minutes, and
-a chain of boost_maj3, the largest netlist, took 46 s and 94 s with offsets, inside the 3 and 5 minutes
-of the chain benches.
+and a run with offsets, which is two ngspice runs, 47 to 142 s. A levels run takes a few seconds and
+keeps its 1-minute limit. Every row passed in that run. The decks of the adder cells were timed on two
+cores (`taskset -c 6,7`) beside a clean-clone CI run on the other six: one swing or window run of the
+adder decks took 121 s, so their limits are 8 minutes. The chains on extracted loads were timed on two
+cores (`taskset -c 0,1`) with two more chains on the same cores and other runs on the rest: one run of
+boost_buf_2 took 110 s, its offset pair 125 s, and the offset pair of boost_maj3, the largest netlist,
+220 s, so the chain limits are 5 minutes and 8 minutes with offsets.
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
@@ -141,15 +145,16 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` on the adder-cell sources. drc,
 abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults pass for every cell, and the
-spec rows of boost_buf, boost_buf_2, boost_pp and boost_xor2 pass at typ and slow, the chain rows at the
-floor included, except one window row. The open items, each a row of `signoff/pending`, are:
+spec rows of boost_buf, boost_pp and boost_xor2 pass at typ and slow, the chain rows at the floor
+included, except one window row. The open items, each a row of `signoff/pending`, are:
 
 | check | item | reason |
 |---|---|---|
 | routed | the routed block | the 4-bit array is not built yet |
-| spec | the chain rows of boost_maj3 at the floor | it holds 650 MHz (typ) and 400 MHz (slow); its held rows at 650 and 375 MHz pass (DR-26) |
+| spec | the chain rows of boost_buf_2 | on the four boost_pp B inputs of the b operand it gives 0.832 of Vphi at slow, and with offsets 0.566 (typ) and 0.005 (slow); on two it holds, so the b operand is to be split (DR-32) |
 | spec | the swing rows of boost_maj3 at slow | with FO4 load on its heaviest input it reaches 0.841 of Vphi |
 | spec | the window rows of boost_xor2 and boost_maj3 at slow | 1.55 and 1.73 footer windows at 350 MHz with FO4 load |
+| spec | the stretch rows of boost_maj3 at the floor | they print, and gate nothing; it holds 600 MHz (typ) and 350 MHz (slow), where its held rows pass (`open/chain:maj3_floor`, DR-27) |
 | arcs | energy items | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
 
 The arcs delay and slew items pass, but with `levels` on the outputs they accept a range of ngspice
