@@ -70,8 +70,8 @@ row of ``signoff/pending`` that holds it.
        swing must accept the good cell's Vdd' level while PHI is low.
      - medium
      - The fault names a boost-phase row of boost_maj3. The swing row at slow fails on the good cell
-       (DR-26), so the fault names the held chain row at typ, which the cut gate takes from 0.952 to
-       0.007 of Vphi.
+       (DR-26), so the fault names the held chain row at typ, which the cut gate takes from 0.981 to
+       0.010 of Vphi at 600 MHz.
      - The ``maj3_cut_gate`` fault of ``signoff/stave.toml``, whose patch is
        ``tests/faults/maj3_cut_gate.patch``.
    * - DR-8

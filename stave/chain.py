@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import circuits, template
-from .benches import limits, number, simulate
+from .benches import PREFIXES, limits, number, simulate
 from .char import check_netlist, sensitising, workers
 from .logic import evaluate
 from .corners import BUILD, StaveError, corner_list, model_lines, pdk_root, thresholds, write_file
@@ -25,15 +25,14 @@ MINUTES = 10
 # a largest step of a fiftieth of the period kept every sample of boost_buf at 750 MHz typ within 0.13 % of
 # Vphi of a hundredth, at 1.85 times less CPU
 STEPS = 50
-PREFIXES = {"boost_buf": "buf", "boost_buf_2": "buf2", "boost_pp": "pp", "boost_xor2": "xor2", "boost_maj3": "maj3"}
 
 # Metal2 of the least width, area and fringe to substrate, from the kit's Magic extraction rules
 # (18.18 aF/um2 and 34.8 aF/um a side)
 WIRE_PER_UM = (0.20 * 18.18 + 2 * 34.8) * 1e-18
 
 # The bit pitch holds the widest content of one bit column in any stage row, which is not fixed until
-# the tiler is built. It is taken at the width per device of boost_pp (15.36 um for 12 devices) for a
-# boost_maj3 beside a boost_xor3 (18 and 24 devices).
+# the tiler's plan step is built. It is taken at the width per device of boost_pp (15.36 um for 12
+# devices) for a boost_maj3 beside a boost_xor3 (18 and 24 devices), the column of the first plan.
 BIT_PITCH = 112 * template.SITE_WIDTH
 
 SAMPLE = re.compile(r"^sample (\d+) (\d+) (\S+) (\S+)\s*$")
@@ -101,16 +100,6 @@ def array_net(name):
 def cells_of(name):
     """Every cell that the chain of a gate instantiates, its own first."""
     return tuple(dict.fromkeys((name, *array_net(name).cells)))
-
-
-def input_widths(name, pin):
-    """Widths of the tree devices that one rail of an input drives, the heavier rail."""
-    gate = circuits.GATES[name]
-    rails = [[width for _, kind, _, gate_, _, _, width in circuits.devices(gate) if gate_ == literal]
-             for literal in (pin, f"{pin}_N")]
-    if not any(rails):
-        raise StaveError(f"{name} has no input {pin}")
-    return tuple(max(rails, key=sum))
 
 
 # cases
@@ -624,8 +613,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         array_net(gate_of(arguments.cell).name)
-        if arguments.input:
+        if arguments.input and (arguments.side is not None or arguments.signoff):
             chosen = [parse_case(arguments.cell, arguments.input, arguments.side)]
+        elif arguments.input:
+            chosen = [case for case in cases(arguments.cell) if case.pin == arguments.input] \
+                or [parse_case(arguments.cell, arguments.input)]
         elif arguments.side is not None or arguments.signoff:
             raise StaveError(f"name the input with --input; the inputs of {arguments.cell} are "
                              f"{', '.join(circuits.GATES[arguments.cell].inputs)}")

@@ -206,6 +206,11 @@ def test_unknown_gate_lists_the_gates(capsys):
     assert "the gates are boost_buf, boost_buf_2, boost_pp" in capsys.readouterr().err
 
 
+def test_signoff_mode_names_the_side_value(capsys):
+    assert chain.main(["boost_maj3", "--input", "A", "--signoff"]) == 1
+    assert "name one with --side" in capsys.readouterr().err
+
+
 def test_signoff_mode_names_its_input(capsys):
     assert chain.main(["boost_pp", "--signoff"]) == 1
     assert "name the input with --input" in capsys.readouterr().err

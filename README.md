@@ -167,7 +167,8 @@ set against their kit equivalents in `reports/kit_compare.md`.
 
 The fault of the request that this release can hold, the cut cross-coupled gate of boost_maj3, is a
 `[[fault]]` of the sign-off run: `tests/faults/maj3_cut_gate.patch` cuts the gate of the boost pMOS at
-Y from Y_N in `stave/circuits.py`, and the held chain row at typ then falls to 0.007 of Vphi.
+Y from Y_N in `stave/circuits.py`. On A with B = 1 and C = 0 at 600 MHz (typ) the held chain row then
+falls from 0.981 to 0.010 of Vphi, by a chain run on the patched cell in a copy of the project.
 
 ## CI budget
 
