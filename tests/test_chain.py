@@ -515,3 +515,12 @@ def test_equal_loads_as_one_instance_with_m(tmp_path):
         text = simulate("\n".join(deck), tmp_path / str(len(loads)), minutes=2)
         found.append([line.split()[1:] for line in text.splitlines() if line.startswith("found ")])
     assert found[0] == found[1] and len(found[0]) == 1
+
+
+def test_named_input_runs_each_of_its_side_values(monkeypatch, capsys):
+    asked = []
+    monkeypatch.setattr(chain, "search", lambda name, chosen, corner_, fclk, offset, extracted:
+                        asked.append(chosen) or {case: fake(0.95 - 0.01 * index, 0.02) for index, case in enumerate(chosen)})
+    assert chain.main(["boost_maj3", "--input", "A", "--corners", "typ"]) == 0
+    assert asked == [MAJ3_A]
+    assert "worst A with B=1,C=0" in capsys.readouterr().out

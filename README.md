@@ -143,10 +143,11 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 ## Status
 
-The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` on the adder-cell sources. drc,
-abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults pass for every cell, and the
-spec rows of boost_buf, boost_pp and boost_xor2 pass at typ and slow, the chain rows at the floor
-included, except one window row. The open items, each a row of `signoff/pending`, are:
+The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit b855b3f
+(the chain on extracted loads). drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and
+faults pass for every cell, and 55 of the 65 binding spec rows pass. The spec rows of boost_buf,
+boost_pp and boost_xor2 pass at typ and slow, the chain rows at the floor included, except one window
+row. The open items, each a row of `signoff/pending`, are:
 
 | check | item | reason |
 |---|---|---|
@@ -201,6 +202,12 @@ and boost_xor2 972 s (31 core-minutes). With them characterisation alone needs m
 cores was not run on the adder-cell sources. A clean-clone CI of commit 303d92b on eight cores took
 1,836 s and 177 core-minutes: 109 for characterisation, 64 for the sign-off run with its benches and
 the fault, 1.8 for pytest and 1.2 for the cells.
+
+A clean-clone CI of commit b855b3f, with the chain on extracted loads, took 1,732 s on eight cores with
+an empty HOME and about 170 core-minutes: 97 for characterisation, 68 for the sign-off run, 1.7 for
+pytest and 1.0 for the cells. Its chain benches were 32 ngspice runs of 39 to 92 s each, 36.5
+core-minutes in all, read from the file times of the sign-off run's folders. A whole CI on two cores
+was not run on this commit.
 
 On commit 94a4d07 the chain bench ran 18 ngspice runs: three gates at two corners, each once without and twice with
 offsets. Alone on one idle core they took 440 s of core time (`python -m stave.chain CELL --input
