@@ -298,16 +298,15 @@ def bits():
 def data_points(bits_, end):
     """pwl pairs of the data in cycles: each value holds from the middle of one phase-A boost to the next.
 
-    ngspice carries a B source's pwl() on along its last segment, so a last pair at `end`, which must lie
-    past the end of the run, holds the last value.
+    ngspice carries a B source's pwl() on along its last segment, so a last pair at `end`, at or past the
+    end of the last cycle and of the run, holds the last value.
     """
-    pairs, last = [f"0,{bits_[0]}"], 0.0
+    pairs = [f"0,{bits_[0]}"]
     for index in range(1, len(bits_)):
         if bits_[index] != bits_[index - 1]:
             pairs += [f"{index - 0.55:g},{bits_[index - 1]}", f"{index - 0.45:g},{bits_[index]}"]
-            last = index - 0.45
-    if not end > max(last, len(bits_) - 1):
-        raise StaveError(f"the pattern's last pair at cycle {end:g} does not lie past its {len(bits_)} cycles")
+    if not end >= len(bits_):
+        raise StaveError(f"the pattern's last pair at cycle {end:g} does not reach the end of its {len(bits_)} cycles")
     return ", ".join([*pairs, f"{end:g},{bits_[-1]}"])
 
 

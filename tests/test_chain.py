@@ -261,10 +261,14 @@ def test_pattern_without_a_change_holds_its_value():
     assert chain.data_points((1, 1, 1), 4) == "0,1, 4,1"
 
 
-@pytest.mark.parametrize("end", [3, 2.55])
+@pytest.mark.parametrize("end", [3.99, 2.55])
 def test_pattern_end_inside_the_run_fails(end):
-    with pytest.raises(StaveError, match="does not lie past"):
+    with pytest.raises(StaveError, match="does not reach the end of its 4 cycles"):
         chain.data_points((0, 1, 1, 0), end)
+
+
+def test_pattern_end_at_the_last_cycle_holds():
+    assert chain.data_points((0, 1, 1, 0), 4).endswith("2.55,0, 4,0")
 
 
 def test_pattern_has_every_transition():
