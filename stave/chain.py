@@ -22,9 +22,9 @@ LEAD = 2
 TAIL = 4
 SIGMAS = 4
 MINUTES = 10
-# a largest step of a fiftieth of the period kept every sample of boost_buf at 750 MHz typ within 0.13 % of
-# Vphi of a hundredth, at 1.85 times less CPU
-STEPS = 50
+# A largest step of a fiftieth of the period was 1.85 times cheaper, but moved samples of the marginal
+# chains by 0.21 to 1.33 % of Vphi against a hundredth (doc/cells.rst), so the step stays at a hundredth.
+STEPS = 100
 
 # Metal2 of the least width, area and fringe to substrate, from the kit's Magic extraction rules
 # (18.18 aF/um2 and 34.8 aF/um a side)
@@ -295,6 +295,11 @@ def bits():
     return (0,) * LEAD + PATTERN + (PATTERN[-1],) * TAIL
 
 
+def run_end():
+    """The run's end in cycles, half a cycle after the last stage's last sample."""
+    return LEAD + len(PATTERN) - 1 + STAGES / 2 + 0.5
+
+
 def data_points(bits_, end):
     """pwl pairs of the data in cycles: each value holds from the middle of one phase-A boost to the next.
 
@@ -374,17 +379,16 @@ def load_lines(name, case, stage):
     return lines
 
 
-def deck(name, case, corner_name, fclk, header, includes, cells=(), steps=STEPS):
+def deck(name, case, corner_name, fclk, header, includes, cells=()):
     """The chain deck; `includes` are netlist files, and `cells` the stages' own copy of the gate with offsets."""
-    cycles = len(bits())
     subckt = f"{name}_offset" if cells else name
     lines = [f"chain of six {name} on input {case} at {corner_name}, {fclk / 1e6:g} MHz", *header,
              *(f'.include "{path}"' for path in includes), *cells, *source_lines(fclk), ""]
     for stage in range(1, STAGES + 1):
         lines.append(instance(f"stage{stage}", name, case, f"y{stage - 1}", f"y{stage}", phase(stage), subckt))
         lines += load_lines(name, case, stage)
-    lines += ["", f".save {' '.join(f'v(y{stage}) v(y{stage}_n)' for stage in range(1, STAGES + 1))}",
-              f".tran {{1 / fclk / {steps}}} {{{cycles} / fclk}} 0 {{1 / fclk / {steps}}}", "", ".control", "run"]
+    lines += ["", ".option klu", f".save {' '.join(f'v(y{stage}) v(y{stage}_n)' for stage in range(1, STAGES + 1))}",
+              f".tran {{1 / fclk / {STEPS}}} {{{run_end()} / fclk}} 0 {{1 / fclk / {STEPS}}}", "", ".control", "run"]
     for stage in range(1, STAGES + 1):
         for cycle in range(LEAD, LEAD + len(PATTERN)):
             when = (cycle + stage / 2) / fclk

@@ -490,18 +490,12 @@ def test_chain_runs_in_ngspice(tmp_path):
     assert (tmp_path / "run" / "chain.txt").read_text().startswith("boost_buf input A at typ, 300 MHz")
 
 
-def test_fiftieth_step_keeps_every_sample_of_a_hundredth(tmp_path):
-    typ = corner("typ")
-    includes = []
-    for name in chain.cells_of("boost_buf"):
-        includes.append(tmp_path / f"{name}.spice")
-        includes[-1].write_text(circuits.netlist(name))
-    found = {}
-    for steps in (50, 100):
-        deck = chain.deck("boost_buf", chain.Case("A"), "typ", 750e6, chain.local_header(typ), includes, steps=steps)
-        found[steps] = chain.samples(simulate(deck, tmp_path / str(steps), minutes=5))
-    assert found[50].keys() == found[100].keys()
-    assert max(abs(a - b) for key in found[50] for a, b in zip(found[50][key], found[100][key])) < 0.002 * typ.vphi
+def test_run_ends_after_the_last_sample():
+    deck = chain.deck("boost_buf", chain.Case("A"), "typ", 750e6, [], ["cells.spice"])
+    last = max(float(line.split("at=")[1]) for line in deck.splitlines() if line.startswith("meas tran"))
+    stop = chain.run_end() / 750e6
+    assert ".tran {1 / fclk / 100} {20.5 / fclk} 0 {1 / fclk / 100}" in deck
+    assert stop - last == pytest.approx(0.5 / 750e6, rel=1e-6)
 
 
 def test_equal_loads_as_one_instance_with_m(tmp_path):
