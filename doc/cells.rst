@@ -257,19 +257,22 @@ on the loads. The moves add up to 4 sigma of their sum by the kit's mismatch coe
 for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos), each device taking a share in proportion to its own
 variance. For boost_buf the sigma of the sum is 19.0 mV.
 
-The largest time step is a fiftieth of the period. At 750 MHz (typ) it kept every sample of the
-boost_buf chain within 0.13 % of Vphi of a run at a hundredth, at 1.85 times less CPU, and a test
-holds the two within 0.2 % on the schematic netlists.
+The largest time step is a hundredth of the period, and ngspice solves with KLU, which gave the same
+samples as its default solver on boost_maj3 at 8 % less CPU. A fiftieth was 1.85 times cheaper and kept
+every sample of the boost_buf chain at 750 MHz (typ) within 0.13 % of Vphi, but on the marginal chains
+it moved samples by 0.21 % (boost_xor2 on B with A = 1, slow, 475 MHz, offsets), 0.27 % (boost_maj3
+on A with B = 1 and C = 0, typ, 600 MHz, offsets) and 1.33 % (boost_buf_2, slow, 475 MHz), and it put
+the least high output of boost_buf_2 0.013 of Vphi higher, so the step stays at a hundredth. The run
+ends half a cycle after the last stage's last sample.
 
 Worst input and side value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every input was run with every side value that sensitises it, at both corners, with and without
-offsets, on the extracted netlists of this release with the chain bench of commit 22650df
-(``python -m stave.chain CELL --input PIN --side S [--offset] --corners C``; the first runs of
-boost_buf_2 had four separate load instances, which give the same samples as one with ``m = 4``). The
+offsets, on the extracted netlists of this release with the chain bench of commit 0855f23
+(``python -m stave.chain CELL --input PIN --side S [--offset] --corners C``). The
 worst case is the one whose weaker output lies furthest from its rail, the least of the least high
-output and one less the greatest low output, taken over both corners. Each chain row runs on the worst
+output and 1 minus the greatest low output, taken over both corners. Each chain row runs on the worst
 case of its bench. Each figure is least high / greatest low, in shares of Vphi, at the floor (750 MHz
 typ, 475 MHz slow).
 
@@ -284,64 +287,65 @@ typ, 475 MHz slow).
      - slow, offsets
    * - boost_buf
      - A (worst)
-     - 0.9692 / 0.0145
-     - 0.9679 / 0.0187
-     - 0.9436 / 0.0353
-     - 0.9207 / 0.0601
+     - 0.9702 / 0.0132
+     - 0.9692 / 0.0171
+     - 0.9456 / 0.0333
+     - 0.9215 / 0.0569
    * - boost_buf_2
      - A (worst)
-     - 0.9109 / 0.0502
-     - 0.8320 / 0.1406
-     - 0.5659 / 0.4679
-     - 0.0052 / 0.9908
+     - 0.9111 / 0.0469
+     - 0.8190 / 0.1539
+     - 0.4436 / 0.5880
+     - 0.0044 / 0.9915
    * - boost_pp
      - A with B = 1 (worst without offsets)
-     - 0.9926 / 0.0114
-     - 0.9929 / 0.0130
-     - 0.9920 / 0.0130
-     - 0.9915 / 0.0153
+     - 0.9929 / 0.0107
+     - 0.9932 / 0.0125
+     - 0.9924 / 0.0124
+     - 0.9919 / 0.0149
    * - boost_pp
      - B with A = 1 (worst with offsets)
-     - 0.9931 / 0.0111
-     - 0.9931 / 0.0130
-     - 0.9924 / 0.0128
-     - 0.9912 / 0.0154
+     - 0.9935 / 0.0104
+     - 0.9936 / 0.0122
+     - 0.9928 / 0.0122
+     - 0.9919 / 0.0149
    * - boost_xor2
      - A with B = 0
-     - 0.9884 / 0.0190
-     - 0.9864 / 0.0197
-     - 0.9859 / 0.0196
-     - 0.9804 / 0.0230
+     - 0.9888 / 0.0185
+     - 0.9872 / 0.0192
+     - 0.9865 / 0.0191
+     - 0.9821 / 0.0224
    * - boost_xor2
      - A with B = 1
-     - 0.9887 / 0.0182
-     - 0.9871 / 0.0187
-     - 0.9879 / 0.0189
-     - 0.9853 / 0.0200
+     - 0.9891 / 0.0177
+     - 0.9878 / 0.0183
+     - 0.9883 / 0.0184
+     - 0.9863 / 0.0196
    * - boost_xor2
      - B with A = 0 (worst without offsets)
-     - 0.9830 / 0.0189
-     - 0.9790 / 0.0223
-     - 0.9813 / 0.0205
-     - 0.9754 / 0.0252
+     - 0.9837 / 0.0185
+     - 0.9805 / 0.0217
+     - 0.9822 / 0.0202
+     - 0.9772 / 0.0244
    * - boost_xor2
      - B with A = 1 (worst with offsets)
-     - 0.9841 / 0.0182
-     - 0.9805 / 0.0211
-     - 0.9797 / 0.0213
-     - 0.9737 / 0.0259
+     - 0.9848 / 0.0178
+     - 0.9819 / 0.0206
+     - 0.9814 / 0.0206
+     - 0.9764 / 0.0245
 
 boost_buf_2 misses the floor on the b operand's net. The four boost_pp B inputs carry their pin
 wiring, part of it to the loads' own outputs, and with offsets its outputs keep the old value at slow
-(``stave:spec:chain_buf2_*``). On two boost_pp B inputs and two bit pitches it holds 0.9866 / 0.0055
-(typ) and 0.9876 / 0.0061 (slow), and 0.9859 / 0.0065 and 0.9864 / 0.0078 with offsets, so the plan
+(``stave:spec:chain_buf2_*``). On two boost_pp B inputs and two bit pitches it holds 0.9871 / 0.0049
+(typ) and 0.9880 / 0.0054 (slow), and 0.9862 / 0.0058 and 0.9867 / 0.0070 with offsets, so the plan
 step must split the b operand over two drivers (DR-32). That net was run once with the net changed in
 a script, not by a chain row.
 
 boost_maj3 serves the single-stage array at the frequency that it holds, and the floor is its stretch
-(DR-27). At the floor its outputs keep the old value on every input but C, so its cases were run again
-at 600 MHz (typ) and 350 MHz (slow), where it holds on every case with offsets. Its held rows run
-there on A with B = 1 and C = 0, the worst case with and without offsets.
+(DR-27). At the floor its outputs keep the old value on A and B, and C misses the rows at slow on both
+side values, so its cases were run again at 600 MHz (typ) and 350 MHz (slow), where it holds on every
+case with offsets. Its held rows run there on A with B = 1 and C = 0, the worst case with and without
+offsets.
 
 .. list-table::
    :header-rows: 1
@@ -354,40 +358,40 @@ there on A with B = 1 and C = 0, the worst case with and without offsets.
      - slow, offsets
    * - boost_maj3
      - A with B = 0, C = 1
-     - 0.9879 / 0.0208
-     - 0.9937 / 0.0159
-     - 0.9810 / 0.0248
-     - 0.9907 / 0.0192
+     - 0.9884 / 0.0196
+     - 0.9939 / 0.0153
+     - 0.9822 / 0.0234
+     - 0.9912 / 0.0179
    * - boost_maj3
      - A with B = 1, C = 0 (worst)
-     - 0.9812 / 0.0231
-     - 0.9918 / 0.0178
-     - 0.9540 / 0.0396
-     - 0.9823 / 0.0230
+     - 0.9825 / 0.0225
+     - 0.9923 / 0.0176
+     - 0.9546 / 0.0374
+     - 0.9843 / 0.0219
    * - boost_maj3
      - B with A = 0, C = 1
-     - 0.9871 / 0.0191
-     - 0.9942 / 0.0151
-     - 0.9839 / 0.0216
-     - 0.9931 / 0.0163
+     - 0.9889 / 0.0183
+     - 0.9945 / 0.0147
+     - 0.9865 / 0.0203
+     - 0.9936 / 0.0161
    * - boost_maj3
      - B with A = 1, C = 0
-     - 0.9869 / 0.0188
-     - 0.9941 / 0.0153
-     - 0.9785 / 0.0228
-     - 0.9906 / 0.0174
+     - 0.9883 / 0.0182
+     - 0.9944 / 0.0149
+     - 0.9800 / 0.0220
+     - 0.9914 / 0.0172
    * - boost_maj3
      - C with A = 0, B = 1
-     - 0.9949 / 0.0151
-     - 0.9960 / 0.0129
-     - 0.9943 / 0.0164
-     - 0.9960 / 0.0142
+     - 0.9952 / 0.0147
+     - 0.9964 / 0.0125
+     - 0.9945 / 0.0162
+     - 0.9962 / 0.0140
    * - boost_maj3
      - C with A = 1, B = 0
-     - 0.9951 / 0.0134
-     - 0.9958 / 0.0117
-     - 0.9947 / 0.0144
-     - 0.9959 / 0.0128
+     - 0.9955 / 0.0126
+     - 0.9964 / 0.0108
+     - 0.9950 / 0.0142
+     - 0.9965 / 0.0122
 
 The highest frequency on a 50 MHz grid was searched upwards on each gate's worst case without offsets
 (``python -m stave.chain CELL --input PIN --side S --corners C --fmax START 5e7 STOP``), and with

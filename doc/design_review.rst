@@ -70,8 +70,8 @@ row of ``signoff/pending`` that holds it.
        swing must accept the good cell's Vdd' level while PHI is low.
      - medium
      - The fault names a boost-phase row of boost_maj3. The swing row at slow fails on the good cell
-       (DR-26), so the fault names the held chain row at typ, which the cut gate takes from 0.981 to
-       0.010 of Vphi at 600 MHz.
+       (DR-26), so the fault names the held chain row at typ, which the cut gate takes from 0.983 to
+       0.009 of Vphi at 600 MHz.
      - The ``maj3_cut_gate`` fault of ``signoff/stave.toml``, whose patch is
        ``tests/faults/maj3_cut_gate.patch``.
    * - DR-8
@@ -273,7 +273,7 @@ row of ``signoff/pending`` that holds it.
      - The plan step fixes the pitch first and computes every net's load, and a net heavier than its
        driver's proven load is split over two drivers or gets a drive variant.
      - The repaired chain rows of boost_buf_2, which miss the floor on the four boost_pp B inputs of
-       extracted cells at a pitch of 112 sites (0.832 of Vphi at slow, 0.005 with offsets,
+       extracted cells at a pitch of 112 sites (0.819 of Vphi at slow, 0.004 with offsets,
        ``stave:spec:chain_buf2_*``) and hold it on two (0.986 with offsets);
        ``open/chain:array_loads`` and ``open/array4:tile`` (pending).
 
@@ -316,6 +316,6 @@ Each case below was run on the netlists that ``signoff extract`` writes, with th
      - With extracted cells as loads and every sensitising side value, the highest frequencies are
        850/500 MHz (boost_buf), 750/450 (boost_buf_2), 950/550 (boost_pp), 850/500 (boost_xor2) and
        600/350 (boost_maj3), typ/slow. boost_buf_2 on the b operand's four boost_pp B inputs falls to
-       0.005 of Vphi with offsets at slow and holds 0.986 on two.
+       0.004 of Vphi with offsets at slow and holds 0.986 on two.
      - ``python -m stave.chain CELL --input PIN --side S [--offset] --fmax START 5e7 STOP``, commit
-       22650df (``doc/cells.rst``)
+       0855f23 (``doc/cells.rst``)

@@ -133,10 +133,11 @@ cores, with each run's time read by polling `ps`. One swing run took 171 to 180 
 and a run with offsets, which is two ngspice runs, 47 to 142 s. A levels run takes a few seconds and
 keeps its 1-minute limit. Every row passed in that run. The decks of the adder cells were timed on two
 cores (`taskset -c 6,7`) beside a clean-clone CI run on the other six: one swing or window run of the
-adder decks took 121 s, so their limits are 8 minutes. The chains on extracted loads were timed on two
-cores (`taskset -c 0,1`) with two more chains on the same cores and other runs on the rest: one run of
-boost_buf_2 took 110 s, its offset pair 125 s, and the offset pair of boost_maj3, the largest netlist,
-220 s, so the chain limits are 5 minutes and 8 minutes with offsets.
+adder decks took 121 s, so their limits are 8 minutes. The chains on extracted loads (commit 0855f23)
+were timed on two cores (`taskset -c 0,1`) shared with two more chains and with other runs on every
+core: one run of boost_buf_2 took 252 s (93 s of CPU), its offset pair 456 s, and the offset pair of
+boost_maj3, the largest netlist, 595 s (273 s of CPU), so the chain limits are 10 minutes and 15
+minutes with offsets.
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
@@ -152,7 +153,7 @@ row. The open items, each a row of `signoff/pending`, are:
 | check | item | reason |
 |---|---|---|
 | routed | the routed block | the 4-bit array is not built yet |
-| spec | the chain rows of boost_buf_2 | on the four boost_pp B inputs of the b operand it gives 0.832 of Vphi at slow, and with offsets 0.566 (typ) and 0.005 (slow); on two it holds, so the b operand is to be split (DR-32) |
+| spec | the chain rows of boost_buf_2 | on the four boost_pp B inputs of the b operand it gives 0.819 of Vphi at slow, and with offsets 0.444 (typ) and 0.004 (slow); on two it holds, so the b operand is to be split (DR-32) |
 | spec | the swing rows of boost_maj3 at slow | with FO4 load on its heaviest input it reaches 0.841 of Vphi |
 | spec | the window rows of boost_xor2 and boost_maj3 at slow | 1.55 and 1.73 footer windows at 350 MHz with FO4 load |
 | spec | the stretch rows of boost_maj3 at the floor | they print, and gate nothing; it holds 600 MHz (typ) and 350 MHz (slow), where its held rows pass (`open/chain:maj3_floor`, DR-27) |
@@ -169,7 +170,7 @@ set against their kit equivalents in `reports/kit_compare.md`.
 The fault of the request that this release can hold, the cut cross-coupled gate of boost_maj3, is a
 `[[fault]]` of the sign-off run: `tests/faults/maj3_cut_gate.patch` cuts the gate of the boost pMOS at
 Y from Y_N in `stave/circuits.py`. On A with B = 1 and C = 0 at 600 MHz (typ) the held chain row then
-falls from 0.981 to 0.010 of Vphi, by a chain run on the patched cell in a copy of the project.
+falls from 0.983 to 0.009 of Vphi, by a chain run on the patched cell in a copy of the project.
 
 ## CI budget
 

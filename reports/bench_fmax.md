@@ -22,7 +22,7 @@ figures are from the bench runs of the frequency-floor sizing and cover its firs
 The chain figures are the highest frequency on a 50 MHz grid on each gate's worst input and side value,
 without offsets, on the array nets of extracted cells
 (`python -m stave.chain CELL --input PIN --side S --corners C --fmax START 5e7 STOP`, with the chain
-bench of commit 22650df). `doc/cells.rst` gives the cases, the loads and the figures with offsets.
+bench of commit 0855f23). `doc/cells.rst` gives the cases, the loads and the figures with offsets.
 
 | cell | case | chain typ | chain slow |
 |---|---|---|---|
