@@ -144,7 +144,7 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 ## Status
 
-The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit b855b3f
+The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit 377c931
 (the chain on extracted loads). drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and
 faults pass for every cell, and 55 of the 65 binding spec rows pass. The spec rows of boost_buf,
 boost_pp and boost_xor2 pass at typ and slow, the chain rows at the floor included, except one window
@@ -204,11 +204,15 @@ cores was not run on the adder-cell sources. A clean-clone CI of commit 303d92b 
 1,836 s and 177 core-minutes: 109 for characterisation, 64 for the sign-off run with its benches and
 the fault, 1.8 for pytest and 1.2 for the cells.
 
-A clean-clone CI of commit b855b3f, with the chain on extracted loads, took 1,732 s on eight cores with
-an empty HOME and about 170 core-minutes: 97 for characterisation, 68 for the sign-off run, 1.7 for
-pytest and 1.0 for the cells. Its chain benches were 32 ngspice runs of 39 to 92 s each, 36.5
-core-minutes in all, read from the file times of the sign-off run's folders. A whole CI on two cores
-was not run on this commit.
+A clean-clone CI of commit 377c931, with the chain on extracted loads, took 2,153 s on eight cores with
+an empty HOME and about 207 core-minutes: 108 for characterisation, 95 for the sign-off run, 1.8 for
+pytest, 1.1 for the cells and about 1.5 for the set-up. Its chain benches were 32 ngspice runs of 65 to
+147 s each, 59 core-minutes in all, read from the file times of the sign-off run's folders. That is over
+the 200 core-minutes that a two-core run may never pass, measured on eight cores shared by every step. A
+whole CI on two cores was not run on this commit. An earlier CI of the same bench with a largest step of
+T/50 (commit b855b3f) took 1,732 s and about 170 core-minutes (characterisation 97, sign-off run 68,
+chain benches 36.5), and characterisation alone took 97 and 108 core-minutes in the two runs of the
+same sources.
 
 On commit 94a4d07 the chain bench ran 18 ngspice runs: three gates at two corners, each once without and twice with
 offsets. Alone on one idle core they took 440 s of core time (`python -m stave.chain CELL --input
