@@ -582,9 +582,11 @@ def fmax(name, case, corner_, start, step, stop, offset, extracted):
     """Highest frequency of a fixed-step search upwards at which the chain holds its rows' bounds, 0 if none."""
     if step <= 0 or stop < start:
         raise StaveError("an fmax search needs START below STOP and a step above zero")
+    frequency(start, "START")
+    frequency(stop, "STOP")
     limit, best, steps = bounds(name), 0.0, round((stop - start) / step)
     for index in range(steps + 1):
-        fclk = frequency(start + index * step)
+        fclk = start + index * step
         verdict = search(name, [case], corner_, fclk, offset, extracted)[case]
         print(f"{name} {case} {corner_.name} {fclk / 1e6:g} MHz{' offsets' * offset}: "
               f"high {verdict.high:.4f}, low {verdict.low:.4f}", flush=True)

@@ -157,6 +157,13 @@ def test_fmax_stops_at_the_first_step_past_the_bound(monkeypatch):
     assert chain.fmax("boost_buf", chain.Case("A"), corner("typ"), 500e6, 50e6, 650e6, False, "") == 550e6
 
 
+@pytest.mark.parametrize("start, stop, words", [(5e8, 1.1e10, "STOP must lie"), (5e6, 5e8, "START must lie"),
+                                               (6e8, 5e8, "START below STOP")])
+def test_fmax_search_outside_its_range_fails(start, stop, words):
+    with pytest.raises(StaveError, match=words):
+        chain.fmax("boost_buf", chain.Case("A"), corner("typ"), start, 50e6, stop, False, "")
+
+
 def test_fmax_of_a_chain_that_never_holds_is_zero(monkeypatch):
     monkeypatch.setattr(chain, "search", lambda *arguments: {arguments[1][0]: fake(0.5, 0.5)})
     assert chain.fmax("boost_buf", chain.Case("A"), corner("typ"), 500e6, 50e6, 650e6, False, "") == 0.0
