@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 export STAVE_JOBS ?= $(JOBS)
 
-.PHONY: setup rails cells char views signoff library pytest test static-fmax clean
+.PHONY: setup rails cells char grid views signoff library pytest test static-fmax clean
 
 setup: $(VENV)/.installed
 
@@ -39,6 +39,12 @@ views:
 	cp build/lib/typ/*.lib lib/typ/
 	cp build/lib/slow/*.lib lib/slow/
 	cp build/verilog/*.v verilog/
+	if ls build/lib/grid/*.toml > /dev/null 2>&1; then mkdir -p lib/grid && cp build/lib/grid/*.toml lib/grid/; fi
+
+# the full 5 by 5 setup and hold tables from which characterisation drops data-slew points; run after a
+# change of a cell or of the slew index, then make views
+grid: setup
+	time (for cell in $(filter-out slice_tap,$(CELLS)); do $(STAVE) char $$cell --corners $(CORNERS) --full-grid || exit 1; done)
 
 signoff:
 	time signoff run signoff/stave.toml

@@ -3,7 +3,11 @@ boost-phase output levels of boost_buf, boost_buf_2 and boost_pp with fo4 load
 .include fanout.cir
 .csparam period={1 / fclk}
 .csparam vphi={vdd}
-.tran {1 / fclk / 200} {14 / fclk}
+* a largest step of a fiftieth of the period and KLU kept every level of this deck within 0.1 % of Vphi of
+* the former step of a two-hundredth, at 30 % of its CPU time
+.option klu
+.save v(da) v(db) v(dbuf) v(ybuf) v(ybuf2) v(ybuf2_n) v(ybuf_n) v(ypp) v(ypp_n)
+.tran {1 / fclk / 200} {14 / fclk} 0 {1 / fclk / 50}
 
 .control
 run

@@ -3,6 +3,8 @@ boost-phase output levels of boost_xor2 and boost_maj3 with fo4 load
 .include adder_fanout.cir
 .csparam period={1 / fclk}
 .csparam vphi={vdd}
+* the step stays a two-hundredth of the period with the default solver: KLU alone, at this step, moved the
+* levels of boost_maj3 at slow by 1.1 % of Vphi, where its swing row is marginal (0.841 of Vphi)
 .tran {1 / fclk / 200} {14 / fclk}
 
 .control

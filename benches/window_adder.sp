@@ -4,7 +4,11 @@ evaluation time of boost_xor2 and boost_maj3 against the footer window, fo4 load
 .csparam period={1 / fclk}
 .csparam swing={vth}
 .csparam share={share}
-.tran {1 / fclk / 200} {14 / fclk}
+* KLU kept every figure of this deck where the former solver put it; a largest step of a hundredth of the period
+* moved the evaluation time of boost_xor2 at slow by 0.26 % of the footer window, so the step stays a two-hundredth
+.option klu
+.save v(da) v(db) v(dc) v(gt) v(phib) v(vssp) v(ymaj3) v(ymaj3_n) v(yxor2) v(yxor2_n)
+.tran {1 / fclk / 200} {14 / fclk} 0 {1 / fclk / 200}
 
 * footer threshold with its source on vssp and body on ground
 * the gate is servoed until the device sinks 100 nA x W/L at vds = 50 mV

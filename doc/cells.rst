@@ -262,7 +262,9 @@ samples as its default solver on boost_maj3 at 8 % less CPU. A fiftieth was 1.85
 every sample of the boost_buf chain at 750 MHz (typ) within 0.13 % of Vphi, but on the marginal chains
 it moved samples by 0.21 % (boost_xor2 on B with A = 1, slow, 475 MHz, offsets), 0.27 % (boost_maj3
 on A with B = 1 and C = 0, typ, 600 MHz, offsets) and 1.33 % (boost_buf_2, slow, 475 MHz), and it put
-the least high output of boost_buf_2 0.013 of Vphi higher, so the step stays at a hundredth. The run
+the least high output of boost_buf_2 0.013 of Vphi higher, so the step stays at a hundredth.
+``tests/test_chain.py`` runs boost_buf_2 at slow and 475 MHz on a four-bit pattern with both steps and
+holds the move above 0.2 % of Vphi (1.32 % in the run of the characterisation-budget change). The run
 ends half a cycle after the last stage's last sample.
 
 Worst input and side value

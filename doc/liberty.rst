@@ -29,8 +29,10 @@ Conventions
    * - input edge
      - raised cosine (half a sine period), ``[models] waveform`` in ``signoff/stave.toml``
    * - clock slew index
-     - 21.58, 42.46, 83.56, 164.4 and 323.6 ps, the edge of a sinusoidal PHI between the slew
-       thresholds from 1.5 GHz down to 0.1 GHz; PHI arcs and the clock side of setup and hold
+     - 21.57 ps, the edge of the waveform stretched over half a period at 1.5 GHz; the edge of a
+       sinusoidal PHI at the corner's frequency floor between the slew thresholds (42.51 ps at 750 MHz
+       typ, 67.12 ps at 475 MHz slow); and three more points in geometric steps up to 323.6 ps, the
+       edge of 0.1 GHz. PHI arcs and the clock side of setup and hold
    * - data slew index
      - five points from 2.4 ps to 340 ps in geometric steps. 2.4 ps is the fastest kit flip-flop output
        (sg13g2_dfrbpq_1 Q at 1 fF, 14.5 ps from 20 % to 80 % in the typ kit Liberty, taken as a ramp),
@@ -42,7 +44,15 @@ Conventions
      - combinational unate arcs from every data pin, and a ``falling_edge`` arc from PHI
    * - setup and hold
      - ``setup_rising`` and ``hold_rising`` of every data pin against PHI, indexed on the clock slew and
-       the data slew at the lightest load, searched to 2 ps, 5 % of the value or 1 % of the longer edge
+       the data slew at the lightest load, searched to 2 ps, 5 % of the value or 1 % of the longer edge.
+       A table keeps data slews 1, 3 and 5 where the cell's full table shows every dropped point within
+       5 % or 2 ps of the value interpolated from them, and all five otherwise (see Cost below)
+   * - side values
+     - where more than one side value sensitises a pin, every side value is searched at the five probe
+       points of the table (its corners and its middle) and the other points only for the side values
+       that are worst at a probe; the PHI tables run every input state of an output value at the five
+       probe points of their slew and load grid and the other points for the slowest states. The
+       Liberty comment names each side value and state that ran at the probes only
    * - pin capacitance
      - charge over swing
    * - energy
@@ -69,11 +79,109 @@ outputs its delay and slew items accept a range of ngspice values, which is list
 of a data arc (``tests/test_char.py``) and one of the PHI arc (``tests/test_clock_point.py``) are
 compared instead with a plain ngspice transient, for delay, slew and energy.
 
-At the lightest load the energy of an arc is a small difference of two large terms, and the output
-sampling of the characterisation run leaves about 1 % of the delivered energy out. The PHI-to-Y energy
-of boost_buf at 1 fF is then 0.0081 fJ against 0.0151 fJ in the plain transient
-(``tests/test_clock_point.py``, an expected failure listed in ``signoff/pending``), while at 20 fF the
-two agree within 0.1 %.
+At the lightest load the energy of an arc is a small difference of two large terms. The PHI-to-Y energy
+of boost_buf at 1 fF at the fastest PHI edge is -1.930 fJ against -1.911 fJ in the plain transient
+(``tests/test_clock_point.py``, run at the commit that brought in the cost levers below), which the
+test holds within 10 %, while at 20 fF the two agree within 0.1 %.
+
+Cost
+----
+
+Characterisation costs transients, not processes, and the setup and hold searches are most of it. Each
+characterised cell prints the CPU time of its ngspice runs by kind, and ``make char`` prints the
+whole. The figures below are from two runs of every gate at typ and slow on eight cores, one after the
+other, on the sources of the characterisation-budget change: ``make grid`` (the former method: every
+side value and every input state at every point, with trtol=0.15 in the transient tables) and ``make
+char`` (this method). Between two runs of the same searches the CPU time of one cell varied by up to
+20 % (boost_buf: 490 trials took 35 s and 42 s), so the trial counts are the firmer figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - former method (core-minutes)
+     - this method (core-minutes)
+     - setup and hold points, typ and slow
+     - trials, former method
+     - trials, this method
+   * - boost_buf
+     - 1.9
+     - 2.0
+     - 100 and 100
+     - 490 and 480
+     - 490 and 480
+   * - boost_buf_2
+     - 5.6
+     - 5.5
+     - 100 and 100
+     - 464 and 448
+     - 464 and 448
+   * - boost_pp
+     - 10.9
+     - 11.2
+     - 200 and 200
+     - 929 and 900
+     - 929 and 900
+   * - boost_xor2
+     - 28.8
+     - 24.9
+     - 320 and 300 (400 before)
+     - 1,915 and 1,835
+     - 1,593 and 1,462
+   * - boost_maj3
+     - 50.6
+     - 41.3
+     - 540 and 580 (600 before)
+     - 2,792 and 2,775
+     - 2,641 and 2,784
+   * - all five
+     - 97.8
+     - 84.9
+     -
+     -
+     -
+
+The levers of the plan, as they held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - what it did
+   * - data slews 1, 3 and 5 only, where the full table allows
+     - no table allows it. In the full tables of ``make grid`` all 72 setup and hold tables of the five
+       gates fail the test, and 420 of their 720 dropped points lie further than 5 % and 2 ps from the
+       interpolated value, by up to 610 ps, because a constraint against a slow data edge grows far
+       faster than linearly in the slew (boost_buf, hold of A falling, typ, fastest PHI: -81, -93, -37,
+       232 and 1,307 ps over the five data slews). Dropping data slew 2 alone would pass in 28 of the
+       72 tables. Every table keeps its five points, and the Liberty comment says so
+   * - side values at five probe points
+     - a side value drops out only where it is worse at no probe; on boost_xor2 and boost_maj3 most
+       tables keep both side values, because the worst one changes across the table. A probe point with
+       no solved neighbour of its own side value starts from the limit of an earlier side value at the
+       same point. With both, boost_xor2 takes 17 to 20 % fewer trials than with every side value at
+       every point, and boost_maj3 5 % fewer at typ and as many at slow. The Liberty comment names each
+       side value that ran at the probes only
+   * - PHI tables
+     - the cost of a PHI-table run is set by its edges, not its length: on boost_pp at typ the run at the
+       fastest PHI and lightest load (21 ns) took 2,544 time points and the run at the slowest PHI and
+       heaviest load (55 ns) 2,818, about 100 to 190 at each edge and 20 to 50 between edges, so a
+       shorter run saves little. The tables run every input state at the five probe points and the
+       slowest state of each output value elsewhere, which took 39 % (boost_pp) to 50 % (boost_maj3)
+       off the PHI tables; ``tests/test_grid.py`` holds the pruned tables of boost_pp on a 3 by 3 grid
+       within 0.5 ps of a run of every state
+   * - time-step control of the transient tables
+     - trtol=1 in place of 0.15 took 40 % of the time points off the PHI tables and 20 % off the data
+       tables of boost_pp and moved no delay by more than 0.92 ps and no slew by more than 1.33 ps
+       (1.7 %); ``tests/test_clock_point.py`` holds one point at the slowest PHI edge and heaviest load
+       within 1 % of a plain transient at reltol=1e-4 (1312.5 ps against 1313.8 ps)
+
+The searches themselves are unchanged: they end at 2 ps, 5 % of the value or 1 % of the longer edge,
+about 4.5 trials a point from forecasts of solved neighbours. At the slowest PHI edge the trapezoidal
+rule of the searches and the gear rule disagree: the hold of boost_buf's A falling at typ, clock slew 5
+and data slew 2, is -152.8 ps by one rule and -53.9 ps by the other, two search resolutions apart, and a
+scan of the gap passes and fails in more than one band there. ``tests/test_grid.py`` keeps this point
+as a listed miss (``open/char:constraint_rule``).
 
 A failed characterisation names the cell, the corner, the arc and its run folder. No Liberty file or
 Verilog model is written unless every corner succeeded, and the Verilog delays are read from the typ

@@ -11,9 +11,9 @@ from . import circuits, template
 from .benches import PREFIXES, limits, number, simulate
 from .char import check_netlist, sensitising, workers
 from .logic import evaluate
-from .corners import BUILD, StaveError, corner_list, model_lines, pdk_root, thresholds, write_file
+from .corners import BUILD, CORNERS, StaveError, corner_list, model_lines, pdk_root, thresholds, write_file
 
-FLOOR = {"typ": 750e6, "slow": 475e6}
+FLOOR = {name: corner_.floor for name, corner_ in CORNERS.items()}
 LOWEST = 10e6
 HIGHEST = 10e9
 STAGES = 6

@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import itertools
+import math
 import os
 import re
 import shutil
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import circuits, liberty, spice, verilog
-from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails
+from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails, write_file
 from .logic import evaluate
 from .thresholds import LOWER, MIDDLE, UPPER
 
@@ -40,12 +41,20 @@ HELD = 0.1
 VERILOG_CORNER = "typ"
 SUPPLIES = ("VDDP", "VSSP", "VDD", "VSS")
 CLOCKS = ("PHI", "PHI_B")
-OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12"
 # 48 limits of boost_pp at typ and slow, each searched to 0.2 ps, moved by at most 7.8 ps and 0.35 of their
 # resolution against the gear rule of OPTIONS with a step of up to a five-hundredth of the run (7.0 ps with trtol=1,
 # reltol=1e-3, chgtol=1e-16, a step of up to a fiftieth and 1 ns to settle), with 28 % fewer Newton iterations
 CONSTRAINT_OPTIONS = ".option klu method=trap reltol=3e-3 chgtol=1e-14 trtol=7 abstol=1e-12"
 CONSTRAINT_STEPS = 25
+# a constraint table keeps data slews 1, 3 and 5 where its full 5 by 5 table shows every dropped point within
+# 5 % or 2 ps of the value interpolated linearly from the kept ones; otherwise it keeps all five
+DATA_KEPT = liberty.KEPT
+DROP_SHARE = 0.05
+DROP_TIME = 2e-12
+GRIDS = ROOT / "lib" / "grid"
+# a side value that lies within this of the worst at every probe point is named as covered by the worst
+SIDE_TIE = 2e-12
 
 
 def waveform(path=CONFIG):
@@ -95,12 +104,20 @@ class Shape:
         return 0.5 / rate / self.ramp(1.0)
 
 
-def clock_slews(shape):
-    """The PHI edges of the clock rates, from the fastest to the slowest."""
+def phi_slew(rate):
+    """Slew between the thresholds of a sinusoidal PHI at rate: 42.5 ps at 750 MHz, 67.1 ps at 475 MHz."""
+    return (math.acos(1 - 2 * UPPER) - math.acos(1 - 2 * LOWER)) / (2 * math.pi * rate)
+
+
+def clock_slews(shape, corner):
+    """The PHI edges of the index, from the fastest to the slowest: the edge of the fast clock rate, the edge of
+    the corner's frequency floor, and three more spaced evenly in ratio up to the edge of the slow clock rate."""
     fast, slow = (shape.slew_of_rate(rate) for rate in CLOCK_RATES)
-    if not 0 < fast < slow:
-        raise StaveError("the clock slew index needs the fast clock rate first and a slower edge at the slow one")
-    return tuple(float(value) for value in np.geomspace(fast, slow, 5))
+    floor = phi_slew(corner.floor)
+    if not 0 < fast < floor < slow:
+        raise StaveError(f"the clock slew index needs the fast clock rate first and a slower edge at the slow one, "
+                         f"with the floor's edge ({floor * 1e12:.4g} ps at {corner.name}) between them")
+    return (float(fast), *(float(value) for value in np.geomspace(floor, slow, 4)))
 
 
 def data_slews():
@@ -498,22 +515,31 @@ class Result:
     seconds: float = 0.0
     area: float = None
     searches: list = dataclasses.field(default_factory=list)
+    # what the Liberty comment says of the constraint tables' points and side values
+    notes: list = dataclasses.field(default_factory=list)
+    full: bool = False
+    # CPU seconds of the ngspice runs by kind
+    cpu: dict = dataclasses.field(default_factory=dict)
 
 
 class Characterisation:
-    def __init__(self, cell, corner, netlist, folder=None, shape=None, config=CONFIG):
-        self.cell, self.corner = cell, corner
+    def __init__(self, cell, corner, netlist, folder=None, shape=None, config=CONFIG, full=False, grid=None):
+        self.cell, self.corner, self.full = cell, corner, full
+        # the cell's full 5 by 5 constraint tables, from which data-slew points are dropped
+        self.grid = read_grid(cell) if grid is None else grid
         self.shape = shape or Shape.read(config)
         self.bench = Bench(cell, corner, netlist, self.shape)
         self.spec = self.bench.spec
         self.levels = stated_levels(cell, self.bench, config)
-        self.clock_slews = clock_slews(self.shape)
+        self.clock_slews = clock_slews(self.shape, corner)
         self.data_slews = data_slews()
         self.loads = LOADS
         self.folder = Path(folder or RUNS / cell / corner.name).resolve()
         self.vphi = self.bench.vphi
         # (kind, pin, rising, points, points outside their forecast bracket, trials) of every search
         self.searches = []
+        # what the Liberty comment says of side values searched at the probe points only
+        self.notes = []
 
     def level(self, levels):
         return evaluate(self.spec.function, levels)
@@ -593,15 +619,24 @@ class Characterisation:
 
     # clock to output
 
-    def clock_runs(self):
-        quick = self.shape.slew_of_rate(CLOCK_RATES[0])
+    def clock_targets(self):
+        """(old, new) input states of every PHI-to-output event: each new state of each output value, from the
+        first state of the other value."""
         assignments = [dict(zip(self.spec.inputs, values)) for values in itertools.product((0, 1), repeat=len(self.spec.inputs))]
         targets = []
         for value in (1, 0):
             old = next(item for item in assignments if self.level(item) != value)
             targets += [(old, new) for new in assignments if self.level(new) == value]
+        return targets
+
+    def clock_runs(self, points=None, targets=None):
+        """One transient at each (clock slew, load) point, with a PHI fall to measure for each target."""
+        quick = self.shape.slew_of_rate(CLOCK_RATES[0])
+        targets = self.clock_targets() if targets is None else targets
+        points = list(itertools.product(range(len(self.clock_slews)), range(len(self.loads)))) if points is None else points
         runs, events = [], []
-        for slew, load in itertools.product(self.clock_slews, self.loads):
+        for i, j in points:
+            slew, load = self.clock_slews[i], self.loads[j]
             ramp = self.shape.ramp(slew)
             drives = clock_drives(high=False) | data_drives(self.spec, targets[0][0])
             current, at, marks = dict(targets[0][0]), 0.2e-9, []
@@ -626,10 +661,11 @@ class Characterisation:
             events.append(marks)
         return runs, events
 
-    def measure_clock(self, waves_list, events):
-        grid = list(itertools.product(range(len(self.clock_slews)), range(len(self.loads))))
+    def measure_clock(self, waves_list, events, points=None):
+        """{(output, value): {point: {side: (delay, slew, energy)}}} of every PHI fall."""
+        points = list(itertools.product(range(len(self.clock_slews)), range(len(self.loads)))) if points is None else points
         arcs = {}
-        for (i, j), waves, marks in zip(grid, waves_list, events):
+        for (i, j), waves, marks in zip(points, waves_list, events):
             load = self.loads[j]
             for at, ramp, before, after, side, _ in marks:
                 start, stop = at - ramp / 2, at + ramp / 2 + settle(load)
@@ -638,14 +674,46 @@ class Characterisation:
                     value = self.outputs_for(after)[pin]
                     delay, slew = self.edge(waves, pin, value, at, start, stop, "PHI", (i, j))
                     arcs.setdefault((pin, value), {}).setdefault((i, j), {})[side] = (delay, slew, energy / len(self.bench.outputs))
+        return arcs
+
+    def clock_tables(self, arcs):
+        """Delay, slew and energy tables of each output edge, point by point from the side state of longest delay."""
         tables = {}
         shape = (len(self.clock_slews), len(self.loads))
         for key, points in arcs.items():
             delay, slew, energy = (np.full(shape, np.nan) for _ in range(3))
             for (i, j), sides in points.items():
                 _, (delay[i, j], slew[i, j], energy[i, j]) = worst(sides)
+            if np.isnan(delay).any():
+                raise StaveError(f"{self.cell}: PHI to {key[0]} was not measured at every point")
             tables[key] = (delay, slew, energy)
         return tables
+
+    def clock(self):
+        """The PHI tables. Where an output value has more than one input state, every state is run at the five
+        probe points, and the other points run the states whose delay is longest at a probe."""
+        targets = self.clock_targets()
+        every = list(itertools.product(range(len(self.clock_slews)), range(len(self.loads))))
+        values = [self.level(new) for _, new in targets]
+        if self.full or all(values.count(value) == 1 for value in values):
+            return self.clock_tables(self.measure_clock(*simulate_runs(self, "clock", self.clock_runs(every, targets)), every))
+        probes = probe_points(range(len(self.clock_slews)), range(len(self.loads)))
+        arcs = self.measure_clock(*simulate_runs(self, "clock_probes", self.clock_runs(probes, targets)), probes)
+        sides = [tuple(sorted(new.items())) for _, new in targets]
+        kept = set()
+        for (pin, value), found in arcs.items():
+            numbers = [k for k, side in enumerate(sides) if side in found[probes[0]]]
+            chosen, _ = prune_sides({k: [found[point][sides[k]][0] for point in probes] for k in numbers}, tolerance=0.0)
+            kept |= set(chosen)
+        rest = [point for point in every if point not in probes]
+        more = self.measure_clock(*simulate_runs(self, "clock", self.clock_runs(rest, [targets[k] for k in sorted(kept)])), rest)
+        for key, found in more.items():
+            arcs[key] |= found
+        for k in sorted(set(range(len(targets))) - kept):
+            state = ", ".join(f"{name} = {value}" for name, value in targets[k][1].items())
+            self.notes.append(f"PHI to Y and Y_N from the input state {state} was run at the five probe points only, "
+                              f"where another state of the same output value was slower")
+        return self.clock_tables(arcs)
 
     # setup and hold
 
@@ -660,30 +728,42 @@ class Characterisation:
         """The longer of the clock and data edges at a point of the grid."""
         return max(self.shape.ramp(self.clock_slews[i]), self.shape.ramp(self.data_slews[j]))
 
-    def forecasts(self, i, j, solved):
-        """Linear forecasts of the limit at (i, j) from solved points, each as {point: weight}."""
+    def forecasts(self, i, j, solved, columns=None):
+        """Linear forecasts of the limit at (i, j) from solved points, each as {point: weight}.
+
+        The neighbours along each axis are the points before (i, j) in the clock index and in columns, the data
+        slews that the table keeps."""
+        columns = list(range(len(self.data_slews)) if columns is None else columns)
         ramps = [[self.shape.ramp(slew) for slew in slews] for slews in (self.clock_slews, self.data_slews)]
         found = []
         for axis in (0, 1):
-            k = (i, j)[axis]
+            order = list(range(len(self.clock_slews))) if axis == 0 else columns
+            k = order.index((i, j)[axis])
             point = (lambda n: (n, j)) if axis == 0 else (lambda n: (i, n))
-            if k >= 2 and {point(k - 1), point(k - 2)} <= solved:
-                share = (ramps[axis][k] - ramps[axis][k - 1]) / (ramps[axis][k - 1] - ramps[axis][k - 2])
-                found.append({point(k - 1): 1 + share, point(k - 2): -share})
-            elif k >= 1 and point(k - 1) in solved:
-                found.append({point(k - 1): 1.0})
-        if {(i - 1, j), (i, j - 1), (i - 1, j - 1)} <= solved:
-            found.append({(i - 1, j): 1.0, (i, j - 1): 1.0, (i - 1, j - 1): -1.0})
+            if k >= 2 and {point(order[k - 1]), point(order[k - 2])} <= solved:
+                last, before = order[k - 1], order[k - 2]
+                share = (ramps[axis][order[k]] - ramps[axis][last]) / (ramps[axis][last] - ramps[axis][before])
+                found.append({point(last): 1 + share, point(before): -share})
+            elif k >= 1 and point(order[k - 1]) in solved:
+                found.append({point(order[k - 1]): 1.0})
+        k = columns.index(j)
+        if i >= 1 and k >= 1 and {(i - 1, j), (i, columns[k - 1]), (i - 1, columns[k - 1])} <= solved:
+            found.append({(i - 1, j): 1.0, (i, columns[k - 1]): 1.0, (i - 1, columns[k - 1]): -1.0})
         return found
 
-    def constraint_deck(self, pin, rising, kind, stem, grid=None, bounds=None):
-        """One ngspice session that searches every point; a point with solved neighbours starts from their forecast."""
+    def constraint_deck(self, pin, rising, kind, stem, grid=None, bounds=None, numbers=None, known=None, columns=None):
+        """One ngspice session that searches every point for the side values numbered; a point with solved
+        neighbours, in this session or known from an earlier one, starts from their forecast."""
         sides = sensitising(self.spec, pin)
+        numbers = list(range(len(sides)) if numbers is None else numbers)
+        known = dict(known or {})
         load = self.loads[0]
         old = 0 if rising else 1
-        points, blocks = [], []
+        points, blocks = [], [[f"let r_{n}_{i}_{j} = {value:.9e}" for (n, i, j), value in sorted(known.items())]]
         grid = sorted(grid or itertools.product(range(len(self.clock_slews)), range(len(self.data_slews))))
-        for number, side in enumerate(sides):
+        done = set(known)
+        for number in numbers:
+            side = sides[number]
             before = self.level(side | {pin: old})
             after = self.level(side | {pin: 1 - old})
             expected = self.outputs_for(after if kind == "setup" else before)
@@ -703,13 +783,19 @@ class Characterisation:
                         tests.append(f"(far_{node(output)} gt {high - 0.5 * (high - low):.6g})")
                     else:
                         tests.append(f"(far_{node(output)} lt {low + 0.5 * (high - low):.6g})")
-            solved = set()
+            solved = {(i, j) for n, i, j in known if n == number}
             for i, j in grid:
                 clock_ramp, data_ramp = self.shape.ramp(self.clock_slews[i]), self.shape.ramp(self.data_slews[j])
                 wide = bounds or self.wide_bracket(kind, i, j)
-                forecasts = [] if bounds else self.forecasts(i, j, solved)
+                forecasts = [] if bounds else self.forecasts(i, j, solved, columns)
+                if not forecasts and not bounds:
+                    # a point with no solved neighbour of its own side value starts from the limit that an
+                    # earlier side value has there, where there is one
+                    earlier = [n for n in numbers[:numbers.index(number)] if (n, i, j) in done]
+                    forecasts = [{(earlier[0], i, j): 1.0}] if earlier else []
                 points.append((number, i, j, wide, forecasts))
                 solved.add((i, j))
+                done.add((number, i, j))
                 drives = clock_drives(high=False) | data_drives(self.spec, side | {pin: old})
                 clock_times, clock_volts = self.shape.points(0.0, self.clock_slews[i], True, 0.0, self.vphi)
                 data_times, data_volts = self.shape.points(0.0, self.data_slews[j], bool(1 - old), 0.0, self.vphi)
@@ -742,7 +828,8 @@ class Characterisation:
                          for name in self.bench.inputs if name not in (pin, f"{pin}_N", *CLOCKS)]
                 lines += ["let passes = 0", "let trials = 0"]
                 if forecasts:
-                    values = [" + ".join(f"({weight:.9g}) * r_{number}_{a}_{b}" for (a, b), weight in forecast.items())
+                    values = [" + ".join(f"({weight:.9g}) * r_{'_'.join(map(str, (number, *point)[-3:]))}"
+                                         for point, weight in forecast.items())
                               for forecast in forecasts]
                     near = largest(["least", smallest(["most", "0"])])
                     lines += [f"let least = {smallest(values)}", f"let most = {largest(values)}",
@@ -760,7 +847,7 @@ class Characterisation:
                     lines += [f"let lo = {wide[0]:.9e}", f"let hi = {wide[1]:.9e}", *halve]
                 lines += [f"let r_{number}_{i}_{j} = hi", f"echo SEARCH {number} {i} {j} $&hi $&lo $&passes $&trials"]
                 blocks.append(lines)
-        first = clock_drives(high=False) | data_drives(self.spec, sides[0] | {pin: old})
+        first = clock_drives(high=False) | data_drives(self.spec, sides[numbers[0]] | {pin: old})
         body = self.bench.head(f"{kind} of {pin} {'rising' if rising else 'falling'} against PHI rising, {self.cell} at {self.corner.name}")
         body += [f"v{node(name)} {node(name)} 0 pwl({self.bench.pwl(first[name])})" for name in self.bench.inputs]
         body += [f"cload_{node(name)} {node(name)} 0 {load:.6g}" for name in self.bench.outputs]
@@ -768,27 +855,59 @@ class Characterisation:
         return "\n".join(body), points, sides
 
     def constraint(self, pin, rising, kind, grid=None, bounds=None):
-        """Setup or hold of one data pin and edge over the grid of clock and data slews; the worst side state."""
+        """Setup or hold of one data pin and edge over the grid of clock and data slews; the worst side state.
+
+        A grid or bounds given searches every side value at those points. Otherwise the table's own points are
+        searched: where more than one side value sensitises the pin, every side value at the five probe points
+        (the table's corners and its middle), and the rest of the table for the side values that are worst at a
+        probe. Unsearched points are NaN."""
         stem = f"{kind}_{node(pin)}_{'rise' if rising else 'fall'}"
+        sides = sensitising(self.spec, pin)
+        columns = self.columns(pin, rising, kind)[0]
+        table = [(i, j) for i in range(len(self.clock_slews)) for j in columns]
+        if grid is not None or bounds is not None or len(sides) == 1 or self.full:
+            values = self.search(pin, rising, kind, stem, grid or table, bounds, range(len(sides)), {}, columns)
+            return values.max(axis=0)
+        probes = probe_points(range(len(self.clock_slews)), columns)
+        found = self.search(pin, rising, kind, f"{stem}_probes", probes, None, range(len(sides)), {}, columns)
+        at_probes = {number: [found[number][point] for point in probes] for number in range(len(sides))}
+        kept, close = prune_sides(at_probes)
+        known = {(number, *point): found[number][point] for number in kept for point in probes}
+        rest = [point for point in table if point not in probes]
+        more = self.search(pin, rising, kind, stem, rest, None, kept, known, columns)
+        values = np.fmax(found, more)
+        names = {number: ", ".join(f"{name} = {value}" for name, value in sides[number].items()) for number in range(len(sides))}
+        for number in sorted(set(range(len(sides))) - set(kept)):
+            worse = " or ".join(names[k] for k in kept)
+            how = f"covered by {worse}, within {SIDE_TIE * 1e12:g} ps at every probe" if close[number] else \
+                f"below {worse} at every probe"
+            self.notes.append(f"{kind} of {pin} {'rising' if rising else 'falling'}: side {names[number]} searched at the "
+                              f"five probe points only, {how}")
+        return np.max(values[kept], axis=0)
+
+    def search(self, pin, rising, kind, stem, grid, bounds, numbers, known, columns):
+        """The limit at every point of grid for each side value numbered, as an array over (side, clock, data)."""
         what = f"{self.cell} at {self.corner.name}, {kind} of {pin} {'rising' if rising else 'falling'}"
-        deck, points, sides = self.constraint_deck(pin, rising, kind, stem, grid, bounds)
+        deck, points, sides = self.constraint_deck(pin, rising, kind, stem, grid, bounds, numbers, known, columns)
         text = constraint_session(self.folder / stem, stem, deck)
         trials, ends = {}, {}
         for words in re.findall(r"^(TRIAL|SEARCH) (\d+) (\d+) (\d+) (.*?)\s*$", text, re.M):
             point = tuple(int(word) for word in words[1:4])
             try:
-                numbers = [float(word) for word in words[4].split()]
+                numbers_ = [float(word) for word in words[4].split()]
             except ValueError:
-                numbers = []
-            if not np.isfinite(numbers).all():
-                numbers = []
-            if words[0] == "TRIAL" and len(numbers) == 2 and numbers[1] in (0, 1):
-                trials.setdefault(point, []).append((numbers[0], bool(numbers[1])))
-            elif words[0] == "SEARCH" and len(numbers) == 4:
-                ends[point] = numbers
+                numbers_ = []
+            if not np.isfinite(numbers_).all():
+                numbers_ = []
+            if words[0] == "TRIAL" and len(numbers_) == 2 and numbers_[1] in (0, 1):
+                trials.setdefault(point, []).append((numbers_[0], bool(numbers_[1])))
+            elif words[0] == "SEARCH" and len(numbers_) == 4:
+                ends[point] = numbers_
             else:
                 raise StaveError(f"{what}: cannot read the line {' '.join(words)!r}; see {self.folder / stem}")
         values = np.full((len(sides), len(self.clock_slews), len(self.data_slews)), np.nan)
+        for (number, i, j), value in known.items():
+            values[number, i, j] = value
         count = outside = 0
         for number, i, j, wide, forecasts in points:
             if (number, i, j) not in ends:
@@ -796,7 +915,7 @@ class Characterisation:
             ramp, tried = self.ramp(i, j), trials.get((number, i, j), [])
             try:
                 if forecasts:
-                    terms = [[weight * values[number][point] for point, weight in weights.items()] for weights in forecasts]
+                    terms = [[weight * values[(number, *point)[-3:]] for point, weight in weights.items()] for weights in forecasts]
                     least, most = min(map(sum, terms)), max(map(sum, terms))
                     step = resolution(least, most, ramp)
                     # ngspice prints six digits, so the forecast from the printed values is that close
@@ -821,7 +940,29 @@ class Characterisation:
         self.searches.append((kind, pin, rising, len(points), outside, count))
         if outside:
             print(f"{what}: the limit lay outside the forecast bracket at {outside} of {len(points)} points", flush=True)
-        return values.max(axis=0)
+        return values
+
+    def columns(self, pin, rising, kind):
+        """(data-slew points, why all five stay, the furthest dropped point) of a constraint table, from the cell's
+        full-grid tables; the furthest point is (clock point, data point, value, interpolated value) or None."""
+        every = tuple(range(len(self.data_slews)))
+        if self.full:
+            return every, None, None
+        edge = "rise" if rising else "fall"
+        reference = (self.grid or {}).get((self.corner.name, kind, pin, edge))
+        if reference is None:
+            return every, f"there is no full 5 by 5 table of them at {self.corner.name}", None
+        clock, data, values = reference
+        if len(clock) != len(self.clock_slews) or len(data) != len(self.data_slews) \
+                or not np.allclose(clock, self.clock_slews, rtol=1e-5, atol=0) \
+                or not np.allclose(data, self.data_slews, rtol=1e-5, atol=0):
+            return every, "their full tables were taken on another slew index", None
+        misses = drop_misses(data, values)
+        if misses:
+            return every, (f"dropped points of their full tables lie further than {DROP_SHARE * 100:g} % and "
+                           f"{DROP_TIME * 1e12:g} ps from the value interpolated from the kept ones"), \
+                max(misses, key=lambda miss: abs(miss[2] - miss[3]))
+        return DATA_KEPT, None, None
 
     # capacitance, leakage and clock energy
 
@@ -952,6 +1093,98 @@ class Script:
             self.marks.append((mark[0], at - ramp / 2, self.at, mark))
 
 
+# constraint tables
+
+def probe_points(rows, columns):
+    """The four corners and the middle of a table."""
+    rows, columns = list(rows), list(columns)
+    if not rows or not columns:
+        raise StaveError("a table needs one row and one column or more")
+    found = [(rows[a], columns[b]) for a in (0, -1) for b in (0, -1)] + [(rows[len(rows) // 2], columns[len(columns) // 2])]
+    return sorted(set(found))
+
+
+def prune_sides(values, tolerance=SIDE_TIE):
+    """(kept, close) of side values from {side number: [limit at each probe point]}.
+
+    A side value is kept where it is the worst (the greatest limit) at one probe or more, a tie going to the
+    first in the gate's order. close names each other side value that lies within tolerance of the worst at
+    every probe."""
+    if not values:
+        raise StaveError("no side value was searched at the probe points")
+    counts = {len(found) for found in values.values()}
+    if len(counts) != 1 or not counts.pop():
+        raise StaveError("every side value needs a limit at every probe point")
+    table = np.array([values[number] for number in sorted(values)], dtype=float)
+    if not np.isfinite(table).all():
+        raise StaveError("every side value needs a finite limit at every probe point")
+    order = sorted(values)
+    kept = sorted({order[int(np.argmax(table[:, probe]))] for probe in range(table.shape[1])})
+    worst = table.max(axis=0)
+    close = {number: bool((worst - table[order.index(number)] <= tolerance).all()) for number in order if number not in kept}
+    return kept, close
+
+
+def drop_misses(data, values, kept=DATA_KEPT):
+    """(row, column, value, interpolated) of every point of a full table that is not kept and lies further than
+    DROP_SHARE of its value and DROP_TIME from the value interpolated linearly in data slew from the kept points."""
+    data, values = np.asarray(data, dtype=float), np.asarray(values, dtype=float)
+    kept = list(kept)
+    if data.ndim != 1 or values.ndim != 2 or values.shape[1] != len(data) or not values.shape[0] \
+            or not set(kept) < set(range(len(data))) or not np.isfinite(values).all() or not np.isfinite(data).all() \
+            or (np.diff(data) <= 0).any():
+        raise StaveError("a full table needs a finite value at each point of a rising data-slew index, more points than it keeps")
+    misses = []
+    for i, row in enumerate(values):
+        guess = np.interp(data, data[kept], row[kept])
+        for j in sorted(set(range(len(data))) - set(kept)):
+            error = abs(row[j] - guess[j])
+            if error > DROP_TIME and error > DROP_SHARE * abs(row[j]):
+                misses.append((i, j, float(row[j]), float(guess[j])))
+    return misses
+
+
+def read_grid(cell, folder=GRIDS):
+    """{(corner, kind, pin, edge): (clock slews, data slews, values)} of a cell's full constraint tables, or
+    {} where the cell has none; a file that cannot be read whole fails."""
+    path = Path(folder) / f"{cell}.toml"
+    if not path.is_file():
+        return {}
+    try:
+        records = tomllib.loads(path.read_text())["table"]
+        found = {}
+        for record in records:
+            key = tuple(str(record[name]) for name in ("corner", "kind", "pin", "edge"))
+            clock, data, values = (np.array(record[name], dtype=float) for name in ("clock_slews", "data_slews", "values"))
+            if key in found or key[1] not in ("setup", "hold") or key[3] not in ("rise", "fall") \
+                    or values.shape != (len(clock), len(data)) or clock.ndim != 1 or data.ndim != 1 \
+                    or not np.isfinite(values).all():
+                raise ValueError(f"a bad table {' '.join(key)}")
+            found[key] = (clock * 1e-12, data * 1e-12, values * 1e-12)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise StaveError(f"cannot read the full constraint tables in {path}: {error}") from None
+    return found
+
+
+def write_grid(cell, results, folder=BUILD / "lib" / "grid"):
+    """The full 5 by 5 constraint tables of every corner run, for later runs to drop data-slew points from."""
+    lines = ["# generated by stave char --full-grid (stave/char.py): the full 5 by 5 setup and hold tables of "
+             f"{cell}, in ps, worst over side values; do not edit", ""]
+    for result in results:
+        for constraint in result.constraints:
+            if constraint.pin.endswith("_N"):
+                continue
+            for value, edge in ((1, "rise"), (0, "fall")):
+                rows = ", ".join("[" + ", ".join(f"{number * 1e12:.6g}" for number in row) + "]"
+                                 for row in constraint.tables[value])
+                lines += ["[[table]]", f'corner = "{result.corner.name}"', f'kind = "{constraint.kind}"',
+                          f'pin = "{constraint.pin}"', f'edge = "{edge}"',
+                          "clock_slews = [" + ", ".join(f"{slew * 1e12:.9g}" for slew in result.clock_slews) + "]",
+                          "data_slews = [" + ", ".join(f"{slew * 1e12:.9g}" for slew in result.data_slews) + "]",
+                          f"values = [{rows}]", ""]
+    return write_file(Path(folder) / f"{cell}.toml", "\n".join(lines))
+
+
 def largest(terms):
     """An ngspice expression for the greatest of the terms."""
     found = f"({terms[0]})"
@@ -1057,8 +1290,7 @@ def workers(text=None):
 def plan(work):
     """{key: (what it measures, run folder, job)} of one cell at one corner."""
     corner = work.corner.name
-    found = {(corner, "clock"): ("PHI to Y and Y_N", work.folder / "clock",
-                                 lambda: work.measure_clock(*simulate_runs(work, "clock", work.clock_runs()))),
+    found = {(corner, "clock"): ("PHI to Y and Y_N", work.folder / "clock", work.clock),
              (corner, "extras"): ("capacitance, leakage and clock energy", work.folder / "extras", work.extras)}
     for pin in work.spec.inputs:
         stem = f"data_{node(pin)}"
@@ -1120,13 +1352,35 @@ def assemble(work, found):
                     arc.delay[value], arc.slew[value], arc.energy[value] = slowest(
                         [tables[key] for key in sorted(tables) if key[:2] == (output, value)])
                 result.arcs.append(arc)
+    kept = {}
     for pin in spec.inputs:
         for kind in ("setup", "hold"):
-            tables = {rising: found[corner, "constraint", pin, rising, kind] for rising in (True, False)}
+            tables = {}
+            for rising in (True, False):
+                columns, reason, furthest = work.columns(pin, rising, kind)
+                tables[rising] = found[corner, "constraint", pin, rising, kind][:, list(columns)]
+                if np.isnan(tables[rising]).any():
+                    raise StaveError(f"{work.cell} at {corner}: the {kind} of {pin} was not searched at every point")
+                if reason:
+                    kept.setdefault(reason, []).append((f"{kind} of {pin} {'rising' if rising else 'falling'}", furthest))
             result.constraints.append(Constraint(pin, "PHI", kind, {1: tables[True], 0: tables[False]}))
             result.constraints.append(Constraint(f"{pin}_N", "PHI", kind, {1: tables[False], 0: tables[True]}))
+    for reason, tables in kept.items():
+        # one sentence for the tables that keep five points for one reason, with the furthest dropped point
+        if len(tables) == 4 * len(spec.inputs):
+            text = f"every setup and hold table keeps all five data slews, because {reason}"
+        else:
+            text = f"the tables of {', '.join(name for name, _ in tables)} keep all five data slews, because {reason}"
+        misses = [(name, miss) for name, miss in tables if miss]
+        if misses:
+            name, (i, j, value, guess) = max(misses, key=lambda item: abs(item[1][2] - item[1][3]))
+            text += (f" (furthest: {name} at clock slew {i + 1} and data slew {j + 1}, {value * 1e12:.4g} ps against "
+                     f"{guess * 1e12:.4g} ps)")
+        result.notes.append(text)
     result.capacitance, result.clock_energy, result.leakage = found[corner, "extras"]
     result.searches = list(work.searches)
+    result.notes = sorted(result.notes) + sorted(work.notes)
+    result.full = work.full
     return result
 
 
@@ -1140,17 +1394,30 @@ def slowest(ways):
     return delay, slew, energy
 
 
-def characterise(cell, corners, netlist, count=None, config=CONFIG):
+def characterise(cell, corners, netlist, count=None, config=CONFIG, full=False):
     """Results of every corner, all corners' runs sharing one pool."""
     count = workers() if count is None else count
     started = time.monotonic()
-    works = [Characterisation(cell, corner, netlist, config=config) for corner in corners]
+    works = [Characterisation(cell, corner, netlist, config=config, full=full) for corner in corners]
     jobs = {key: job for work in works for key, job in plan(work).items()}
     found = execute(cell, jobs, count)
     results = [assemble(work, found) for work in works]
-    for result in results:
+    for result, work in zip(results, works):
         result.seconds = time.monotonic() - started
+        result.cpu = cpu_by_kind(work.folder)
     return results
+
+
+KINDS = {"setup": "setup and hold", "hold": "setup and hold", "clock": "PHI tables", "data": "data tables"}
+
+
+def cpu_by_kind(folder):
+    """CPU seconds of the ngspice runs under a corner's run folder, by the kind of run its folder names."""
+    found = {}
+    for path in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
+        kind = KINDS.get(path.name.split("_")[0], "capacitance, clock energy and leakage")
+        found[kind] = found.get(kind, 0.0) + spice.cpu_seconds(path)
+    return found
 
 
 def simulate_runs(work, stem, planned):
@@ -1180,7 +1447,8 @@ def preflight(corners):
     Shape.read()
 
 
-def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BUILD / "verilog", config=CONFIG, area=None):
+def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BUILD / "verilog", config=CONFIG, area=None,
+        full=False, grid_folder=BUILD / "lib" / "grid"):
     """Characterise a cell at every corner, then write its Liberty files and its Verilog model."""
     spec = circuits.cell(cell)
     preflight(corners)
@@ -1202,19 +1470,25 @@ def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BU
     copy.parent.mkdir(parents=True, exist_ok=True)
     copy.write_text(path.read_text())
     check_netlist(cell, copy)
-    results = characterise(cell, corners, copy, config=config)
+    results = characterise(cell, corners, copy, config=config, full=full)
     for result in results:
         result.area, result.netlist = area, path
         liberty.write(result, Path(lib_folder) / result.corner.name / f"{cell}.lib")
         points, outside, trials = (sum(search[k] for search in result.searches) for k in (3, 4, 5))
         print(f"{cell} at {result.corner.name}: {points} constraint points in {trials:g} trials, "
               f"{outside} of them outside their forecast bracket")
+        print(f"{cell} at {result.corner.name}: ngspice CPU {sum(result.cpu.values()):.0f} s ("
+              + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in sorted(result.cpu.items())) + ")")
+    if full:
+        print(f"{cell}: full constraint tables written to {liberty.relative(write_grid(cell, results, grid_folder))}")
     chosen = verilog_result(results)
     if chosen:
         verilog.write(chosen, Path(verilog_folder) / f"{cell}.v")
     else:
         print(f"{cell}: Verilog not written, because its delays come from the {VERILOG_CORNER} corner, which was not run")
-    print(f"{cell}: {len(corners)} corners in {time.monotonic() - started:.1f} s")
+    cpu = sum(sum(result.cpu.values()) for result in results)
+    print(f"{cell}: {len(corners)} corners in {time.monotonic() - started:.1f} s, ngspice CPU {cpu:.0f} s "
+          f"({cpu / 60:.1f} core-minutes)")
     return results
 
 

@@ -60,7 +60,7 @@ def char_command(arguments):
     known_cell(arguments.cell)
     corners = corner_list(arguments.corners)
     from . import char
-    char.run(arguments.cell, corners)
+    char.run(arguments.cell, corners, full=arguments.full_grid)
 
 
 def compare_command(arguments):
@@ -92,6 +92,9 @@ def parser():
     char = commands.add_parser("char", help="characterise one cell on its extracted netlist")
     char.add_argument("cell")
     char.add_argument("--corners", default="typ,slow")
+    char.add_argument("--full-grid", action="store_true",
+                      help="search every setup and hold table at all 5 by 5 points and every side value, and write "
+                           "build/lib/grid/CELL.toml, from which later runs drop data-slew points")
     char.set_defaults(run=char_command)
 
     compare = commands.add_parser("compare", help="area, delay, energy and transistors of every Boost gate against its kit cells")

@@ -529,3 +529,26 @@ def test_named_input_runs_each_of_its_side_values(monkeypatch, capsys):
     assert chain.main(["boost_maj3", "--input", "A", "--corners", "typ"]) == 0
     assert asked == [MAJ3_A]
     assert "worst A with B=1,C=0" in capsys.readouterr().out
+
+
+# the chain's time step
+
+def test_a_fiftieth_of_the_period_moves_a_marginal_chain_past_the_bound(tmp_path, monkeypatch):
+    """boost_buf_2 at slow and 475 MHz on a four-bit pattern, with the largest step at a hundredth and at a
+    fiftieth of the period: the fiftieth moves a sample by more than 0.2 % of Vphi (1.3 % when measured),
+    which is why the bench keeps a hundredth."""
+    assert chain.STEPS == 100
+    slow = corner("slow")
+    netlists = chain.local_netlists("boost_buf_2", chain.BUILD / "extracted")
+    monkeypatch.setattr(chain, "PATTERN", (1, 1, 0, 1))
+    found = {}
+    for steps in (100, 50):
+        monkeypatch.setattr(chain, "STEPS", steps)
+        folder = tmp_path / str(steps)
+        chain.run("boost_buf_2", chain.parse_case("boost_buf_2", "A"), "slow", slow.floor, chain.local_header(slow),
+                  netlists, folder, slow.vphi)
+        found[steps] = chain.samples((folder / "run.log").read_text())
+    assert found[100].keys() == found[50].keys()
+    move = max(abs(a - b) for key in found[100] for a, b in zip(found[100][key], found[50][key])) / slow.vphi
+    print(f"largest move {move:.4f} of Vphi")
+    assert move > 0.002

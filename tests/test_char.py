@@ -263,7 +263,7 @@ def test_one_failed_corner_writes_nothing(tmp_path, monkeypatch):
         folder.mkdir(parents=True)
         (folder / name).write_text("old")
 
-    def broken(cell, corners, netlist, count=None, config=None):
+    def broken(cell, corners, netlist, count=None, config=None, full=False):
         raise StaveError("boost_buf at slow, PHI to Y and Y_N: the output never crosses 45%")
 
     monkeypatch.setattr(char, "characterise", broken)

@@ -174,18 +174,33 @@ def test_missing_configuration_fails(tmp_path, bench):
 
 # slew index
 
-def test_clock_index_runs_from_the_fast_to_the_slow_clock_edge():
+@pytest.mark.parametrize("name", ["typ", "slow"])
+def test_clock_index_runs_from_the_fast_to_the_slow_clock_edge_through_the_floor(name):
     shape = char.Shape.read()
-    found = char.clock_slews(shape)
+    found = char.clock_slews(shape, corner(name))
     assert len(found) == 5 and all(np.diff(found) > 0)
     assert found[0] == pytest.approx(shape.slew_of_rate(char.CLOCK_RATES[0]), rel=1e-12, abs=0)
     assert found[-1] == pytest.approx(shape.slew_of_rate(char.CLOCK_RATES[1]), rel=1e-12, abs=0)
+    assert found[1] == pytest.approx(char.phi_slew(corner(name).floor), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rate, picoseconds", [(750e6, 42.51), (475e6, 67.13)])
+def test_floor_edge_is_the_sine_between_the_thresholds(rate, picoseconds):
+    # by hand: a sine crosses 45 % and 55 % of its swing at acos(0.1) and acos(-0.1), 0.20034 rad apart,
+    # which is 0.20034 / (2 pi 750 MHz) = 42.51 ps
+    assert char.phi_slew(rate) * 1e12 == pytest.approx(picoseconds, abs=0.01)
 
 
 def test_clock_rates_in_the_wrong_order_fail(monkeypatch):
     monkeypatch.setattr(char, "CLOCK_RATES", char.CLOCK_RATES[::-1])
     with pytest.raises(StaveError, match="slew index"):
-        char.clock_slews(char.Shape.read())
+        char.clock_slews(char.Shape.read(), corner("typ"))
+
+
+def test_floor_outside_the_clock_rates_fails(monkeypatch):
+    monkeypatch.setattr(char, "CLOCK_RATES", (0.5e9, 0.1e9))
+    with pytest.raises(StaveError, match="floor"):
+        char.clock_slews(char.Shape.read(), corner("typ"))
 
 
 def test_data_index_runs_between_its_ends():

@@ -37,11 +37,11 @@ def plain_deck(netlist, work, run, windows, stop):
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def measured(schematic, tmp_path, index):
+def measured(schematic, tmp_path, index, slew=0):
     work = char.Characterisation("boost_buf", TYP, schematic, tmp_path / "char")
-    work.clock_slews, work.loads = work.clock_slews[:1], (work.loads[index],)
+    work.clock_slews, work.loads = (work.clock_slews[slew],), (work.loads[index],)
     runs, events = work.clock_runs()
-    tables = work.measure_clock(*char.simulate_runs(work, "clock", (runs, events)))
+    tables = work.clock_tables(work.measure_clock(*char.simulate_runs(work, "clock", (runs, events))))
     delay, slew, energy = (value[0, 0] for value in tables["Y", 1])
 
     # events that set Y high
@@ -67,9 +67,12 @@ def measured(schematic, tmp_path, index):
     return (delay, slew, energy), expected
 
 
-@pytest.mark.parametrize("index", [0, -1], ids=["lightest load", "heaviest load"])
-def test_clock_point_against_a_plain_transient(schematic, tmp_path, index):
-    (delay, slew, energy), expected = measured(schematic, tmp_path, index)
+# the slowest PHI edge at the heaviest load is where the time-step control of the characterisation's runs
+# (trtol=1) moved the PHI tables of boost_pp most against trtol=0.15: 0.9 ps of delay and 1.3 ps of slew
+@pytest.mark.parametrize("index, slew", [(0, 0), (-1, 0), (-1, -1)],
+                         ids=["lightest load", "heaviest load", "heaviest load, slowest edge"])
+def test_clock_point_against_a_plain_transient(schematic, tmp_path, index, slew):
+    (delay, slew, energy), expected = measured(schematic, tmp_path, index, slew)
     assert delay == pytest.approx(expected[0], rel=0.01, abs=0.5e-12)
     assert slew == pytest.approx(expected[1], rel=0.01, abs=0.5e-12)
     assert energy == pytest.approx(expected[2], rel=0.03, abs=0.02e-15)

@@ -14,12 +14,12 @@ module boost_buf (A, A_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.2212, 0.2739);
-    (A => Y) = (0.0738, 0.1831);
-    (A_N => Y) = (0.0738, 0.1831);
-    (negedge PHI => (Y_N +: A)) = (0.2186, 0.2647);
-    (A => Y_N) = (0.0645, 0.1764);
-    (A_N => Y_N) = (0.0645, 0.1764);
+    (negedge PHI => (Y +: A)) = (0.2213, 0.2739);
+    (A => Y) = (0.0738, 0.1830);
+    (A_N => Y) = (0.0738, 0.1830);
+    (negedge PHI => (Y_N +: A)) = (0.2187, 0.2647);
+    (A => Y_N) = (0.0645, 0.1762);
+    (A_N => Y_N) = (0.0645, 0.1762);
     $setuphold(posedge PHI, A, 0.1360, -0.0779);
     $setuphold(posedge PHI, A_N, 0.1360, -0.0779);
   endspecify

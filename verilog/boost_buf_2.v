@@ -14,12 +14,12 @@ module boost_buf_2 (A, A_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.2173, 0.1839);
-    (A => Y) = (0.0937, 0.1072);
-    (A_N => Y) = (0.0937, 0.1072);
-    (negedge PHI => (Y_N +: A)) = (0.2219, 0.1861);
-    (A => Y_N) = (0.0879, 0.1062);
-    (A_N => Y_N) = (0.0879, 0.1062);
+    (negedge PHI => (Y +: A)) = (0.2174, 0.1838);
+    (A => Y) = (0.0937, 0.1069);
+    (A_N => Y) = (0.0937, 0.1069);
+    (negedge PHI => (Y_N +: A)) = (0.2220, 0.1860);
+    (A => Y_N) = (0.0879, 0.1060);
+    (A_N => Y_N) = (0.0879, 0.1060);
     $setuphold(posedge PHI, A, 0.1253, 0.0294);
     $setuphold(posedge PHI, A_N, 0.1253, 0.0294);
   endspecify

@@ -14,25 +14,25 @@ module boost_maj3 (A, A_N, B, B_N, C, C_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.2947, 0.3630);
-    (A => Y) = (0.1609, 0.2606);
-    (A_N => Y) = (0.1609, 0.2606);
-    (B => Y) = (0.1233, 0.2501);
-    (B_N => Y) = (0.1233, 0.2501);
-    (C => Y) = (0.0999, 0.2505);
-    (C_N => Y) = (0.0999, 0.2505);
-    (negedge PHI => (Y_N +: A)) = (0.3005, 0.3554);
-    (A => Y_N) = (0.1349, 0.2595);
-    (A_N => Y_N) = (0.1349, 0.2595);
-    (B => Y_N) = (0.1083, 0.2506);
-    (B_N => Y_N) = (0.1083, 0.2506);
-    (C => Y_N) = (0.0917, 0.2490);
-    (C_N => Y_N) = (0.0917, 0.2490);
-    $setuphold(posedge PHI, A, 0.1681, -0.0258);
-    $setuphold(posedge PHI, A_N, 0.1681, -0.0258);
+    (negedge PHI => (Y +: A)) = (0.2948, 0.3615);
+    (A => Y) = (0.1611, 0.2596);
+    (A_N => Y) = (0.1611, 0.2596);
+    (B => Y) = (0.1234, 0.2492);
+    (B_N => Y) = (0.1234, 0.2492);
+    (C => Y) = (0.1000, 0.2492);
+    (C_N => Y) = (0.1000, 0.2492);
+    (negedge PHI => (Y_N +: A)) = (0.3006, 0.3540);
+    (A => Y_N) = (0.1351, 0.2584);
+    (A_N => Y_N) = (0.1351, 0.2584);
+    (B => Y_N) = (0.1084, 0.2499);
+    (B_N => Y_N) = (0.1084, 0.2499);
+    (C => Y_N) = (0.0917, 0.2479);
+    (C_N => Y_N) = (0.0917, 0.2479);
+    $setuphold(posedge PHI, A, 0.1731, -0.0273);
+    $setuphold(posedge PHI, A_N, 0.1731, -0.0273);
     $setuphold(posedge PHI, B, 0.1520, -0.0687);
     $setuphold(posedge PHI, B_N, 0.1520, -0.0687);
-    $setuphold(posedge PHI, C, 0.1467, 0.0294);
-    $setuphold(posedge PHI, C_N, 0.1467, 0.0294);
+    $setuphold(posedge PHI, C, 0.1462, 0.0294);
+    $setuphold(posedge PHI, C_N, 0.1462, 0.0294);
   endspecify
 endmodule

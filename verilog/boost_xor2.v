@@ -14,19 +14,19 @@ module boost_xor2 (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
   assign Y_N = !iq;
 
   specify
-    (negedge PHI => (Y +: A)) = (0.2444, 0.2557);
-    (A => Y) = (0.0558, 0.1673);
-    (A_N => Y) = (0.0558, 0.1673);
-    (B => Y) = (0.0901, 0.1846);
-    (B_N => Y) = (0.0901, 0.1846);
-    (negedge PHI => (Y_N +: A)) = (0.2587, 0.2674);
-    (A => Y_N) = (0.0711, 0.1755);
-    (A_N => Y_N) = (0.0711, 0.1755);
-    (B => Y_N) = (0.0944, 0.1936);
-    (B_N => Y_N) = (0.0944, 0.1936);
-    $setuphold(posedge PHI, A, 0.0958, 0.0539);
-    $setuphold(posedge PHI, A_N, 0.0958, 0.0539);
-    $setuphold(posedge PHI, B, 0.1253, 0.0079);
-    $setuphold(posedge PHI, B_N, 0.1253, 0.0079);
+    (negedge PHI => (Y +: A)) = (0.2444, 0.2559);
+    (A => Y) = (0.0558, 0.1669);
+    (A_N => Y) = (0.0558, 0.1669);
+    (B => Y) = (0.0902, 0.1838);
+    (B_N => Y) = (0.0902, 0.1838);
+    (negedge PHI => (Y_N +: A)) = (0.2590, 0.2676);
+    (A => Y_N) = (0.0711, 0.1752);
+    (A_N => Y_N) = (0.0711, 0.1752);
+    (B => Y_N) = (0.0945, 0.1926);
+    (B_N => Y_N) = (0.0945, 0.1926);
+    $setuphold(posedge PHI, A, 0.0973, 0.0525);
+    $setuphold(posedge PHI, A_N, 0.0973, 0.0525);
+    $setuphold(posedge PHI, B, 0.1253, 0.0059);
+    $setuphold(posedge PHI, B_N, 0.1253, 0.0059);
   endspecify
 endmodule

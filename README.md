@@ -45,7 +45,7 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 |---|---|
 | `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes `build/rails/corners.toml` with the rails |
 | `stave cell CELL [--corner typ] [--search]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract`; `--search` first searches every arrangement for the narrowest slice and records it in `stave/drawings.toml` |
-| `stave char CELL --corners typ,slow` | characterises the extracted netlist and writes Liberty per corner and the Verilog model |
+| `stave char CELL --corners typ,slow [--full-grid]` | characterises the extracted netlist, writes Liberty per corner and the Verilog model, and prints the CPU time of its ngspice runs by kind; `--full-grid` searches every setup and hold table at all 5 by 5 points with every side value and writes `build/lib/grid/CELL.toml`, from which later runs drop data-slew points where the interpolation test allows (`doc/liberty.rst`) |
 | `stave compare [--corners typ,slow]` | sets every Boost gate of the library against its kit cells (area, delay, energy at the floor and transistor count) from the built views, the kit's Liberty and netlist and its own ngspice runs, and writes `reports/kit_compare.md` |
 | `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
 | `python -m stave.chain CELL [--input A [--side B=1]] [--offset] [--fclk F \| --fmax START STEP STOP]` | the chain bench on the extracted netlists, on every input and side value at the floor of each corner unless told otherwise, naming the worst case; `--fmax` searches upwards in fixed steps |
@@ -54,7 +54,9 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 Built files go under `build/`. Characterisation, the benches and `signoff` read the committed corner
 file `signoff/corners.toml`, not the one that `stave rails` writes. `make views` copies the built views
 and the corner file over the committed ones in `spice/`, `lef/`, `lib/`, `verilog/` and `signoff/`, and
-the sign-off run checks that the committed views equal the rebuilt ones.
+the sign-off run checks that the committed views equal the rebuilt ones. `make grid` runs `stave char
+--full-grid` on every gate, after a change of a cell or of the slew index; `make views` then copies the
+full tables to `lib/grid/`, which `stave char` reads.
 
 Every command checks its tools, the kit and its inputs before it writes anything, and a missing kit is
 reported with the PDK_ROOT that was searched. A built file is written beside the old one and renamed
@@ -138,6 +140,21 @@ were timed on two cores (`taskset -c 0,1`) shared with two more chains and with 
 core: one run of boost_buf_2 took 252 s (93 s of CPU), its offset pair 456 s, and the offset pair of
 boost_maj3, the largest netlist, 595 s (273 s of CPU), so the chain limits are 10 minutes and 15
 minutes with offsets.
+
+The decks of the swing and window benches solve with KLU and save only the nets that they sample, where
+this kept every figure within 0.2 % of Vphi (levels) or of the footer window (evaluation times) of the
+former runs at a largest step of a two-hundredth of the period. Each deck was run both ways at typ and
+slow on the extracted cells of the characterisation-budget change (`python -m stave.benches BENCH
+--extracted build/extracted` on a copy of the deck):
+
+| deck | largest step | largest move | CPU time of one run, former and now |
+|---|---|---|---|
+| swing | a fiftieth | 0.00095 of Vphi | 73 s and 22 s (typ) |
+| window | a hundredth (a fiftieth moved 0.0031 of the window) | 0.0006 of the window | 77 s and 42 s (typ) |
+| window_adder | a two-hundredth (a hundredth moved 0.0026 of the window at slow) | none | 109 s and 102 s (typ) |
+| swing_adder | a two-hundredth, default solver | | unchanged; KLU alone moved the levels of boost_maj3 at slow by 0.011 of Vphi, where its swing row is marginal |
+
+The time limits of these decks stay at 8 minutes, set from the slower former runs.
 
 The stated fclk of the swing and window benches is 350 MHz at typ and at slow. `python -m stave.benches BENCH --fmax
 START STEP STOP` searches upwards in fixed steps for the highest fclk at which a bench holds.
