@@ -894,15 +894,15 @@ class Characterisation:
         for words in re.findall(r"^(TRIAL|SEARCH) (\d+) (\d+) (\d+) (.*?)\s*$", text, re.M):
             point = tuple(int(word) for word in words[1:4])
             try:
-                numbers_ = [float(word) for word in words[4].split()]
+                fields = [float(word) for word in words[4].split()]
             except ValueError:
-                numbers_ = []
-            if not np.isfinite(numbers_).all():
-                numbers_ = []
-            if words[0] == "TRIAL" and len(numbers_) == 2 and numbers_[1] in (0, 1):
-                trials.setdefault(point, []).append((numbers_[0], bool(numbers_[1])))
-            elif words[0] == "SEARCH" and len(numbers_) == 4:
-                ends[point] = numbers_
+                fields = []
+            if not np.isfinite(fields).all():
+                fields = []
+            if words[0] == "TRIAL" and len(fields) == 2 and fields[1] in (0, 1):
+                trials.setdefault(point, []).append((fields[0], bool(fields[1])))
+            elif words[0] == "SEARCH" and len(fields) == 4:
+                ends[point] = fields
             else:
                 raise StaveError(f"{what}: cannot read the line {' '.join(words)!r}; see {self.folder / stem}")
         values = np.full((len(sides), len(self.clock_slews), len(self.data_slews)), np.nan)
