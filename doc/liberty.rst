@@ -169,7 +169,10 @@ The levers of the plan, as they held:
        shorter run saves little. The tables run every input state at the five probe points and the
        slowest state of each output value elsewhere, which took 39 % (boost_pp) to 50 % (boost_maj3)
        off the PHI tables; ``tests/test_grid.py`` holds the pruned tables of boost_pp on a 3 by 3 grid
-       within 0.5 ps of a run of every state
+       within 0.5 ps of a run of every state. A table takes the energy of the slowest state, and where
+       states of one output value are nearly tied in delay their energies differ: the PHI-to-Y rise
+       energy of boost_maj3 at typ moved from 40.6 fJ to 27.6 fJ at the fourth clock slew and 1 fF
+       against the former method, while its delay moved from 822.8 ps to 822.7 ps
    * - time-step control of the transient tables
      - trtol=1 in place of 0.15 took 40 % of the time points off the PHI tables and 20 % off the data
        tables of boost_pp and moved no delay by more than 0.92 ps and no slew by more than 1.33 ps

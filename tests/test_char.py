@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stave import char, circuits
+from stave import char, circuits, spice
 from stave.corners import ROOT, StaveError, corner, model_lines, rails
 
 CASES = Path(__file__).parent / "cases"
@@ -382,3 +382,30 @@ def test_slowest_way_in_both_orders():
 def test_one_way_is_kept():
     only = (np.array([[1.0]]), np.array([[2.0]]), np.array([[3.0]]))
     assert [table.tolist() for table in char.slowest([only])] == [[[1.0]], [[2.0]], [[3.0]]]
+
+
+# CPU time
+
+def test_ngspice_cpu_time_is_recorded_under_its_folder(tmp_path):
+    deck = "* cpu\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    char.simulate(tmp_path / "setup_a_rise", "cpu", deck)
+    char.simulate(tmp_path / "clock", "cpu", deck)
+    found = spice.cpu_seconds(tmp_path / "setup_a_rise")
+    assert found > 0
+    assert spice.cpu_seconds(tmp_path) == pytest.approx(found + spice.cpu_seconds(tmp_path / "clock"))
+
+
+def test_ngspice_past_its_time_limit_fails(tmp_path):
+    deck = "* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 10u\nquit\n.endc\n.end\n"
+    with pytest.raises(StaveError, match="ran past"):
+        spice.run(tmp_path, "long.sp", deck, "long.log", 0.02)
+
+
+def test_cpu_time_is_summed_by_the_kind_of_run(tmp_path, monkeypatch):
+    times = {"setup_a_rise": 5.0, "setup_a_rise_probes": 2.0, "hold_b_fall": 3.0, "clock": 7.0, "clock_probes": 1.0,
+             "data_a": 4.0, "extras": 0.5, "leakage": 0.25}
+    for name in times:
+        (tmp_path / name).mkdir()
+    monkeypatch.setattr(spice, "CPU", {(tmp_path / name).resolve(): seconds for name, seconds in times.items()})
+    assert char.cpu_by_kind(tmp_path) == {"setup and hold": 10.0, "PHI tables": 8.0, "data tables": 4.0,
+                                          "capacitance, clock energy and leakage": 0.75}

@@ -161,9 +161,9 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 ## Status
 
-The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit 377c931
-(the chain on extracted loads). drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt and
-faults pass for every cell, and 55 of the 65 binding spec rows pass. The spec rows of boost_buf,
+The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit 404b972
+(the characterisation-budget change), as it did at 377c931 (the chain on extracted loads). drc,
+abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults pass for every cell, and 55 of the 65 binding spec rows pass. The spec rows of boost_buf,
 boost_pp and boost_xor2 pass at typ and slow, the chain rows at the floor included, except one window
 row. The open items, each a row of `signoff/pending`, are:
 
@@ -175,6 +175,8 @@ row. The open items, each a row of `signoff/pending`, are:
 | spec | the window rows of boost_xor2 and boost_maj3 at slow | 1.55 and 1.73 footer windows at 350 MHz with FO4 load |
 | spec | the stretch rows of boost_maj3 at the floor | they print, and gate nothing; it holds 600 MHz (typ) and 350 MHz (slow), where its held rows pass (`open/chain:maj3_floor`, DR-27) |
 | arcs | energy items | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
+| own | the characterisation budget | 76 to 87 core-minutes for the six cells against 45, and a two-core CI of 90 minutes against 60 (`open/ci:char_budget`, below) |
+| own | the rule of the setup and hold searches | at the slowest PHI edge the trapezoidal rule puts one hold of boost_buf 99 ps before the gear rule (`open/char:constraint_rule`) |
 
 The arcs delay and slew items pass, but with `levels` on the outputs they accept a range of ngspice
 values too wide to catch a factor of 2, which is the `tool:` row `open/tool:arcs_levels`. One data point
@@ -191,47 +193,55 @@ falls from 0.983 to 0.009 of Vphi, by a chain run on the patched cell in a copy 
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. The figures below are the `time` lines of `.ci/run`
-on a clean clone of commit 94a4d07 with an empty HOME, restricted to two cores (`taskset -c 0,1`) on an
-otherwise idle machine. Core-minutes are user plus system time. Set-up and the static multiplier have
-no `time` line, so their wall time is the rest of the run.
+CI must end within 60 minutes on a machine with as few as two cores, where a run uses about 1.9 cores,
+so the whole run is planned at 108 core-minutes; a run over 200 core-minutes does not land at all
+(DR-29). Core-minutes are user plus system time from the `time` lines of `.ci/run`; set-up and the
+static multiplier have no `time` line and are the rest of the run. Both runs below are clean clones
+with an empty HOME, one after the other on the same eight-core machine. The eight-core run had the
+machine to itself; the two-core run (`taskset -c 0,1`, so `JOBS=2`) shared it for about a minute with
+`stave compare` and a few short tests on the other six cores. Earlier eight-core runs took 177
+core-minutes (303d92b, the adder cells) and about 207 (377c931, the chain on extracted loads).
 
-| step | planned core-minutes | wall time | core-minutes |
-|---|---|---|---|
-| set-up and static multiplier | 3 | 43 s | under 1.5 |
-| rails | 3, with cells | 1.4 s | under 0.1 |
-| cells and extraction (recorded drawings) | 3, with rails | 31 s | 0.5 |
-| characterisation, 3 gates and slice_tap at 2 corners | 25 for 10 cells | 587 s | 19.0 |
-| pytest | 4 | 53 s | 0.9 |
-| signoff run, benches included | 25, and the chain bench from its measured run | 512 s | 17.0 |
-| whole run | 100 | 1,226 s | about 39 |
+| step | plan, every cell and both arrays | two-core CI of 8d0979c, wall | two-core, core-minutes | eight-core CI of 404b972, wall | eight-core, core-minutes |
+|---|---|---|---|---|---|
+| set-up and static multiplier | 5, with the next row | 65 s | 1.0 | 47 s | 0.7 |
+| rails, cells and extraction | | 77 s | 1.3 | 67 s | 1.3 |
+| characterisation, six cells at typ and slow | 60 | 2,328 s | 75.9 | 768 s | 86.5 |
+| pytest | 3 | 177 s | 2.9 | 197 s | 3.3 |
+| sign-off run | 81 (40, benches 12, signatures 17, faults 12) | 2,730 s | 86.2 | 913 s | 87.8 |
+| tile | 5 | not built | | not built | |
+| whole run | 154 | 5,377 s | 167.3 | 1,991 s | 179.6 |
 
-The whole run took 20 minutes and ended `SIGNOFF OPEN`. Characterisation took 69 s for boost_buf,
-182 s for boost_buf_2 and 333 s for boost_pp on the two cores. Setup and hold are searched from
-forecasts of solved neighbours (about 4.8 trials a point), which brought boost_pp at its former sizes
-from 24.2 to 4.45 core-minutes for both corners, but the gates of the floor sizing have larger
-extracted netlists, and ten cells at this rate would take about 60 core-minutes against the 25
-planned (`open/ci:char_budget`).
+In the eight-core run the sign-off run's chain benches took about 58 core-minutes (ten commands at two
+corners, 144 to 564 s each), its swing, window and levels decks about 15, and the checks themselves
+(logic, arcs, abutment, faults and the rest) the other 15, read from the file times of the run folders.
+In the two-core run the chain benches took about 60 core-minutes and the other decks about 16. The
+two-core run took 90 minutes against the 60 planned, and 167 core-minutes: under the 200 at which it
+would not land, over the 108 planned. 8d0979c differs from 404b972 only in the name of one variable.
 
-The adder cells were characterised on two cores (`taskset -c 0,1`, `STAVE_JOBS=2`) while other runs
-used the remaining cores: boost_maj3 took 1,723 s (55 core-minutes, 600 setup and hold points a corner)
-and boost_xor2 972 s (31 core-minutes). With them characterisation alone needs more than the whole
-60 minutes on two cores, so a two-core CI no longer fits (`open/ci:char_budget`). A whole CI on two
-cores was not run on the adder-cell sources. A clean-clone CI of commit 303d92b on eight cores took
-1,836 s and 177 core-minutes: 109 for characterisation, 64 for the sign-off run with its benches and
-the fault, 1.8 for pytest and 1.2 for the cells.
+Characterisation prints its CPU time by cell and kind; the measured levers and their figures are in
+`doc/liberty.rst` (Cost). Characterisation of the six cells took 76 (two cores) and 87 (eight cores)
+core-minutes in these runs, against the 45 that the characterisation-budget change was to reach: no setup or hold table can drop a data slew, because
+every full table fails the interpolation test, and a side value drops out of 13 of the 40 tables of
+boost_xor2 and boost_maj3, because the worst side value changes across the table. The PHI tables and
+the transient tables cost about half of what they did, and the sign-off decks of swing and window less
+(Own benches). This stays the row `open/ci:char_budget`.
 
-A clean-clone CI of commit 377c931, with the chain on extracted loads, took 2,153 s on eight cores with
-an empty HOME and about 207 core-minutes: 108 for characterisation, 95 for the sign-off run, 1.8 for
-pytest, 1.1 for the cells and about 1.5 for the set-up. Its chain benches were 32 ngspice runs of 65 to
-147 s each, 59 core-minutes in all, read from the file times of the sign-off run's folders. That is over
-the 200 core-minutes that a two-core run may never pass, measured on eight cores shared by every step. A
-whole CI on two cores was not run on this commit. An earlier CI of the same bench with a largest step of
-T/50 (commit b855b3f) took 1,732 s and about 170 core-minutes (characterisation 97, sign-off run 68,
-chain benches 36.5), and characterisation alone took 97 and 108 core-minutes in the two runs of the
-same sources.
+Projection for the parts not built yet, at the rates measured here where a similar part exists and
+from the plan's figures where none does:
 
-On commit 94a4d07 the chain bench ran 18 ngspice runs: three gates at two corners, each once without and twice with
-offsets. Alone on one idle core they took 440 s of core time (`python -m stave.chain CELL --input
-PIN [--offset]` for each gate), 7.3 core-minutes of the sign-off run's 17.0. One run took 8 s
-(boost_buf) to 37 s (boost_buf_2) without offsets and 22 s to 67 s with them.
+| part | basis | core-minutes |
+|---|---|---|
+| boost_xor3 characterisation | three inputs with four side values each: about 720 setup and hold points a corner (boost_maj3: 560) on a larger netlist, PHI tables as boost_maj3 | about 68 |
+| boost_ao21 characterisation | A with three side values, B and C with one: about 380 points a corner | about 33 |
+| boost_d2s and boost_s2d characterisation | one data input each, as boost_buf_2 | about 11 |
+| slice_end and slice_clkstrap | stated benches of capacitance and resistance | about 1 |
+| chain rows of the new gates and of the boost_ao21 nets | ten more chain commands at the measured 3 to 9 core-minutes each | about 50 |
+| array4: tile, balance, array Liberty | the plan | 5 |
+| signatures, two regions at two corners | the plan | 17 |
+| faults: three more | the plan | 11 |
+| whole run with every part | 167 to 180 measured here and the rows above | about 360 to 375 |
+
+The projection is about 3.4 to 3.5 times the planned 108 core-minutes and nearly twice the 200 at which a
+two-core run does not land, so the plan's budget needs a design review before the next cells land;
+`open/ci:char_budget` holds these figures.
