@@ -2,7 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 STAVE := $(VENV)/bin/stave
-CELLS := boost_buf boost_buf_2 boost_pp boost_xor2 boost_maj3 slice_tap
+CELLS := boost_buf boost_buf_2 boost_pp boost_xor2 boost_maj3 slice_tap slice_end slice_clkstrap
 CORNERS := typ,slow
 JOBS ?= $(shell nproc)
 
@@ -44,7 +44,7 @@ views:
 # the full 5 by 5 setup and hold tables from which characterisation drops data-slew points; run after a
 # change of a cell or of the slew index, then make views
 grid: setup
-	time (for cell in $(filter-out slice_tap,$(CELLS)); do $(STAVE) char $$cell --corners $(CORNERS) --full-grid || exit 1; done)
+	time (for cell in $(filter-out slice_tap slice_end slice_clkstrap,$(CELLS)); do $(STAVE) char $$cell --corners $(CORNERS) --full-grid || exit 1; done)
 
 signoff:
 	time signoff run signoff/stave.toml

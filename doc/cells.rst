@@ -94,6 +94,18 @@ Cell list
      - 0
      -
      - none
+   * - slice_end
+     - closes the NWell and pSD bands at both row ends and carries VDDP, VSSP, VDD and VSS as vertical
+       Metal4 straps
+     - 0
+     -
+     - none
+   * - slice_clkstrap
+     - carries phi and phi_b as a balanced vertical Metal4 pair and joins them to the row's PHI and PHI_B
+       rails
+     - 0
+     -
+     - none
 
 Sizes and area
 --------------
@@ -199,6 +211,125 @@ the frequency floor on the array's nets.
      - 10.89 um2
      - none
      -
+   * - slice_end
+     - 4.32 um (9 sites)
+     - 32.66 um2
+     - none
+     -
+   * - slice_clkstrap
+     - 3.36 um (7 sites)
+     - 25.40 um2
+     - none
+     -
+
+Strap slices
+------------
+
+slice_end and slice_clkstrap contain no transistor. They carry the Metal4 straps that join the rows of
+an array, drawn by ``stave/layout.py`` at the positions of ``stave/template.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Strap
+     - Centre
+     - Width
+     - Joined to
+   * - slice_end
+     - VDDP
+     - 0.72 um
+     - 1.20 um
+     - the VDDP rail by three Via3
+   * - slice_end
+     - VSSP
+     - 2.16 um
+     - 1.20 um
+     - the VSSP rail by three Via3
+   * - slice_end
+     - VDD
+     - 3.20 um
+     - 0.40 um
+     - the VDD rail by one Via3
+   * - slice_end
+     - VSS
+     - 3.84 um
+     - 0.40 um
+     - both Metal1 rails, each by two stacks of Via1, Via2 and Via3
+   * - slice_clkstrap
+     - PHI
+     - 0.92 um
+     - 1.20 um
+     - the PHI rail by three Via3
+   * - slice_clkstrap
+     - PHI_B
+     - 2.44 um
+     - 1.20 um
+     - the PHI_B rail by three Via3
+
+Every strap stops 0.12 um short of the top and bottom edge. The abutment check of ``signoff run`` sets a
+row above another at any offset, where a strap that reached the edge would meet a strap of another
+cell, so the place step draws the 0.24 um join between the straps of one column across each row
+boundary. slice_end stands at the left end of a row in R0 and at the right end mirrored. The clock pair
+sits symmetric about the centre of slice_clkstrap, so a phase-B row, which takes it mirrored, joins phi
+to its PHI_B rail and phi_b to its PHI rail. ``tests/test_rows.py`` builds a phase-A row and a phase-B
+row (slice_end, slice_clkstrap, boost_buf, boost_pp, slice_tap, slice_end) with these joins and traces
+both clocks and the supplies through them with klayout.db.
+
+VDDP and VSSP are three times as wide as the other straps, because they carry the ratioed current of
+every gate in the row while PHI is low. The chain of boost_xor2 on its adder net at the floor (20 gates
+with their boost_pp loads, mean over cycles 6 to 18) draws 24.5 uA per gate from VDDP and returns 20.4
+uA to VSSP at typ, and 14.5 and 12.1 uA at slow. For a row of 16 gates, with each strap fed at both
+ends of both end columns over the 13 rows of the fast array, ``python -m stave.straps end`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Strap over one row
+     - Join to the rail
+     - Largest drop at typ
+     - Largest drop at slow
+   * - VDDP
+     - 0.554 ohm
+     - 3.0 ohm
+     - 0.33 % of VDDP
+     - 0.21 %
+   * - VSSP
+     - 0.554 ohm
+     - 3.0 ohm
+     - 0.74 % of VSSP
+     - 0.53 %
+   * - VDD
+     - 1.663 ohm
+     - 9.0 ohm
+     - 0.18 % of VDD
+     - 0.21 %
+   * - VSS
+     - 1.663 ohm
+     - 6.75 ohm
+     - 0.18 % of Vphi
+     - 0.19 %
+
+The limit is 1 % of each supply. VDD and VSS feed no Boost gate, and their row current of 100 uA is a
+bound for the rows of boost_s2d and boost_d2s, which are not built yet. Sheet and via resistances are the
+typical values of the kit's ITF file. The sign-off rows of this bench stay open as a ``tool:`` row,
+because a command bench must read the extracted netlist, which holds no resistance, so
+``tests/test_straps.py`` runs the bench on the built GDS as the own check.
+
+The horizontal Metal3 rails are the larger part of the drop. Across four bit pitches of 130 sites a
+rail is about 250 um long and 110 ohm, which at the same currents gives about 0.6 % of VDDP and 1.4 %
+of VSSP in the middle of the row (``open/array4:rail_drop``).
+
+``python -m stave.straps clock`` extracts slice_clkstrap with Magic once in R0 and once mirrored, with
+the Via3 removed so that each strap is a net of its own. Both straps have 1.815 fF in either orientation,
+and each is 0.554 ohm over one row. With its rail pieces, as in the sign-off extraction, the PHI net of
+the cell has 2.769 fF and the PHI_B net 2.653 fF, because the PHI rail has the VDD rail two tracks above
+it and the PHI_B rail has no rail two tracks below. That difference is in every slice of a row, so phi
+and phi_b each take one PHI and one PHI_B rail over a pair of rows, and the array's balance row
+judges the whole. The strap resistance limit of 1.5 ohm keeps the RC of a column of 13 rows and 130
+gates (about 40 fF of PHI and PHI_B pin capacitance per gate and clock) under 1 % of the floor period
+at typ, with the column fed at both ends.
 
 Chain on the array's nets
 -------------------------

@@ -8,8 +8,9 @@ each was then checked here by the shortest run that shows it. DR-19 to DR-23 com
 frequency-floor change, and the cases of the speed study follow the table. DR-24 to DR-26 were found while
 the adder cells were built, and the third review of the plan answered them. DR-27 to DR-32 come from that
 review: DR-27 from a second set of chain runs on the extracted cells with decks of their own, and DR-28 to
-DR-32 from a reviewer who worked cases through the plan. A finding whose part is not built yet names the
-row of ``signoff/pending`` that holds it.
+DR-32 from a reviewer who worked cases through the plan. DR-33 to DR-35 stand with the cells that wait
+for the review of the CI budget. DR-36 was found while the strap slices were drawn and waits for the next
+review. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,9 @@ row of ``signoff/pending`` that holds it.
      - ``slice_end`` carries the four supplies as vertical Metal4 straps with vias to every row's
        rails. Nothing but phi and phi_b goes into ``slice_clkstrap``, whose mirror would swap a pair.
        The strap positions are reserved in the slice template.
-     - ``slice_end:cell`` and ``array4:routed`` (pending).
+     - drc, lvs, lef and abutment of ``signoff run`` on slice_end; the drop rows of its strap bench
+       (``python -m stave.straps end``); the supply joins of ``tests/test_rows.py``; ``array4:routed``
+       (pending).
    * - DR-2
      - While PHI is low a Boost output moves only between VSSP and VDDP (31 % to 69 % of Vphi at typ),
        so 20 % and 80 % slew thresholds are never crossed.
@@ -276,6 +279,17 @@ row of ``signoff/pending`` that holds it.
        extracted cells at a pitch of 112 sites (0.819 of Vphi at slow, 0.004 with offsets,
        ``stave:spec:chain_buf2_*``) and hold it on two (0.986 with offsets);
        ``open/chain:array_loads`` and ``open/array4:tile`` (pending).
+   * - DR-36
+     - The template reserved Metal4 straps 0.40 um wide at 0.48 um centres, 0.08 um apart against the
+       0.24 um that Mn.e asks. With legal straps drawn to the top and bottom edge, the abutment check
+       failed M4.a and M4.b where it set a row of slice_end above another at an offset of 1.92 um.
+     - medium
+     - Each strap keeps 0.12 um from every side of its slice, and the place step draws the 0.24 um join
+       between the straps of one column at each row boundary, so the pair is continuous by abutment and
+       those joins rather than by abutment alone. VDDP, VSSP and the clock pair are 1.20 um wide for
+       their current and RC.
+     - abutment of ``signoff run`` with both strap slices among the row cells; ``tests/test_rows.py``
+       with the joins; ``open/array4:tile`` (pending) for the joins themselves.
 
 Speed study
 -----------

@@ -79,15 +79,20 @@ All sizes are in um. Tracks are numbered from the lower edge and lie at y = trac
    * - ``RAIL_NEIGHBOURS``
      - 1, 17
      - tracks with no Via1, whose landing would come within 0.18 of a VSS rail
-   * - ``METAL4_WIDTH``
-     - 0.40
-     - width of the reserved Metal4 straps
-   * - ``CLOCK_STRAP_SITES``, ``CLOCK_STRAP_X``
-     - 3; PHI 0.48, PHI_B 0.96
+   * - ``METAL4_WIDTH``, ``METAL4_SPACE``, ``STRAP_END``
+     - 0.40, 0.24, 0.12
+     - narrowest reserved Metal4 strap, the space that straps wider than 0.39 need (Mn.e), and the
+       clearance of every strap from each side of its slice
+   * - ``CLOCK_STRAP_SITES``, ``CLOCK_STRAP_WIDTH``, ``CLOCK_STRAP_X``
+     - 7; 1.20; PHI 0.92, PHI_B 2.44
      - slice_clkstrap width and its balanced Metal4 pair, symmetric about the slice centre
-   * - ``SUPPLY_STRAP_SITES``, ``SUPPLY_STRAP_X``
-     - 5; VDDP 0.48, VSSP 0.96, VDD 1.44, VSS 1.92
-     - slice_end width and its vertical Metal4 supply straps (DR-1)
+   * - ``SUPPLY_STRAP_SITES``, ``SUPPLY_STRAPS``
+     - 9; VDDP 0.72 and VSSP 2.16 (1.20 wide), VDD 3.20 and VSS 3.84 (0.40 wide)
+     - slice_end width and its vertical Metal4 supply straps by centre and width (DR-1)
+   * - ``GROUND_VIAS``, ``STACK_HALF``, ``VIA_SPACE``
+     - 0.35 and 0.76, 0.20, 0.22
+     - via centres of the VSS stacks above the lower edge (mirrored at the upper), half width of their
+       Metal1 to Metal3 pads, and the space between vias in a row
    * - ``TAP_SITES``
      - 3
      - slice_tap width

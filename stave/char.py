@@ -1457,7 +1457,7 @@ def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BU
     area = liberty.lef_area(cell) if area is None else area
     started = time.monotonic()
 
-    if isinstance(spec, circuits.Tap):
+    if isinstance(spec, circuits.Plain):
         capacitances = [tap_capacitance(cell, corner, path) for corner in corners]
         written = [liberty.write_tap(cell, corner, capacitance, path, Path(lib_folder) / corner.name / f"{cell}.lib", area)
                    for corner, capacitance in zip(corners, capacitances)]

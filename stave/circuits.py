@@ -40,12 +40,25 @@ class Gate:
 
 
 @dataclasses.dataclass(frozen=True)
-class Tap:
+class Plain:
+    """A slice with no transistors: its rails and wells, and its own metal."""
     name: str
 
     @property
     def ports(self):
         return RAILS
+
+
+class Tap(Plain):
+    pass
+
+
+class End(Plain):
+    pass
+
+
+class ClockStrap(Plain):
+    pass
 
 
 GATES = {
@@ -65,7 +78,8 @@ GATES = {
                        tree_width=2.6, footer_width=12.0, header_width=1.3, boost_p_width=4.0, boost_n_width=3.0),
 }
 TAPS = {"slice_tap": Tap("slice_tap")}
-CELLS = {**GATES, **TAPS}
+PLAIN = {**TAPS, "slice_end": End("slice_end"), "slice_clkstrap": ClockStrap("slice_clkstrap")}
+CELLS = {**GATES, **PLAIN}
 
 
 def cell(name):

@@ -7,7 +7,7 @@ from . import circuits
 from .corners import CORNERS_FILE, ROOT, StaveError, corner, corner_list
 
 PENDING = ROOT / "signoff" / "pending"
-PLANNED_CELLS = ("boost_xor3", "boost_d2s", "boost_s2d", "slice_end", "slice_clkstrap")
+PLANNED_CELLS = ("boost_xor3", "boost_d2s", "boost_s2d")
 PLANNED_COMMANDS = {"tile": "open/array4:tile", "block": "open/block:report", "sweep": "open/sweep:fmax"}
 
 

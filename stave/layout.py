@@ -901,7 +901,7 @@ def frame(drawer, ports, pin_shapes, wells=True):
         if net in ports:
             y = tp.track_y(track)
             drawer.rect("Metal3", 0, y - tp.RAIL_WIDTH / 2, width, y + tp.RAIL_WIDTH / 2, net)
-            pin_shapes[net] = [("Metal3", 0, y - tp.RAIL_WIDTH / 2, width, y + tp.RAIL_WIDTH / 2)]
+            pin_shapes.setdefault(net, []).insert(0, ("Metal3", 0, y - tp.RAIL_WIDTH / 2, width, y + tp.RAIL_WIDTH / 2))
     drawer.rect("prBoundary", 0, 0, width, height)
 
 
@@ -943,6 +943,59 @@ def draw_tap(name):
     return finish(drawer, circuits.cell(name).ports, {}, {})
 
 
+def via_row(drawer, layer, x, y, width, net):
+    """As many vias as fit across a strap of the given width, centred on (x, y)."""
+    size = 2 * tp.VIA_HALF
+    count = max(1, int((width - 2 * 0.005 + tp.VIA_SPACE) / (size + tp.VIA_SPACE) + 1e-9))
+    start = x - (count * size + (count - 1) * tp.VIA_SPACE) / 2 + tp.VIA_HALF
+    for index in range(count):
+        centre = start + index * (size + tp.VIA_SPACE)
+        drawer.rect(layer, centre - tp.VIA_HALF, y - tp.VIA_HALF, centre + tp.VIA_HALF, y + tp.VIA_HALF, net)
+    return count
+
+
+def strap(drawer, pin_shapes, net, x, width):
+    """A vertical Metal4 strap over the whole slice height, a pin of its net."""
+    shape = ("Metal4", x - width / 2, tp.STRAP_END, x + width / 2, tp.HEIGHT - tp.STRAP_END)
+    drawer.rect(*shape, net)
+    pin_shapes.setdefault(net, []).append(shape)
+
+
+def draw_end(name):
+    drawer = Drawer(name)
+    width = tp.SUPPLY_STRAP_SITES * tp.SITE_WIDTH
+    drawer.start(width)
+    pin_shapes = {}
+    for net, (x, strap_width) in tp.SUPPLY_STRAPS.items():
+        strap(drawer, pin_shapes, net, x, strap_width)
+        if net in tp.RAIL_TRACKS:
+            via_row(drawer, "Via3", x, tp.track_y(tp.RAIL_TRACKS[net]), strap_width, net)
+
+    # ground stacks from the strap down to both Metal1 rails
+    x, strap_width = tp.SUPPLY_STRAPS["VSS"]
+    for ys in (tp.GROUND_VIAS, tuple(tp.HEIGHT - y for y in tp.GROUND_VIAS)):
+        low, high = min(ys) - tp.VIA_HALF - 0.05, max(ys) + tp.VIA_HALF + 0.05
+        bottom, top = (0.0, high) if low < tp.HEIGHT / 2 else (low, tp.HEIGHT)
+        drawer.rect("Metal1", x - tp.STACK_HALF, bottom, x + tp.STACK_HALF, top, "VSS")
+        for metal in ("Metal2", "Metal3"):
+            drawer.rect(metal, x - tp.STACK_HALF, low, x + tp.STACK_HALF, high, "VSS")
+        for y in ys:
+            for via in ("Via1", "Via2", "Via3"):
+                via_row(drawer, via, x, y, tp.METAL4_WIDTH, "VSS")
+    return finish(drawer, circuits.cell(name).ports, pin_shapes, {})
+
+
+def draw_clock_strap(name):
+    drawer = Drawer(name)
+    width = tp.CLOCK_STRAP_SITES * tp.SITE_WIDTH
+    drawer.start(width)
+    pin_shapes = {}
+    for net, x in tp.CLOCK_STRAP_X.items():
+        strap(drawer, pin_shapes, net, x, tp.CLOCK_STRAP_WIDTH)
+        via_row(drawer, "Via3", x, tp.track_y(tp.RAIL_TRACKS[net]), tp.CLOCK_STRAP_WIDTH, net)
+    return finish(drawer, circuits.cell(name).ports, pin_shapes, {})
+
+
 def draw(name):
     """The drawn slice of a cell."""
     return drawn(name, circuits.cell(name))
@@ -952,6 +1005,10 @@ def draw(name):
 def drawn(name, spec):
     if isinstance(spec, circuits.Tap):
         return draw_tap(name)
+    if isinstance(spec, circuits.End):
+        return draw_end(name)
+    if isinstance(spec, circuits.ClockStrap):
+        return draw_clock_strap(name)
     return plan(name)
 
 

@@ -50,12 +50,28 @@ PIN_END = 0.155
 # tracks next to the ground rails, where a Via1 landing would come too close to the rail
 RAIL_NEIGHBOURS = (1, TRACKS - 1)
 
-# reserved Metal4: the phi/phi_b pair of slice_clkstrap and the supply straps of slice_end
+# reserved Metal4: the phi/phi_b pair of slice_clkstrap and the supply straps of slice_end, each by its
+# centre and width. Straps wider than 0.39 um need 0.24 um to the next metal (Mn.e), so each keeps half of
+# that from every side of its slice. A strap therefore stops short of the top and bottom edge, and the
+# place step joins the straps of a column across the rows.
 METAL4_WIDTH = 0.40
-CLOCK_STRAP_SITES = 3
-CLOCK_STRAP_X = {"PHI": 0.48, "PHI_B": 0.96}
-SUPPLY_STRAP_SITES = 5
-SUPPLY_STRAP_X = {"VDDP": 0.48, "VSSP": 0.96, "VDD": 1.44, "VSS": 1.92}
+METAL4_SPACE = 0.24
+STRAP_END = 0.12
+
+# the clock pair is wide, because it carries the reactive current of every gate in the column
+CLOCK_STRAP_SITES = 7
+CLOCK_STRAP_WIDTH = 1.20
+CLOCK_STRAP_X = {"PHI": 0.92, "PHI_B": 2.44}
+
+# VDDP and VSSP carry the ratioed current of every gate in the row while PHI is low, so they are three
+# times as wide as VDD and VSS and join their rails by three vias
+SUPPLY_STRAP_SITES = 9
+SUPPLY_STRAPS = {"VDDP": (0.72, 1.20), "VSSP": (2.16, 1.20), "VDD": (3.20, 0.40), "VSS": (3.84, 0.40)}
+VIA_SPACE = 0.22
+
+# the VSS strap's via stacks down to the Metal1 rails: via centres above the lower edge, mirrored at the upper
+GROUND_VIAS = (0.35, 0.76)
+STACK_HALF = 0.20
 
 # slice_tap
 TAP_SITES = 3

@@ -13,7 +13,7 @@ from stave.corners import ROOT, StaveError, corner
 PS = 1e-12
 DATA = [2.4, 8.28, 28.57, 98.55, 340.0]
 LIBRARY_CELLS = [entry["name"] for entry in tomllib.loads((ROOT / "signoff" / "stave.toml").read_text())["cell"]
-                 if not isinstance(circuits.cell(entry["name"]), circuits.Tap)]
+                 if not isinstance(circuits.cell(entry["name"]), circuits.Plain)]
 
 
 def line(values):

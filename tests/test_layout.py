@@ -7,7 +7,7 @@ import pytest
 from stave import circuits, layout, lef, template as tp
 from stave.corners import StaveError
 
-DRAWN = [*circuits.GATES, *circuits.TAPS]
+DRAWN = [*circuits.GATES, *circuits.PLAIN]
 
 
 @functools.lru_cache(maxsize=None)
@@ -154,11 +154,22 @@ def test_width_is_whole_sites(name):
 def test_every_rail_lies_on_its_track(name):
     pins = drawn(name).pins
     for net, track in tp.RAIL_TRACKS.items():
-        (layer, left, bottom, right, top), = pins[net]
+        (layer, left, bottom, right, top), = [pin for pin in pins[net] if pin[0] != "Metal4"]
         assert layer == "Metal3"
         assert math.isclose((bottom + top) / 2, tp.track_y(track))
         assert left == 0 and math.isclose(right, drawn(name).width)
-    assert {round((bottom + top) / 2, 3) for _, _, bottom, _, top in pins["VSS"]} == {0, tp.HEIGHT}
+    assert {round((bottom + top) / 2, 3) for layer, _, bottom, _, top in pins["VSS"] if layer == "Metal1"} == {0, tp.HEIGHT}
+
+
+@pytest.mark.parametrize("name, straps", [("slice_end", tp.SUPPLY_STRAPS),
+                                           ("slice_clkstrap", {net: (x, tp.CLOCK_STRAP_WIDTH) for net, x in tp.CLOCK_STRAP_X.items()})])
+def test_straps_are_pins_at_their_reserved_places(name, straps):
+    pins = drawn(name).pins
+    for net, (x, width) in straps.items():
+        (layer, left, bottom, right, top), = [pin for pin in pins[net] if pin[0] == "Metal4"]
+        assert math.isclose(left, x - width / 2) and math.isclose(right, x + width / 2)
+        assert math.isclose(bottom, tp.STRAP_END) and math.isclose(top, tp.HEIGHT - tp.STRAP_END)
+    assert not [net for net, shapes in pins.items() if net not in straps and any(pin[0] == "Metal4" for pin in shapes)]
 
 
 @pytest.mark.parametrize("name", list(circuits.GATES))

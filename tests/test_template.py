@@ -49,11 +49,18 @@ def test_numbers_on_grid(name):
     assert on_grid(getattr(tp, name))
 
 
-def test_metal4_reservations_fit_their_slices():
-    for places, sites in ((tp.CLOCK_STRAP_X, tp.CLOCK_STRAP_SITES), (tp.SUPPLY_STRAP_X, tp.SUPPLY_STRAP_SITES)):
-        for x in places.values():
-            assert tp.METAL4_WIDTH / 2 <= x <= sites * tp.SITE_WIDTH - tp.METAL4_WIDTH / 2
-            assert on_grid(x)
+CLOCK_STRAPS = {net: (x, tp.CLOCK_STRAP_WIDTH) for net, x in tp.CLOCK_STRAP_X.items()}
+
+
+@pytest.mark.parametrize("straps, sites", [(CLOCK_STRAPS, tp.CLOCK_STRAP_SITES), (tp.SUPPLY_STRAPS, tp.SUPPLY_STRAP_SITES)])
+def test_metal4_straps_keep_their_spacing_in_any_flip(straps, sites):
+    for x, width in straps.values():
+        assert on_grid(x) and on_grid(width) and width >= tp.METAL4_WIDTH
+    edges = sorted((x - width / 2, x + width / 2) for x, width in straps.values())
+    for (_, right), (left, _) in zip(edges, edges[1:]):
+        assert left - right >= tp.METAL4_SPACE - 1e-9
+    assert edges[0][0] >= tp.METAL4_SPACE / 2 - 1e-9
+    assert sites * tp.SITE_WIDTH - edges[-1][1] >= tp.METAL4_SPACE / 2 - 1e-9
 
 
 def test_clock_pair_is_balanced_about_its_slice():

@@ -7,9 +7,9 @@ pitch-matched slices on one template so that they tile into a carry-save array m
 view is rebuilt from source and signed off after extraction.
 
 The cells built so far are boost_buf, its drive variant boost_buf_2, boost_pp, the adder cells
-boost_xor2 and boost_maj3, and slice_tap. The rest of the request (boost_xor3, the interface and edge
-cells, the array, the routed block, the signature proof and the sweep) is not built yet and stands as
-rows of `signoff/pending`.
+boost_xor2 and boost_maj3, and the slices without logic slice_tap, slice_end and slice_clkstrap. The rest
+of the request (boost_xor3, the interface cells boost_s2d and boost_d2s, the array, the routed block, the
+signature proof and the sweep) is not built yet and stands as rows of `signoff/pending`.
 
 ## Set-up
 
@@ -116,6 +116,8 @@ sign-off command cannot judge the design, with the project's own check named bes
 | levels | `benches/levels.sp` | output levels of every pull-down network while PHI is low, as shares of Vphi | low at most 0.41, high at least 0.59 |
 | chain | `python -m stave.chain CELL --input PIN --side S --signoff` | least high and greatest low output of six stages on the gate's heaviest array net of extracted cells at every PHI peak, as shares of Vphi, on the worst input and side value at 750 MHz (typ) and 475 MHz (slow) | high at least 0.9, low at most 0.1 |
 | chain with offsets | the same with `--offset` | the same with 4 sigma offsets against each decision | the same |
+| supply straps | `python -m stave.straps end` | resistance of each slice_end strap and its join to the rail over one row, and the largest drop of each supply over the 13 rows of the fast array at the stated row currents | at most 1 % of the supply |
+| clock straps | `python -m stave.straps clock` | capacitance of the phi and phi_b straps of slice_clkstrap alone in R0 and mirrored, and their resistance over one row | within 2 % of each other; at most 1.5 ohm |
 
 The adder cells have their own swing and window decks, so that the decks of the earlier cells keep their
 time limits. boost_maj3 serves the single-stage array, so its chain rows hold it at the frequency that it
@@ -139,7 +141,8 @@ adder decks took 121 s, so their limits are 8 minutes. The chains on extracted l
 were timed on two cores (`taskset -c 0,1`) shared with two more chains and with other runs on every
 core: one run of boost_buf_2 took 252 s (93 s of CPU), its offset pair 456 s, and the offset pair of
 boost_maj3, the largest netlist, 595 s (273 s of CPU), so the chain limits are 10 minutes and 15
-minutes with offsets.
+minutes with offsets. The strap benches took 0.5 s (`end`) and 1.7 s (`clock`, two Magic extractions) on
+two cores (`taskset -c 0,1`) beside a pytest run, so their limit is 1 minute.
 
 The decks of the swing and window benches solve with KLU and save only the nets that they sample, where
 this kept every figure within 0.2 % of Vphi (levels) or of the footer window (evaluation times) of the
