@@ -88,7 +88,16 @@ NETS = {
     "boost_xor2": ADDER,
     "boost_maj3": Net("one boost_maj3 input and one boost_xor2 input in place of the boost_xor3 input of the next row, "
                       "plus one row height of Metal2", (Load("boost_xor2", "A"), Load("boost_maj3", "A")), template.HEIGHT),
+    "boost_s2d": Net("the B inputs of four boost_pp in one row, plus four bit pitches of Metal2",
+                     (Load("boost_pp", "B", 4),), 4 * BIT_PITCH),
 }
+
+# An entry cell takes a static input from a kit flip-flop and starts a chain of the Boost gate that
+# its net feeds, on that gate's own array net. The flip-flop is clocked at the PHI peak, so that its
+# output changes while the entry cell holds.
+FLOP = "sg13g2_dfrbpq_1"
+FLOP_EDGE = 50e-12
+BEYOND = {"boost_s2d": ("boost_pp", "B", (("A", 1),))}
 
 
 def array_net(name):
@@ -99,7 +108,14 @@ def array_net(name):
 
 def cells_of(name):
     """Every cell that the chain of a gate instantiates, its own first."""
-    return tuple(dict.fromkeys((name, *array_net(name).cells)))
+    beyond = (BEYOND[name][0], *array_net(BEYOND[name][0]).cells) if name in BEYOND else ()
+    return tuple(dict.fromkeys((name, *array_net(name).cells, *beyond)))
+
+
+def entry(name):
+    """True for a cell whose inputs are static and single-rail."""
+    gate = gate_of(name)
+    return all(circuits.complement(gate, pin) is None for pin in gate.inputs)
 
 
 # cases
@@ -126,9 +142,11 @@ def cases(name, pins=None):
 
 
 def gate_of(name):
-    if name not in circuits.GATES:
-        raise StaveError(f"{name} is no Boost gate; the gates are {', '.join(circuits.GATES)}")
-    return circuits.GATES[name]
+    spec = circuits.CELLS.get(name)
+    if not isinstance(spec, circuits.Gate):
+        gates = [cell for cell, spec_ in circuits.CELLS.items() if isinstance(spec_, circuits.Gate)]
+        raise StaveError(f"{name} is no Boost gate; the gates are {', '.join(gates)}")
+    return spec
 
 
 def parse_case(name, pin, side=None):
@@ -231,7 +249,7 @@ def offsets(name, case, value, coefficients):
     Their sum is SIGMAS times the sigma of the sum, shared in proportion to each device's variance,
     which is the likeliest way for the decision to lose that much.
     """
-    gate = circuits.GATES[name]
+    gate = gate_of(name)
     pin = case.pin
     low = "Y_N" if value else "Y"
     high = "Y" if value else "Y_N"
@@ -300,8 +318,9 @@ def run_end():
     return LEAD + len(PATTERN) - 1 + STAGES / 2 + 0.5
 
 
-def data_points(bits_, end):
-    """pwl pairs of the data in cycles: each value holds from the middle of one phase-A boost to the next.
+def data_points(bits_, end, lead=0.5):
+    """pwl pairs of the data in cycles: each value holds from the middle of one phase-A boost to the next,
+    or from `lead` cycles before its cycle.
 
     ngspice carries a B source's pwl() on along its last segment, so a last pair at `end`, at or past the
     end of the last cycle and of the run, holds the last value.
@@ -309,7 +328,9 @@ def data_points(bits_, end):
     pairs = [f"0,{bits_[0]}"]
     for index in range(1, len(bits_)):
         if bits_[index] != bits_[index - 1]:
-            pairs += [f"{index - 0.55:g},{bits_[index - 1]}", f"{index - 0.45:g},{bits_[index]}"]
+            if index - lead - 0.05 <= 0:
+                raise StaveError(f"the pattern changes at cycle {index}, before its source can lead it by {lead:g} cycles")
+            pairs += [f"{index - lead - 0.05:g},{bits_[index - 1]}", f"{index - lead + 0.05:g},{bits_[index]}"]
     if not end >= len(bits_):
         raise StaveError(f"the pattern's last pair at cycle {end:g} does not reach the end of its {len(bits_)} cycles")
     return ", ".join([*pairs, f"{end:g},{bits_[-1]}"])
@@ -345,7 +366,7 @@ def instance(label, cell, case, source, output, phase_, subckt=None, count=1):
 
     Equal loads on one net are one instance with m, which ngspice simulates exactly as that many in parallel.
     """
-    gate = circuits.GATES[cell]
+    gate = gate_of(cell)
     held = "b" if phase_ == "a" else "a"
     pins = {case.pin: source, f"{case.pin}_N": f"{source}_n"}
     for other, level in case.side:
@@ -363,7 +384,7 @@ def load_lines(name, case, stage):
     The last stage also drives the chain's next stage, which is one more instance of the gate.
     """
     net = array_net(name)
-    loads = [(load, Case(load.pin, tuple(sorted(sensitising(circuits.GATES[load.cell], load.pin)[0].items()))))
+    loads = [(load, Case(load.pin, tuple(sorted(sensitising(gate_of(load.cell), load.pin)[0].items()))))
              for load in net.beside(name)]
     if stage == STAGES:
         loads.append((Load(name, case.pin), case))
@@ -379,12 +400,42 @@ def load_lines(name, case, stage):
     return lines
 
 
+def flop_lines():
+    """The kit flip-flop that drives an entry cell's input, with its clock rising at every PHI peak."""
+    return ["* static input from a kit flip-flop, clocked at the PHI peak",
+            f"bflop d 0 v = {{vdd}} * pwl(time * {{fclk}}, {data_points(bits(), len(bits()) + 1, lead=1.0)})",
+            f"vclock clk 0 pulse(0 {{vdd}} {{0.5 / fclk - {FLOP_EDGE / 2:g}}} {FLOP_EDGE:g} {FLOP_EDGE:g} "
+            f"{{0.5 / fclk - {FLOP_EDGE:g}}} {{1 / fclk}})",
+            f"xflop q clk d vdd vdd 0 {FLOP}"]
+
+
+def entry_lines(name, case, subckt):
+    """An entry cell on the flip-flop's output and, beyond it, five stages of the gate that its net feeds."""
+    cell, pin, side = BEYOND[name]
+    following = Case(pin, side)
+    lines = [*flop_lines(), instance("stage1", name, case, "q", "y1", phase(1), subckt)]
+    net = array_net(name)
+    loads = [(load, Case(load.pin, tuple(sorted(sensitising(gate_of(load.cell), load.pin)[0].items()))))
+             for load in net.beside(cell)]
+    for count, (load, load_case) in enumerate(loads, 1):
+        node = f"l1_{count}"
+        lines += [instance(f"load1_{count}", load.cell, load_case, "y1", node, phase(2), count=load.count),
+                  instance(f"after1_{count}", load.cell, load_case, node, f"m1_{count}", phase(1), count=load.count)]
+    lines += [f"cwire_y1 y1 0 {net.wire_capacitance:.4g}", f"cwire_y1_n y1_n 0 {net.wire_capacitance:.4g}"]
+    for stage in range(2, STAGES + 1):
+        lines.append(instance(f"stage{stage}", cell, following, f"y{stage - 1}", f"y{stage}", phase(stage)))
+        lines += load_lines(cell, following, stage)
+    return lines
+
+
 def deck(name, case, corner_name, fclk, header, includes, cells=()):
     """The chain deck; `includes` are netlist files, and `cells` the stages' own copy of the gate with offsets."""
     subckt = f"{name}_offset" if cells else name
     lines = [f"chain of six {name} on input {case} at {corner_name}, {fclk / 1e6:g} MHz", *header,
              *(f'.include "{path}"' for path in includes), *cells, *source_lines(fclk), ""]
-    for stage in range(1, STAGES + 1):
+    if name in BEYOND:
+        lines += entry_lines(name, case, subckt)
+    for stage in range(1, STAGES + 1) if name not in BEYOND else ():
         lines.append(instance(f"stage{stage}", name, case, f"y{stage - 1}", f"y{stage}", phase(stage), subckt))
         lines += load_lines(name, case, stage)
     lines += ["", ".option klu", f".save {' '.join(f'v(y{stage}) v(y{stage}_n)' for stage in range(1, STAGES + 1))}",
@@ -418,10 +469,13 @@ def samples(text):
 
 
 def expected(name, case, stage, cycle):
-    gate = circuits.GATES[name]
     value = bits()[cycle]
-    for _ in range(stage):
-        value = evaluate(gate.function, case.levels | {case.pin: value})
+    for number in range(1, stage + 1):
+        if name in BEYOND and number > 1:
+            cell, pin, side = BEYOND[name]
+            value = evaluate(gate_of(cell).function, dict(side) | {pin: value})
+        else:
+            value = evaluate(gate_of(name).function, case.levels | {case.pin: value})
     return value
 
 
@@ -510,6 +564,8 @@ def run(name, case, corner_name, fclk, header, netlists, folder, vphi, moves=Non
         lines = subcircuit(Path(netlists[name]).read_text(), name)
         cells = renamed(apply_offsets("\n".join(lines), name, moves).splitlines(), name, f"{name}_offset")
     includes = [str(Path(path).resolve()) for path in dict.fromkeys(netlists[cell] for cell in cells_of(name))]
+    if name in BEYOND:
+        includes.append(str(kit_cells()))
     text_ = deck(name, case, corner_name, fclk, header, includes, cells)
     try:
         text = simulate(text_, folder, minutes=MINUTES)
@@ -523,6 +579,13 @@ def run(name, case, corner_name, fclk, header, netlists, folder, vphi, moves=Non
              f"greatest low {verdict.low:.4f} of Vphi at stage {verdict.low_at[0]}, cycle {verdict.low_at[1]}", ""]
     write_file(Path(folder) / "chain.txt", "\n".join(lines))
     return verdict
+
+
+def kit_cells():
+    path = pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise StaveError(f"the kit's cell netlist {path} is missing")
+    return path
 
 
 def local_header(corner_):

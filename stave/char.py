@@ -424,13 +424,15 @@ def data_drives(spec, levels):
     drives = {}
     for name, level in levels.items():
         drives[name] = Drive(level)
-        drives[f"{name}_N"] = Drive(1 - level)
+        if circuits.complement(spec, name):
+            drives[f"{name}_N"] = Drive(1 - level)
     return drives
 
 
 def toggle_data(drives, name, at, slew):
     drives[name].toggle(at, slew)
-    drives[f"{name}_N"].toggle(at, slew)
+    if f"{name}_N" in drives:
+        drives[f"{name}_N"].toggle(at, slew)
 
 
 def clock_drives(high=False):
@@ -586,7 +588,7 @@ class Characterisation:
         return runs, events
 
     def measure_data(self, pin, waves_list, events):
-        moved = {pin, f"{pin}_N"}
+        moved = {pin, circuits.complement(self.spec, pin)} - {None}
         sources = [name for name in self.bench.sources if name not in moved]
         return self.measure(waves_list, events, sources, pin)
 
@@ -808,8 +810,10 @@ class Characterisation:
                          f"let tend = {largest([f'td + {data_ramp / 2:.6e}', f'clk + {clock_ramp / 2:.6e}'])} + {CONSTRAINT_SETTLE:.6e}"]
                 trial += [f"let c{k} = clk + {offset:.6e}" for k, offset in enumerate(clock_times)]
                 trial += [f"let p{k} = td + {offset:.6e}" for k, offset in enumerate(data_times)]
-                for name, volts, times in (("PHI", clock_volts, "c"), ("PHI_B", self.vphi - clock_volts, "c"),
-                                           (pin, data_volts, "p"), (f"{pin}_N", self.vphi - data_volts, "p")):
+                edges = [("PHI", clock_volts, "c"), ("PHI_B", self.vphi - clock_volts, "c"), (pin, data_volts, "p")]
+                if circuits.complement(self.spec, pin):
+                    edges.append((f"{pin}_N", self.vphi - data_volts, "p"))
+                for name, volts, times in edges:
                     pairs = " ".join(f"$&{times}{k} {value:.6g}" for k, value in enumerate(volts))
                     trial.append(f"alter @v{node(name)}[pwl] = [ 0 {volts[0]:.6g} {pairs} ]")
                 trial += ["let tstop = tend + 20e-12", f"let tmax = tend / {CONSTRAINT_STEPS}", "let tstep = tend / 2000",
@@ -1016,7 +1020,8 @@ class Characterisation:
         for kind, start, stop, key in script.marks:
             if kind == "charge":
                 name = key[1]
-                pins = [name, "PHI_B" if name == "PHI" else f"{name}_N"]
+                pins = [name, "PHI_B" if name == "PHI" else circuits.complement(self.spec, name)]
+                pins = [pin for pin in pins if pin]
                 for pin in pins:
                     charges.setdefault(pin, []).append(abs(waves.charge(pin, start, stop)) / self.vphi)
             elif kind == "clock":
@@ -1036,7 +1041,9 @@ class Characterisation:
         for number, (phi, _, levels, outputs) in enumerate(states):
             volts = {"PHI": phi * self.vphi, "PHI_B": (1 - phi) * self.vphi}
             for name, value in levels.items():
-                volts[name], volts[f"{name}_N"] = value * self.vphi, (1 - value) * self.vphi
+                volts[name] = value * self.vphi
+                if circuits.complement(self.spec, name):
+                    volts[f"{name}_N"] = (1 - value) * self.vphi
             volts |= bench.fixed
             lines += [f".subckt state{number}", f"xdut {' '.join(node(port) for port in self.spec.ports)} {self.cell}",
                       *(f"v{node(pin)} {node(pin)} 0 {value:.9g}" for pin, value in volts.items()),
@@ -1342,7 +1349,9 @@ def assemble(work, found):
                 if not any(key[:2] == (output, value) for key in tables):
                     raise StaveError(f"{work.cell} at {corner}: {pin} never sets {output} {'high' if value else 'low'}")
             senses = {key[2] == key[1] for key in tables if key[0] == output}
-            for name, inverted in ((pin, False), (f"{pin}_N", True)):
+            for name, inverted in ((pin, False), (circuits.complement(spec, pin), True)):
+                if name is None:
+                    continue
                 if len(senses) > 1:
                     sense = "non_unate"
                 else:
@@ -1364,7 +1373,8 @@ def assemble(work, found):
                 if reason:
                     kept.setdefault(reason, []).append((f"{kind} of {pin} {'rising' if rising else 'falling'}", furthest))
             result.constraints.append(Constraint(pin, "PHI", kind, {1: tables[True], 0: tables[False]}))
-            result.constraints.append(Constraint(f"{pin}_N", "PHI", kind, {1: tables[False], 0: tables[True]}))
+            if circuits.complement(spec, pin):
+                result.constraints.append(Constraint(f"{pin}_N", "PHI", kind, {1: tables[False], 0: tables[True]}))
     for reason, tables in kept.items():
         # one sentence for the tables that keep five points for one reason, with the furthest dropped point
         if len(tables) == 4 * len(spec.inputs):

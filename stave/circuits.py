@@ -82,6 +82,12 @@ PLAIN = {**TAPS, "slice_end": End("slice_end"), "slice_clkstrap": ClockStrap("sl
 CELLS = {**GATES, **PLAIN}
 
 
+def complement(spec, pin):
+    """The complement port of a dual-rail input, or None where the cell takes the input single-rail."""
+    name = f"{pin}_N"
+    return name if name in spec.ports else None
+
+
 def cell(name):
     if name not in CELLS:
         raise StaveError(f"unknown cell {name!r}; the cells are {', '.join(CELLS)}")

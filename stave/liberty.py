@@ -67,12 +67,12 @@ def table(kind, template, values, scale, indent):
 
 
 def latch_data(spec):
-    """The gate's function with each input X read as (X & !X_N).
+    """The gate's function with each dual-rail input X read as (X & !X_N).
 
     Both rails then take part in the latch's data, so that a timer stops the complement's arcs at the
     closed latch as it does the true input's. With legal inputs the value is the function's.
     """
-    inputs = set(spec.inputs)
+    inputs = {name for name in spec.inputs if f"{name}_N" in spec.ports}
     return re.sub(r"[A-Za-z_]\w*", lambda match: f"({match[0]} & !{match[0]}_N)" if match[0] in inputs else match[0],
                   spec.function)
 
@@ -177,10 +177,13 @@ def pg_pins():
     return lines
 
 
-def when_text(phi, levels, stored=None):
+def when_text(phi, levels, stored=None, single=()):
     words = ["PHI & !PHI_B" if phi else "!PHI & PHI_B"]
     for name, value in levels.items():
-        words.append(f"{name} & !{name}_N" if value else f"!{name} & {name}_N")
+        if name in single:
+            words.append(name if value else f"!{name}")
+        else:
+            words.append(f"{name} & !{name}_N" if value else f"!{name} & {name}_N")
     if stored is not None:
         words.append("Y" if stored else "!Y")
     return " & ".join(words)
@@ -207,7 +210,8 @@ def write(result, path):
     watts = [value for *_, value in result.leakage]
     lines.append(f"    cell_leakage_power : {np.mean(watts) * 1e9:.6g};")
     for phi, stored, inputs, value in result.leakage:
-        lines += ["    leakage_power () {", f'      when : "{when_text(phi, inputs, stored if phi else None)}";',
+        single = [name for name in spec.inputs if f"{name}_N" not in spec.ports]
+        lines += ["    leakage_power () {", f'      when : "{when_text(phi, inputs, stored if phi else None, single)}";',
                   f"      value : {value * 1e9:.6g};", "    }"]
     lines += ["    latch (IQ, IQN) {", '      enable : "!PHI & PHI_B";', f'      data_in : "{latch_data(spec)}";', "    }"]
 
