@@ -40,6 +40,25 @@ class Gate:
 
 
 @dataclasses.dataclass(frozen=True)
+class Entry(Gate):
+    """A Boost gate behind a static inverter on VDD, so that a static input enters dual rail.
+
+    The input's complement is an internal net of the cell, not a port.
+    """
+    inverter_p_width: float = 1.2
+    inverter_n_width: float = 0.8
+
+    @property
+    def ports(self):
+        return (*self.inputs, "Y", "Y_N", *RAILS)
+
+    @property
+    def core(self):
+        """The Boost part alone, as a gate whose inputs come with their complements."""
+        return Gate(**{field.name: getattr(self, field.name) for field in dataclasses.fields(Gate)})
+
+
+@dataclasses.dataclass(frozen=True)
 class Tap:
     name: str
 
@@ -64,8 +83,13 @@ GATES = {
                        parallel(series("A_N", "B_N"), series("C_N", parallel("A_N", "B_N"))),
                        tree_width=2.6, footer_width=12.0, header_width=1.3, boost_p_width=4.0, boost_n_width=3.0),
 }
+ENTRIES = {
+    "boost_s2d": Entry("boost_s2d", "D", ("D",), "D", "D_N", tree_width=2.4, footer_width=12.0,
+                       header_width=1.6, boost_p_width=5.0, boost_n_width=4.0,
+                       inverter_p_width=1.2, inverter_n_width=0.8),
+}
 TAPS = {"slice_tap": Tap("slice_tap")}
-CELLS = {**GATES, **TAPS}
+CELLS = {**GATES, **ENTRIES, **TAPS}
 
 
 def cell(name):
@@ -108,6 +132,10 @@ def devices(gate):
         suffix = output.lower()
         found.append((f"boost_p_{suffix}", "pmos", output, other, "PHI", "VDDP", gate.boost_p_width))
         found.append((f"boost_n_{suffix}", "nmos", output, other, "PHI_B", "VSS", gate.boost_n_width))
+    if isinstance(gate, Entry):
+        for name in gate.inputs:
+            found.append((f"inverter_p_{name.lower()}", "pmos", f"{name}_N", name, "VDD", "VDD", gate.inverter_p_width))
+            found.append((f"inverter_n_{name.lower()}", "nmos", f"{name}_N", name, "VSS", "VSS", gate.inverter_n_width))
     return found
 
 

@@ -9,7 +9,7 @@ from stave.corners import StaveError
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("name", list(circuits.GATES))
+@pytest.mark.parametrize("name", [*circuits.GATES, *circuits.ENTRIES])
 def test_networks_are_apart(name):
     assert circuits.joined_outputs(circuits.netlist(name)) == set()
 
@@ -47,6 +47,35 @@ def test_device_count_is_2n_plus_8(name, inputs):
 def test_port_order():
     assert circuits.cell("boost_pp").ports == ("A", "A_N", "B", "B_N", "Y", "Y_N",
                                                 "PHI", "PHI_B", "VDDP", "VSSP", "VDD", "VSS")
+
+
+def conducts(network, levels):
+    if isinstance(network, str):
+        return levels[network]
+    kind, parts = network
+    found = [conducts(part, levels) for part in parts]
+    return all(found) if kind == "series" else any(found)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_entry_networks_compute_the_input_and_its_complement(level):
+    entry = circuits.cell("boost_s2d")
+    levels = {"D": level, "D_N": 1 - level}
+    assert conducts(entry.true_network, levels) == bool(level)
+    assert conducts(entry.false_network, levels) == (not level)
+
+
+def test_entry_inverter_makes_the_complement_on_vdd():
+    found = sorted((model, gate, {drain, source}, bulk) for _, model, drain, gate, source, bulk
+                   in circuits.transistors(circuits.netlist("boost_s2d")) if "D_N" in (drain, source))
+    assert found == [("sg13_lv_nmos", "D", {"D_N", "VSS"}, "VSS"), ("sg13_lv_pmos", "D", {"D_N", "VDD"}, "VDD")]
+
+
+def test_entry_ports_leave_the_complement_inside():
+    entry = circuits.cell("boost_s2d")
+    assert entry.ports == ("D", "Y", "Y_N", "PHI", "PHI_B", "VDDP", "VSSP", "VDD", "VSS")
+    assert f".subckt boost_s2d {' '.join(entry.ports)}\n" in circuits.netlist("boost_s2d")
+    assert len(circuits.devices(entry)) == len(circuits.devices(entry.core)) + 2
 
 
 def test_unknown_cell_fails():
