@@ -7,7 +7,7 @@ from . import circuits
 from .corners import CORNERS_FILE, ROOT, StaveError, corner, corner_list
 
 PENDING = ROOT / "signoff" / "pending"
-PLANNED_CELLS = ("boost_xor3", "boost_d2s", "boost_s2d", "slice_end", "slice_clkstrap")
+PLANNED_CELLS = ("boost_xor3", "boost_d2s", "slice_end", "slice_clkstrap")
 PLANNED_COMMANDS = {"tile": "open/array4:tile", "block": "open/block:report", "sweep": "open/sweep:fmax"}
 
 
@@ -52,7 +52,7 @@ def cell_command(arguments):
             raise StaveError(f"{arguments.cell} is no Boost gate and has nothing to search")
         from . import layout
         choice = layout.record(arguments.cell)
-        print(f"{arguments.cell}: recorded a drawing {choice.width:g} um wide in {layout.DRAWINGS.relative_to(ROOT)}")
+        print(f"{arguments.cell}: recorded a drawing whose Boost part is {choice.width:g} um wide in {layout.DRAWINGS.relative_to(ROOT)}")
     build.cell(arguments.cell, chosen)
 
 

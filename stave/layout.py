@@ -290,6 +290,11 @@ def active_span(row, width):
     return tp.PMOS_CENTRE - width / 2, tp.PMOS_CENTRE + width / 2
 
 
+def boost_part(gate):
+    """The Boost gate that the router draws: an entry cell's own, with the complement as an input."""
+    return gate.core if isinstance(gate, circuits.Entry) else gate
+
+
 def checked(name):
     gate = circuits.cell(name)
     if not isinstance(gate, circuits.Gate):
@@ -322,7 +327,8 @@ def search(name, jobs=None):
     from multiprocessing import get_context
     from .char import workers
 
-    gate = checked(name)
+    spec = checked(name)
+    gate = boost_part(spec)
     found, failure, tried = [], None, set()
     with ProcessPoolExecutor(jobs or workers(), mp_context=get_context("fork")) as pool:
         for limit, compact, euler in itertools.product(tp.FINGER_LIMITS, (True, False), (False, True)):
@@ -350,7 +356,7 @@ def search(name, jobs=None):
         raise StaveError(f"{name} could not be drawn: {failure}")
     best = narrowest([one for one, _ in found])
     choice = next(choice for one, choice in found if one is best)
-    return draw_gate(gate, arrangement(gate, choice.limit, choice.compact, choice.euler), choice.width,
+    return draw_gate(spec, arrangement(gate, choice.limit, choice.compact, choice.euler), choice.width,
                      choice.attempt, choice.coupled), choice
 
 
@@ -384,7 +390,7 @@ def recorded(path=DRAWINGS):
 
 def record(name, path=DRAWINGS, choice=None):
     """Search the narrowest drawing of a cell and keep its choice in the file of recorded drawings."""
-    gate = checked(name)
+    gate = boost_part(checked(name))
     if choice is None:
         _, choice = search(name)
     entries = recorded(path) | {name: (repr(gate), choice)}
@@ -402,12 +408,13 @@ def plan(name):
 
     A recorded choice is drawn directly while the gate is unchanged; otherwise every arrangement is searched.
     """
-    gate = checked(name)
+    spec = checked(name)
+    gate = boost_part(spec)
     entry = recorded().get(name)
     if entry and entry[0] == repr(gate):
         choice = entry[1]
         try:
-            return draw_gate(gate, arrangement(gate, choice.limit, choice.compact, choice.euler), choice.width,
+            return draw_gate(spec, arrangement(gate, choice.limit, choice.compact, choice.euler), choice.width,
                              choice.attempt, choice.coupled)
         except RoutingError as error:
             print(f"{name}: the recorded drawing no longer routes ({error}); searching every arrangement", flush=True)
@@ -467,8 +474,17 @@ class RoutingError(Exception):
 
 
 def draw_gate(gate, rows, width, attempt, coupled=True):
+    """The drawn slice of a Boost gate whose router part is `width` wide; an entry cell adds its inverter beside it."""
+    if isinstance(gate, circuits.Entry):
+        return draw_entry(gate, rows, width, attempt, coupled)
     drawer = Drawer(gate.name)
     drawer.start(width)
+    pin_shapes, directions = draw_boost(drawer, gate, rows, width, attempt, coupled)
+    return finish(drawer, gate.ports, pin_shapes, directions)
+
+
+def draw_boost(drawer, gate, rows, width, attempt, coupled):
+    """Devices, gate contacts, pins and wiring of a Boost gate in the slice's first `width` um: (pin shapes, directions)."""
     count = int(round((width - 2 * tp.EDGE) / tp.COLUMN)) + 1
     while tp.column_x(count - 1) > width - tp.EDGE + 1e-9:
         count -= 1
@@ -671,7 +687,122 @@ def draw_gate(gate, rows, width, attempt, coupled=True):
     for port, shapes in pin_shapes.items():
         for shape in shapes:
             drawer.rect(*shape, port)
-    return finish(drawer, gate.ports, pin_shapes, {port: "INPUT" for port in inputs} | {port: "OUTPUT" for port in DATA_OUTPUTS})
+    return pin_shapes, {port: "INPUT" for port in inputs} | {port: "OUTPUT" for port in DATA_OUTPUTS}
+
+
+def draw_entry(entry, rows, width, attempt, coupled):
+    """An entry cell: its Boost part on the first `width` um, then a VDDP tie and the inverter in its own VDD well.
+
+    The router gives the complement a pin like any input; here that pin is an inner wire, joined to the
+    inverter's output on Metal3 above the rails, as the input pin is joined to the inverter's gate.
+    """
+    data, = entry.inputs
+    complement = f"{data}_N"
+    inverter = {device[1]: device for device in circuits.devices(entry) if device[0].startswith("inverter_")}
+    pmos, nmos = inverter["pmos"], inverter["nmos"]
+
+    # columns of the section, left to right
+    tie_x = width + tp.TIE_ENCLOSURE + tp.TIE_SIDE / 2
+    band_end = tie_x + tp.TIE_SIDE / 2 + tp.TIE_ENCLOSURE
+    island_left = band_end + tp.WELL_GAP
+    source = island_left + tp.WELL_ENCLOSURE + tp.CONTACT_REACH
+    gate_x, drain = source + tp.COLUMN, source + 2 * tp.COLUMN
+    island_right = drain + tp.CONTACT_REACH + tp.WELL_ENCLOSURE
+    total = tp.sites_for(island_right + tp.WELL_GAP + tp.NWELL_MIN) * tp.SITE_WIDTH
+
+    # rows: the pMOS hangs below its tie on the VDD track, the nMOS sits on the lower device row
+    rail = tp.track_y(tp.RAIL_TRACKS[pmos[5]])
+    p_top = rail - tp.TIE_SIDE / 2 - tp.TIE_SPACE
+    p_bottom = p_top - pmos[6]
+    n_bottom = tp.NMOS_OFFSET
+    n_top = n_bottom + nmos[6]
+    pad_track = min(range(1, tp.TRACKS), key=lambda j: abs(tp.track_y(j) - (n_top + p_bottom) / 2))
+    pad = tp.track_y(pad_track)
+    reach = tp.POLY_PAD_HALF + tp.POLY_ACTIVE_SPACE
+    # the well's edge keeps 0.31 from the pMOS (NW.c) and from the nMOS (NW.d)
+    if pad - reach < n_top or pad + reach > p_bottom or p_bottom - n_top < 2 * tp.WELL_ENCLOSURE:
+        raise StaveError(f"the inverter of {entry.name} ({pmos[6]} and {nmos[6]} um) does not fit between its "
+                         f"nMOS row at {n_bottom:.2f} um and its tie at {rail:.2f} um")
+
+    drawer = Drawer(entry.name)
+    drawer.start(total)
+    pin_shapes, directions = draw_boost(drawer, entry.core, rows, width, attempt, coupled)
+    inner = pin_shapes.pop(complement)[0]
+    del directions[complement]
+    primitives = drawer.primitives
+
+    # VDDP tie at the end of the band
+    draw_tie(drawer, "VDDP", tie_x)
+
+    # inverter devices and diffusion
+    for device, bottom, top in ((pmos, p_bottom, p_top), (nmos, n_bottom, n_top)):
+        instance = drawer.circuit.instances[device[0]]
+        portnets = {port.name: net for net in drawer.circuit.nets for port in net.childports if port.inst == instance}
+        drawer.layout.add_primitive(prim=instance.prim, x=gate_x, y=(bottom + top) / 2, portnets=portnets,
+                                    w=device[6], l=instance.params["l"])
+        drawer.rect("Activ", source - tp.CONTACT_REACH, bottom, drain + tp.CONTACT_REACH, top)
+        for x, net in ((source, device[4]), (drain, device[2])):
+            drawer.layouter.add_wire(net=drawer.net(net), wire=primitives["Cont"], x=x, y=(bottom + top) / 2,
+                                     bottom=primitives["Activ"], bottom_height=top - bottom)
+
+    # own well, tie and implant of the pMOS
+    drawer.rect("NWell", island_left, p_bottom - tp.WELL_ENCLOSURE, island_right,
+                rail + tp.TIE_SIDE / 2 + tp.TIE_ENCLOSURE, pmos[5])
+    drawer.rect("pSD", source - tp.CONTACT_REACH - tp.IMPLANT_ENCLOSURE, p_bottom - tp.IMPLANT_ENCLOSURE,
+                drain + tp.CONTACT_REACH + tp.IMPLANT_ENCLOSURE, p_top + tp.IMPLANT_ENCLOSURE)
+    draw_tie(drawer, pmos[5], source)
+
+    # sources to the VSS rail and the tie, drains joined
+    drawer.rect("Metal1", source - tp.METAL1_HALF, 0, source + tp.METAL1_HALF, n_top - tp.STRIP_INSET, nmos[4])
+    drawer.rect("Metal1", source - tp.METAL1_HALF, p_bottom + tp.STRIP_INSET, source + tp.METAL1_HALF, rail, pmos[4])
+    drawer.rect("Metal1", drain - tp.METAL1_HALF, n_bottom + tp.STRIP_INSET, drain + tp.METAL1_HALF, p_top - tp.STRIP_INSET,
+                complement)
+
+    # common gate and its contact
+    drawer.rect("GatPoly", gate_x - tp.GATE_HALF, n_top, gate_x + tp.GATE_HALF, p_bottom, data)
+    drawer.layouter.add_wire(net=drawer.net(data), wire=primitives["Cont"], x=gate_x, y=pad, bottom=primitives["GatPoly"])
+    # the contact's Metal1 meets only a via, so it is drawn long enough for the Metal1 area rule
+    drawer.rect("Metal1", gate_x - tp.VIA1_LANDING[0] / 2, pad - tp.METAL1_MIN_LENGTH / 2, gate_x + tp.VIA1_LANDING[0] / 2,
+                pad + tp.METAL1_MIN_LENGTH / 2, data)
+
+    # input and complement up to Metal3 and across to the Boost part's pins; the left one jogs up a
+    # track, so that a free Metal3 track stays over each pin
+    ends = {data: (pin_shapes[data][0], gate_x), complement: (inner, drain)}
+    low, high = tp.INPUT_TRACKS
+    landing = tp.VIA2_LANDING[1] / 2
+    first, second = sorted(ends, key=lambda net: ends[net][0][1])
+    for net, via_track, track in ((first, high, high + 1), (second, low, low)):
+        (_, left, _, right, _), column = ends[net]
+        x, y_via, y = (left + right) / 2, tp.track_y(via_track), tp.track_y(track)
+        draw_via(drawer, "Via1", column, pad, net)
+        drawer.rect("Metal2", column - tp.METAL2_WIDTH / 2, pad - landing, column + tp.METAL2_WIDTH / 2, y + landing, net)
+        draw_via(drawer, "Via2", column, y, net)
+        draw_via(drawer, "Via2", x, y_via, net)
+        drawer.rect("Metal3", x - tp.RAIL_WIDTH / 2, y_via - landing, x + tp.RAIL_WIDTH / 2, y, net)
+        drawer.rect("Metal3", x - landing, y - tp.RAIL_WIDTH / 2, column + landing, y + tp.RAIL_WIDTH / 2, net)
+
+    cuts = {"NWell": [(band_end, island_right + tp.WELL_GAP)], "pSD": [(width, band_end)]}
+    return finish(drawer, entry.ports, pin_shapes, directions, cuts)
+
+
+def draw_via(drawer, via, x, y, net):
+    """A Via1 with its Metal1 and Metal2 landings, or a bare Via2."""
+    drawer.rect(via, x - tp.VIA_HALF, y - tp.VIA_HALF, x + tp.VIA_HALF, y + tp.VIA_HALF, net)
+    if via == "Via1":
+        drawer.rect("Metal1", x - tp.VIA1_LANDING[0] / 2, y - tp.VIA1_LANDING[1] / 2, x + tp.VIA1_LANDING[0] / 2,
+                    y + tp.VIA1_LANDING[1] / 2, net)
+
+
+def draw_tie(drawer, net, x):
+    """An N+ well tie on its rail's track, with stacked vias up to the Metal3 rail."""
+    y, half = tp.track_y(tp.RAIL_TRACKS[net]), tp.TIE_SIDE / 2
+    drawer.rect("Activ", x - half, y - half, x + half, y + half, net)
+    drawer.layouter.add_wire(net=drawer.net(net), wire=drawer.primitives["Cont"], x=x, y=y, bottom=drawer.primitives["Activ"],
+                             bottom_height=tp.TIE_SIDE)
+    drawer.rect("Metal1", x - half, y - half, x + half, y + half, net)
+    draw_via(drawer, "Via1", x, y, net)
+    drawer.rect("Metal2", x - tp.METAL2_WIDTH / 2, y - tp.TAP_METAL_HALF, x + tp.METAL2_WIDTH / 2, y + tp.TAP_METAL_HALF, net)
+    draw_via(drawer, "Via2", x, y, net)
 
 
 def choose_pin(grid, net, terminals, attempt):
@@ -887,12 +1018,21 @@ class Router:
             grid.rail_vias += [(net, k, j) for k, j in rails]
 
 
-def frame(drawer, ports, pin_shapes, wells=True):
-    """Rails, NWell and pSD bands and the boundary that every slice has."""
+def spans(width, cuts):
+    """The parts of [0, width] that are left between the cuts."""
+    edges = [0, *(x for cut in sorted(cuts) for x in cut), width]
+    return list(zip(edges[::2], edges[1::2]))
+
+
+def frame(drawer, ports, pin_shapes, wells=True, cuts=None):
+    """Rails, NWell and pSD bands and the boundary that every slice has; `cuts` holds x ranges left out of a band."""
     width, height = drawer.width, tp.HEIGHT
-    drawer.rect("NWell", 0, tp.NWELL_OFFSET, width, height - tp.NWELL_OFFSET)
+    cuts = cuts or {}
+    for left, right in spans(width, cuts.get("NWell", ())):
+        drawer.rect("NWell", left, tp.NWELL_OFFSET, right, height - tp.NWELL_OFFSET)
     if wells:
-        drawer.rect("pSD", 0, tp.PSD_OFFSET, width, height - tp.PSD_OFFSET)
+        for left, right in spans(width, cuts.get("pSD", ())):
+            drawer.rect("pSD", left, tp.PSD_OFFSET, right, height - tp.PSD_OFFSET)
     for y in (0, height):
         drawer.rect("Metal1", 0, y - tp.VSS_RAIL_HALF, width, y + tp.VSS_RAIL_HALF, "VSS")
     pin_shapes.setdefault("VSS", [])
@@ -905,8 +1045,8 @@ def frame(drawer, ports, pin_shapes, wells=True):
     drawer.rect("prBoundary", 0, 0, width, height)
 
 
-def finish(drawer, ports, pin_shapes, directions):
-    frame(drawer, ports, pin_shapes, wells=drawer.name not in circuits.TAPS)
+def finish(drawer, ports, pin_shapes, directions, cuts=None):
+    frame(drawer, ports, pin_shapes, wells=drawer.name not in circuits.TAPS, cuts=cuts)
     for port, shapes in pin_shapes.items():
         for layer, *box in shapes:
             drawer.layout.add_shape(layer=drawer.primitives[layer].pin, net=drawer.net(port),

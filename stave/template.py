@@ -66,6 +66,17 @@ PTAP_HEIGHT = 0.30
 PTAP_CENTRE = 0.50
 PTAP_PSD_OFFSET = 0.16
 
+# entry section of boost_s2d: a VDDP tie ends the NWell band beside the Boost part, and the inverter's pMOS
+# has its own NWell on VDD, with a gap on both sides and a short band out to the cell edge (NW.b1, NW.c,
+# NW.e and NW.a)
+WELL_GAP = 1.80
+WELL_ENCLOSURE = 0.31
+TIE_ENCLOSURE = 0.24
+TIE_SIDE = 0.40
+NWELL_MIN = 0.62
+# the pMOS's own pSD reaches 0.30 past its Activ, and the N+ tie must keep 0.03 from it (pSD.d1)
+TIE_SPACE = 0.36
+
 # device drawing, from the kit's rules
 GATE_HALF = 0.065
 POLY_EXTENSION = 0.18

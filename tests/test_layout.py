@@ -7,7 +7,7 @@ import pytest
 from stave import circuits, layout, lef, template as tp
 from stave.corners import StaveError
 
-DRAWN = [*circuits.GATES, *circuits.TAPS]
+DRAWN = [*circuits.GATES, *circuits.ENTRIES, *circuits.TAPS]
 
 
 @functools.lru_cache(maxsize=None)
@@ -161,7 +161,7 @@ def test_every_rail_lies_on_its_track(name):
     assert {round((bottom + top) / 2, 3) for _, _, bottom, _, top in pins["VSS"]} == {0, tp.HEIGHT}
 
 
-@pytest.mark.parametrize("name", list(circuits.GATES))
+@pytest.mark.parametrize("name", [*circuits.GATES, *circuits.ENTRIES])
 def test_data_pins_on_their_tracks(name):
     slice_ = drawn(name)
     for port in circuits.cell(name).ports:
@@ -204,12 +204,36 @@ def test_metal_without_a_net_is_refused():
         layout.wiring_load(wired(column_wire("Y", 2), column_wire("", 3)))
 
 
+# entry cells
+
+def test_entry_pins_are_its_ports():
+    slice_ = drawn("boost_s2d")
+    assert set(slice_.pins) == set(circuits.cell("boost_s2d").ports)
+    assert "D_N" in {shape.net for shape in slice_.shapes if shape.layer == "Metal3"}
+
+
+def test_entry_well_island_keeps_its_gap_and_the_band_reaches_both_edges():
+    slice_ = drawn("boost_s2d")
+    wells = [shape for shape in slice_.shapes if shape.layer == "NWell"]
+    island, = [shape for shape in wells if shape.net == "VDD"]
+    band = [shape for shape in wells if shape.net is None]
+    assert min(piece.left for piece in band) == 0
+    assert math.isclose(max(piece.right for piece in band), slice_.width)
+    for piece in band:
+        assert max(island.left - piece.right, piece.left - island.right) >= tp.WELL_GAP - 1e-9
+
+
+def test_entry_uses_no_metal_above_metal3():
+    layers = {shape.layer for shape in drawn("boost_s2d").shapes}
+    assert not {"Via3", "Metal4"} & layers
+
+
 # recorded drawings
 
 def test_every_gate_has_a_recorded_drawing_of_its_sizes():
     entries = layout.recorded()
-    for name, gate in circuits.GATES.items():
-        assert entries[name][0] == repr(gate)
+    for name, gate in {**circuits.GATES, **circuits.ENTRIES}.items():
+        assert entries[name][0] == repr(layout.boost_part(gate))
 
 
 def test_recorded_drawing_is_drawn_without_a_search(monkeypatch):
