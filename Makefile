@@ -2,7 +2,9 @@ SHELL := /bin/bash
 PYTHON ?= python3.11
 VENV := .venv
 STAVE := $(VENV)/bin/stave
-CELLS := boost_buf boost_buf_2 boost_pp boost_xor2 boost_maj3 slice_tap
+CELLS := boost_buf boost_buf_2 boost_pp boost_xor2 boost_maj3 boost_s2d slice_tap
+# boost_s2d is drawn and checked but has no Liberty or Verilog view yet
+CHARACTERISED := $(filter-out boost_s2d,$(CELLS))
 CORNERS := typ,slow
 JOBS ?= $(shell nproc)
 
@@ -28,8 +30,8 @@ cells: setup
 		echo "cell $$count of $(words $(CELLS)): $$cell"; $(STAVE) cell $$cell || exit 1; done)
 
 char: setup
-	time (count=0; for cell in $(CELLS); do count=$$((count + 1)); \
-		echo "characterisation $$count of $(words $(CELLS)): $$cell"; $(STAVE) char $$cell --corners $(CORNERS) || exit 1; done)
+	time (count=0; for cell in $(CHARACTERISED); do count=$$((count + 1)); \
+		echo "characterisation $$count of $(words $(CHARACTERISED)): $$cell"; $(STAVE) char $$cell --corners $(CORNERS) || exit 1; done)
 
 # copy freshly built views over the committed ones
 views:
@@ -44,7 +46,7 @@ views:
 # the full 5 by 5 setup and hold tables from which characterisation drops data-slew points; run after a
 # change of a cell or of the slew index, then make views
 grid: setup
-	time (for cell in $(filter-out slice_tap,$(CELLS)); do $(STAVE) char $$cell --corners $(CORNERS) --full-grid || exit 1; done)
+	time (for cell in $(filter-out slice_tap,$(CHARACTERISED)); do $(STAVE) char $$cell --corners $(CORNERS) --full-grid || exit 1; done)
 
 signoff:
 	time signoff run signoff/stave.toml

@@ -7,7 +7,8 @@ pitch-matched slices on one template so that they tile into a carry-save array m
 view is rebuilt from source and signed off after extraction.
 
 The cells built so far are boost_buf, its drive variant boost_buf_2, boost_pp, the adder cells
-boost_xor2 and boost_maj3, and slice_tap. The rest of the request (boost_xor3, the interface and edge
+boost_xor2 and boost_maj3, and slice_tap. The entry latch boost_s2d is drawn and passes DRC and LVS,
+and waits for its characterisation. The rest of the request (boost_xor3, the interface and edge
 cells, the array, the routed block, the signature proof and the sweep) is not built yet and stands as
 rows of `signoff/pending`.
 
