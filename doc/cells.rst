@@ -28,6 +28,10 @@ Ports
      - input
      - Metal2
      - dual-rail data inputs, true and complement (C only on boost_maj3)
+   * - D
+     - input
+     - Metal2
+     - static data input of boost_s2d, at VDD levels
    * - Y, Y_N
      - output
      - Metal2
@@ -47,7 +51,7 @@ Ports
    * - VDD
      - supply
      - Metal3 rail
-     - static supply of the interface cells, passed through
+     - static supply of the interface cells (the inverter of boost_s2d), passed through the others
    * - VSS
      - ground
      - Metal1 rails
@@ -89,6 +93,11 @@ Cell list
      - 18
      - 18
      - sg13g2_xor2_1 and sg13g2_mux2_1 with sg13g2_dlhq_1
+   * - boost_s2d
+     - Y = D, from a static input into dual rail (the array's entry latch)
+     - 12
+     - 10
+     - sg13g2_inv_1 with sg13g2_dlhq_1
    * - slice_tap
      - one ntap1 on VDDP and one ptap1 on VSS
      - 0
@@ -145,6 +154,17 @@ floor. boost_buf_2 misses it on the four boost_pp B inputs of the b operand, and
      - 1.30
      - 4.00
      - 3.00
+   * - boost_s2d
+     - 2.40
+     - 12.00
+     - 1.60
+     - 5.00
+     - 4.00
+
+boost_s2d starts from the sizes of boost_buf_2, because it drives the same b operand net. Its networks
+are D on Y_N and D_N on Y. D_N is made inside the cell by a static inverter on VDD (pMOS 1.20, nMOS
+0.80, fields ``inverter_p_width`` and ``inverter_n_width``), which drives the 2.40 um tree gate. The
+cell is not characterised yet, so its sizes have not been checked in the chain bench.
 
 The networks of boost_xor2 are (A & B_N) | (A_N & B) on Y_N and (A & B) | (A_N & B_N) on Y. The networks
 of boost_maj3 are A B + C (A + B) and its complement, so A and B drive two devices a rail and C one.
@@ -159,7 +179,9 @@ choice directly while the sizes are unchanged. Changed sizes without a record ar
 Every slice is 7.56 um high (18 tracks). The area is the ``lvs`` figure of ``signoff run
 signoff/stave.toml`` on the sources of the adder-cell change, and the kit's area is its Liberty area.
 The Boost gates are 2.7 to 5.2 times the area of their kit equivalents, because the sizes are set by
-the frequency floor on the array's nets.
+the frequency floor on the array's nets. boost_s2d is 5.9 times, and 7.2 um of its width is the
+entry section (see the slice template). Its area is the ``lvs`` figure of ``signoff run
+signoff/stave.toml --only drc,lvs,abutment,lef,original`` on the sources of the boost_s2d change.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +216,11 @@ the frequency floor on the array's nets.
      - 203.21 um2
      - sg13g2_xor2_1 and sg13g2_mux2_1 with sg13g2_dlhq_1
      - 63.50 um2
+   * - boost_s2d
+     - 28.32 um (59 sites)
+     - 214.10 um2
+     - sg13g2_inv_1 with sg13g2_dlhq_1
+     - 36.29 um2
    * - slice_tap
      - 1.44 um (3 sites)
      - 10.89 um2

@@ -181,6 +181,51 @@ width the one with the least wiring load is kept: every grid place of a data net
 1.7 (Metal1) or 3.0 (Metal2) for each other net next to it, and inputs again count four times. The
 least Metal1 and Metal2 area on nets other than the rails decides between equal loads.
 
+Entry section
+-------------
+
+boost_s2d takes a static input D at VDD levels and makes its complement D_N inside the cell. Its Boost
+part is drawn and routed as above, as a gate with the inputs D and D_N, and the router's D_N pin is
+kept as an inner wire. An entry section is placed to the right of the Boost part. It holds a VDDP tie
+that ends the NWell band, then a gap, the inverter in its own NWell on VDD, a second gap and a short
+band out to the right edge, so that the band still meets every neighbour at both edges.
+
+The inverter's pMOS hangs below its own tie, which sits on the VDD track (12) with stacked vias up to
+the rail. The nMOS sits on the lower device row with its source on the VSS rail, and one poly line
+joins both gates, with its contact on the track nearest the middle. The pSD band is cut over the VDDP
+tie only. D and D_N reach the inverter on Metal3 above the rails. A Via2 on each pin's track 16 or 15
+leads to a Metal3 run on track 17 (the pin further left, which jogs up one track) or 15 (the other),
+so that a free Metal3 track stays over each pin.
+
+The VDDP tie is needed for LVS. signoff names an untied well after the one supply that every pMOS body
+of the schematic is on, and here the bodies are on VDDP and VDD, so without the tie the band extracts
+as a net of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Value
+     - Meaning
+   * - ``WELL_GAP``
+     - 1.80
+     - space between the VDDP band and the VDD well on both sides (NW.b1)
+   * - ``WELL_ENCLOSURE``
+     - 0.31
+     - NWell around the inverter's pMOS (NW.c), and its space to the nMOS (NW.d)
+   * - ``TIE_SIDE``, ``TIE_ENCLOSURE``
+     - 0.40, 0.24
+     - square N+ ties and their NWell enclosure (NW.e)
+   * - ``TIE_SPACE``
+     - 0.36
+     - pMOS active to its tie, past the pMOS's own pSD
+   * - ``NWELL_MIN``
+     - 0.62
+     - least band from the second gap to the right edge (NW.a)
+
+With the sizes of the cell table the section is 15 sites wide and the band beyond the second gap is
+0.96 um.
+
 Height budget of boost_xor3
 ---------------------------
 
