@@ -7,9 +7,9 @@ pitch-matched slices on one template so that they tile into a carry-save array m
 view is rebuilt from source and signed off after extraction.
 
 The cells built so far are boost_buf, its drive variant boost_buf_2, boost_pp, the adder cells
-boost_xor2 and boost_maj3, and the slices without logic slice_tap, slice_end and slice_clkstrap. The rest
-of the request (boost_xor3, the interface cells boost_s2d and boost_d2s, the array, the routed block, the
-signature proof and the sweep) is not built yet and stands as rows of `signoff/pending`.
+boost_xor2 and boost_maj3, the entry latch boost_s2d, and the slices without logic slice_tap, slice_end
+and slice_clkstrap. The rest of the request (boost_xor3, the capture cell boost_d2s, the array, the routed
+block, the signature proof and the sweep) is not built yet and stands as rows of `signoff/pending`.
 
 ## Set-up
 
