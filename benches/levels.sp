@@ -1,4 +1,4 @@
-evaluated output levels of boost_buf, boost_buf_2, boost_pp, boost_xor2 and boost_maj3 while phi is low
+evaluated output levels of boost_buf, boost_buf_2, boost_pp, boost_xor2, boost_maj3 and boost_s2d while phi is low
 .param vdd=1.2 vth=0.4532
 .csparam vphi={vdd}
 vphi phi 0 0
@@ -25,6 +25,10 @@ xmaj3b low high high low high low ymaj3b ymaj3b_n phi phib vddp vssp vdd 0 boost
 xmaj3an low high low high high low zmaj3a zmaj3a_n phi phib vddp vssp vdd 0 boost_maj3
 xmaj3bn high low low high low high zmaj3b zmaj3b_n phi phib vddp vssp vdd 0 boost_maj3
 
+* boost_s2d with its static input at VDD and at 0 V
+xs2d high ys2d ys2d_n phi phib vddp vssp vdd 0 boost_s2d
+xs2dn low zs2d zs2d_n phi phib vddp vssp vdd 0 boost_s2d
+
 .control
 op
 let buf_low = max(v(ybuf_n), v(zbuf)) / vphi
@@ -47,5 +51,9 @@ echo "xor2_low = $&xor2_low"
 echo "xor2_high = $&xor2_high"
 echo "maj3_low = $&maj3_low"
 echo "maj3_high = $&maj3_high"
+let s2d_low = max(v(ys2d_n), v(zs2d)) / vphi
+let s2d_high = min(v(ys2d), v(zs2d_n)) / vphi
+echo "s2d_low = $&s2d_low"
+echo "s2d_high = $&s2d_high"
 .endc
 .end

@@ -175,8 +175,9 @@ floor. boost_buf_2 misses it on the four boost_pp B inputs of the b operand, and
 
 boost_s2d starts from the sizes of boost_buf_2, because it drives the same b operand net. Its networks
 are D on Y_N and D_N on Y. D_N is made inside the cell by a static inverter on VDD (pMOS 1.20, nMOS
-0.80, fields ``inverter_p_width`` and ``inverter_n_width``), which drives the 2.40 um tree gate. The
-cell is not characterised yet, so its sizes have not been checked in the chain bench.
+0.80, fields ``inverter_p_width`` and ``inverter_n_width``), which drives the 2.40 um tree gate. With
+these sizes it holds the floor on the b operand's net at both corners, with offsets too (Entry chain,
+below).
 
 The networks of boost_xor2 are (A & B_N) | (A_N & B) on Y_N and (A & B) | (A_N & B_N) on Y. The networks
 of boost_maj3 are A B + C (A + B) and its complement, so A and B drive two devices a rail and C one.
@@ -401,6 +402,10 @@ area and fringe capacitance of the least width in the kit's Magic extraction rul
      - one boost_maj3 input and one boost_xor3 input of the next row, plus one row height
      - boost_xor2 on A, standing in for boost_xor3
      - 7.56 um, 0.55 fF
+   * - boost_s2d
+     - the B inputs of four boost_pp in one row, plus four bit pitches
+     - three boost_pp on B, the fourth being the chain's next stage
+     - 215.04 um, 15.7 fF
 
 The adder net follows the fast array, where a sum or a partial product is an adder input that the next
 stage takes into boost_xor2 (t) and boost_pp (g). boost_maj3 serves the single-stage array, and a
@@ -424,6 +429,37 @@ the least high output of boost_buf_2 0.013 of Vphi higher, so the step stays at 
 ``tests/test_chain.py`` runs boost_buf_2 at slow and 475 MHz on a four-bit pattern with both steps and
 holds the move above 0.2 % of Vphi (1.32 % in the run of the characterisation-budget change). The run
 ends half a cycle after the last stage's last sample.
+
+Entry chain
+~~~~~~~~~~~
+
+boost_s2d takes its input from a kit cell, so its chain starts at sg13g2_dfrbpq_1 (RESET_B held high)
+whose D follows the same 16-cycle pattern at VDD levels. The flip-flop's clock is a 50 ps pulse edge at
+every PHI peak, so its output changes while boost_s2d holds and is steady from PHI falling to PHI
+rising. boost_s2d is stage 1 on phase A and drives the b operand's net. Stages 2 to 6 are boost_pp on B
+with A held true, each on its own adder net, and the first of them stands for one of the four boost_pp
+B inputs. Every stage must carry the pattern, one half cycle later at each stage, and the offset rows
+move the devices of boost_s2d alone. ``python -m stave.chain boost_s2d --input D`` gave, as least high
+and greatest low output of the six stages in shares of Vphi:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - typ, 750 MHz
+     - slow, 475 MHz
+   * - without offsets
+     - 0.9834 / 0.0104
+     - 0.9848 / 0.0123
+   * - with 4 sigma offsets
+     - 0.9826 / 0.0104
+     - 0.9837 / 0.0123
+
+The least high output is boost_s2d's own (stage 1, cycle 4) in every run. boost_s2d holds the net on
+which boost_buf_2, with the same Boost sizes, falls to 0.819 of Vphi at slow. The likely cause is the
+input, which the flip-flop and the inverter hold at full VDD swing through the whole evaluation, where
+a Boost input is only as high as the boost stage before it made it. No run separates that from the
+other difference of the two chains, in which boost_buf_2 drives the heavy net on every stage.
 
 Worst input and side value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

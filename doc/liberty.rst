@@ -7,6 +7,11 @@ each input X read as ``(X & !X_N)``, and Y and Y_N are IQ and IQN. Both rails ar
 timer stops a complement's arcs at the closed latch as it does the true input's (``doc/sta.rst``). The Verilog model in ``verilog/`` is the same latch in behavioural form,
 with a specify block whose delays, setups and holds are taken from the typ Liberty tables.
 
+boost_s2d has one static input, D, whose complement is made inside the cell. Its ``data_in`` is D, its
+arcs, setup and hold are those of D alone, and the driver of D swings between 0 V and VDD (equal to
+Vphi at both corners) with the edges of the same data slew index, whose fastest point is the output
+edge of sg13g2_dfrbpq_1.
+
 Characterisation runs on the netlist that ``signoff extract`` writes, with the kit's ``cornerMOSlv.lib``
 section of the corner and the PSP 103 models, one thread a ngspice run and every point of one table in
 one ngspice session. ``stave char CELL --corners typ,slow`` writes ``build/lib/CORNER/CELL.lib`` and

@@ -10,8 +10,9 @@ from .corners import ROOT, StaveError, corner_list, model_lines, thresholds
 
 BENCHES = ROOT / "benches"
 LIMITS_FILE = ROOT / "signoff" / "stave.limits.toml"
-CELLS = ("boost_buf", "boost_buf_2", "boost_pp", "boost_xor2", "boost_maj3")
-PREFIXES = {"boost_buf": "buf", "boost_buf_2": "buf2", "boost_pp": "pp", "boost_xor2": "xor2", "boost_maj3": "maj3"}
+CELLS = ("boost_buf", "boost_buf_2", "boost_pp", "boost_xor2", "boost_maj3", "boost_s2d")
+PREFIXES = {"boost_buf": "buf", "boost_buf_2": "buf2", "boost_pp": "pp", "boost_xor2": "xor2", "boost_maj3": "maj3",
+            "boost_s2d": "s2d"}
 
 FAILED_MEASURE = re.compile(r"^\s*(Error: measure\b|\.?meas\w*\s+\w+\s+\S+.*failed!)", re.I)
 FAILED_NAME = re.compile(r"(?i)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!")

@@ -291,8 +291,10 @@ def apply_offsets(text, name, moves):
     lines, found = instances(text, name)
     added = []
     for number_, (kind, output, net, shift, width) in enumerate(moves):
+        # SPICE names are case-blind, and the extraction may write an inner net in lower case
         hits = [(index, words) for index, words in found
-                if words[5] == f"sg13_lv_{kind}" and words[2] == net and output in (words[1], words[3])]
+                if words[5] == f"sg13_lv_{kind}" and words[2].lower() == net.lower()
+                and output.lower() in (words[1].lower(), words[3].lower())]
         if not hits:
             raise StaveError(f"{name}: no {kind} at {output} with its gate on {net}")
         fingers = sum(finger_width(words) for _, words in hits)

@@ -58,6 +58,7 @@ def latch(data):
 
 
 # the architecture's cell table; the data of the latch is the net "d" where a logic cell comes first.
+# boost_s2d's inverter gives the complement rail, which the kit pair makes from the latch's output.
 # Of every two-cell majority in the kit Liberty, only xnor2_1 with mux2_1 matches xor2_1 with mux2_1 in area.
 EQUIVALENTS = {
     "boost_buf": (latch("A"),),
@@ -66,6 +67,7 @@ EQUIVALENTS = {
     "boost_xor2": (part("sg13g2_xor2_1", A="A", B="B", X="d"), latch("d")),
     "boost_maj3": (part("sg13g2_xor2_1", A="A", B="B", X="s"),
                    part("sg13g2_mux2_1", A0="A", A1="C", S="s", X="d"), latch("d")),
+    "boost_s2d": (latch("D"), part("sg13g2_inv_1", A="Y", Y="y_n")),
     "boost_xor3": (part("sg13g2_xor2_1", A="A", B="B", X="ab"),
                    part("sg13g2_xor2_1", A="ab", B="C", X="d"), latch("d")),
 }
@@ -627,7 +629,7 @@ def expected(gate, cycle):
 
 
 def boost_circuit(cell, corner, fclk, netlist, load=LOAD):
-    gate = circuits.GATES[cell]
+    gate = circuits.cell(cell)
     levels = rails(corner)
     lines = [f"* energy of {cell} at {corner.name}, {fclk / 1e6:g} MHz", *model_lines(corner), f".temp {corner.temp:g}",
              f".param vdd={corner.vphi:g} vth={levels['vth']:g} fclk={fclk:.6g}", f'.include "{netlist}"',
@@ -637,9 +639,13 @@ def boost_circuit(cell, corner, fclk, netlist, load=LOAD):
              "vvssp vssp 0 {(vdd - vth) / 2}",
              "vvdd vdd 0 {vdd}",
              "",
-             "* data from boost-like sources of phase B"]
+             "* data from boost-like sources of phase B, static data as the kit cells get it"]
+    period, ramp = 1 / fclk, SLEW / (SLEW_SHARES[1] - SLEW_SHARES[0])
     for name, bits in patterns(gate).items():
         pin = name.lower()
+        if not circuits.complement(gate, name):
+            lines.append(f"v{pin} {pin} 0 pwl({kit_points(bits, period, ramp, corner.vphi)})")
+            continue
         lines += [f"bdata_{pin} data_{pin} 0 v = pwl(time * {{fclk}}, {chain.data_points(bits, window()[1] + 1)})",
                   f"bin_{pin} {pin} 0 v = v(data_{pin}) * max(v(phi_b), v(vddp)) + (1 - v(data_{pin})) * min(v(phi), v(vssp))",
                   f"bin_{pin}_n {pin}_n 0 v = (1 - v(data_{pin})) * max(v(phi_b), v(vddp)) + v(data_{pin}) * min(v(phi), v(vssp))"]
@@ -701,7 +707,7 @@ def kit_points(bits, period, ramp, vdd):
 
 
 def kit_circuit(cell, corner, fclk, text, path, load=LOAD):
-    gate = circuits.GATES[cell]
+    gate = circuits.cell(cell)
     parts = equivalent(cell)
     ports = kit_ports(text, path, {item.cell for item in parts})
     period, ramp, vdd = 1 / fclk, SLEW / (SLEW_SHARES[1] - SLEW_SHARES[0]), corner.vphi
@@ -771,7 +777,7 @@ def readings(text, sources, charges, outputs):
 
 
 def boost_energy(cell, corner, fclk, netlist, folder, load=LOAD):
-    gate = circuits.GATES[cell]
+    gate = circuits.cell(cell)
     started = time.monotonic()
     text = simulate(boost_deck(cell, corner, fclk, netlist, load), folder, minutes=MINUTES)
     energies, _, samples = readings(text, BOOST_SOURCES, (), ("y", "y_n"))
@@ -785,7 +791,7 @@ def boost_energy(cell, corner, fclk, netlist, folder, load=LOAD):
 
 
 def kit_energy(cell, corner, fclk, folder, load=LOAD):
-    gate = circuits.GATES[cell]
+    gate = circuits.cell(cell)
     path = kit_netlist()
     text_ = read_text(path, "the kit cells have no transistor netlist")
     started = time.monotonic()
@@ -808,7 +814,7 @@ def compared_cells(config=CONFIG):
         cells = tomllib.loads(Path(config).read_text())["library"]["cells"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise StaveError(f"cannot read the [library] cells of {config}: {error}") from None
-    found = [name for name in cells if name in circuits.GATES]
+    found = [name for name in cells if isinstance(circuits.CELLS.get(name), circuits.Gate)]
     if not found:
         raise StaveError(f"{config} names no Boost gate among its [library] cells")
     return found
@@ -876,7 +882,7 @@ def timing_rows(cells, corners, found, slew, boost_slew_):
     for corner in corners:
         kit = library(kit_liberty(corner))
         for cell in cells:
-            gate = circuits.GATES[cell]
+            gate = circuits.cell(cell)
             truth_table(cell, kit, gate)
             own = library(found[cell].liberty[corner.name])
             pin = gate.inputs[0]
@@ -918,7 +924,7 @@ def counts(cells, found):
     text = read_text(path, "the kit cells have no transistor netlist")
     rows = {}
     for cell in cells:
-        gate = circuits.GATES[cell]
+        gate = circuits.cell(cell)
         total, network = networks(gate, read_text(found[cell].schematic, f"{cell} has no schematic"), found[cell].schematic)
         rows[cell] = (total, network, 2 * network + 8, sum(kit_transistors(text, name, path) for name in kit_cells(cell)))
     return rows
@@ -948,7 +954,7 @@ def pattern_text(gates):
 
 def report(rows, transistors, command, head, dirty, corners, boost_slew_):
     cells = list(dict.fromkeys(cell for cell, _ in rows))
-    gates = [circuits.GATES[cell] for cell in cells]
+    gates = [circuits.cell(cell) for cell in cells]
     ramp = SLEW / (SLEW_SHARES[1] - SLEW_SHARES[0])
     first, last = window()
     state = "with uncommitted changes in the tree" if dirty else "on a clean tree"
@@ -970,8 +976,8 @@ def report(rows, transistors, command, head, dirty, corners, boost_slew_):
               f"frequency floor ({floors}) from every source. The conditions of both are given below.", "",
               "## Equivalents", ""]
     lines += table_lines(["cell", "function", "kit equivalent", "input combinations"],
-                         [[cell, f"`{circuits.GATES[cell].function}`", describe(cell).replace(" + ", " with "),
-                           str(2 ** len(circuits.GATES[cell].inputs))] for cell in cells])
+                         [[cell, f"`{circuits.cell(cell).function}`", describe(cell).replace(" + ", " with "),
+                           str(2 ** len(circuits.cell(cell).inputs))] for cell in cells])
     lines += ["", "The function of each kit equivalent is composed from the `function` of each kit cell in the kit "
               "Liberty of each corner, with the latch transparent (its `enable` true while GATE is high). It was compared "
               "with the Boost gate's function on every input combination at every corner, and every combination agreed. "

@@ -552,3 +552,53 @@ def test_a_fiftieth_of_the_period_moves_a_marginal_chain_past_the_bound(tmp_path
     move = max(abs(a - b) for key in found[100] for a, b in zip(found[100][key], found[50][key])) / slow.vphi
     print(f"largest move {move:.4f} of Vphi")
     assert move > 0.002
+
+
+# entry cell
+
+def test_entry_source_leads_the_boost_by_one_cycle():
+    assert chain.data_points((0, 0, 1, 1, 0), 6, lead=1.0) == "0,0, 0.95,0, 1.05,1, 2.95,1, 3.05,0, 6,0"
+
+
+def test_entry_source_that_cannot_lead_fails():
+    with pytest.raises(StaveError, match="before its source can lead it"):
+        chain.data_points((0, 1, 1), 4, lead=1.0)
+
+
+def test_entry_chain_starts_at_a_kit_flip_flop():
+    assert chain.entry("boost_s2d") and not chain.entry("boost_buf")
+    deck = chain.deck("boost_s2d", chain.Case("D"), "typ", 750e6, [], ["cells.spice"])
+    lines = instances_of(deck)
+    flop = [words for words in lines if words[0] == "xflop"]
+    # sg13g2_dfrbpq_1 ports: Q CLK D RESET_B VDD VSS, reset held off
+    assert flop == [["xflop", "q", "clk", "d", "vdd", "vdd", "0", "sg13g2_dfrbpq_1"]]
+    stages = {words[0]: words for words in lines if words[0].startswith("xstage")}
+    # boost_s2d ports: D Y Y_N PHI PHI_B; its D on the flip-flop's Q, phase A
+    assert stages["xstage1"][1:6] == ["q", "y1", "y1_n", "phi", "phib"] and stages["xstage1"][-1] == "boost_s2d"
+    # beyond it boost_pp on B with A held true, phase B first
+    assert stages["xstage2"][-1] == "boost_pp" and stages["xstage2"][3:5] == ["y1", "y1_n"]
+    assert stages["xstage2"][1:3] == ["true_a", "false_a"] and stages["xstage2"][7:9] == ["phib", "phi"]
+    # three more boost_pp B inputs on the entry cell's net, and its four bit pitches of Metal2
+    loads = [words for words in lines if words[0].startswith("xload1_")]
+    assert len(loads) == 1 and loads[0][-2:] == ["boost_pp", "m=3"]
+    assert any(line.startswith("cwire_y1 y1 0 ") for line in deck.splitlines())
+    assert any(line.startswith("vclock clk 0 pulse(0 {vdd} {0.5 / fclk") for line in deck.splitlines())
+
+
+def test_entry_chain_expects_the_pattern_on_every_stage():
+    case = chain.Case("D")
+    for stage in range(1, chain.STAGES + 1):
+        for cycle in (chain.LEAD, chain.LEAD + 3):
+            assert chain.expected("boost_s2d", case, stage, cycle) == chain.bits()[cycle]
+
+
+def test_entry_chain_brings_the_loads_of_the_gate_beyond():
+    assert chain.cells_of("boost_s2d") == ("boost_s2d", "boost_pp", "boost_xor2")
+
+
+def test_offsets_find_an_inner_net_in_lower_case():
+    text = "\n".join([".subckt cell D Y Y_N VSS", "X1 Y d_n foot VSS sg13_lv_nmos w=2.4u l=0.13u",
+                      "X2 d_n D VSS VSS sg13_lv_nmos w=0.8u l=0.13u", ".ends cell", ""])
+    moved = chain.apply_offsets(text, "cell", [("nmos", "Y", "D_N", 0.01, 2.4)])
+    assert "X1 Y D_N__offset0 foot VSS" in moved and "Voffset0 D_N__offset0 D_N dc 0.01" in moved
+    assert "X2 d_n D VSS VSS" in moved
