@@ -199,7 +199,9 @@ def test_committed_tables_drop_points_only_where_the_full_table_allows(cell):
     for name in ("typ", "slow"):
         text = (ROOT / "lib" / name / f"{cell}.lib").read_text()
         tables = constraint_tables(text)
-        assert len(tables) == 8 * len(circuits.cell(cell).inputs)
+        spec = circuits.cell(cell)
+        rails = sum(2 if circuits.complement(spec, pin) else 1 for pin in spec.inputs)
+        assert len(tables) == 4 * rails
         kept = re.search(r"constraint_kept_template\) \{.*?index_1 \(\"([^\"]*)\"\).*?index_2 \(\"([^\"]*)\"\)", text, re.S)
         for pin, kind, edge, template, table in tables:
             base = pin[:-2] if pin.endswith("_N") else pin
