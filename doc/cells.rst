@@ -591,7 +591,8 @@ offsets.
 
 The highest frequency on a 50 MHz grid was searched upwards on each gate's worst case without offsets
 (``python -m stave.chain CELL --input PIN --side S --corners C --fmax START 5e7 STOP``), and with
-offsets for the two gates that miss the floor. The figures before the repair are those of the former
+offsets for the two gates that miss the floor. boost_s2d was searched from the floor in steps of 50 MHz
+at typ and 25 MHz at slow. The figures before the repair are those of the former
 bench, with bare-gate loads and the first side value only.
 
 .. list-table::
@@ -632,6 +633,11 @@ bench, with bare-gate loads and the first side value only.
      - 600 MHz
      - 350 MHz
      - 650 / 400 MHz
+   * - boost_s2d
+     - D from sg13g2_dfrbpq_1
+     - 950 MHz
+     - 575 MHz
+     -
    * - boost_maj3, offsets
      - A with B = 1, C = 0
      - 600 MHz

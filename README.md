@@ -128,7 +128,9 @@ The chain bench is a `command` of the sign-off run: `stave/chain.py` reads the h
 netlists of the gate and of the cells that load it (the bench's `cell` list) and the frequency that
 `signoff` gives it, writes its own deck and prints the two figures. It reads every netlist line as
 `stave char` does, refuses a frequency outside 10 MHz to 10 GHz, and prints the cause of an ngspice
-failure from the log. Its loads, cases and offsets are described in `doc/cells.rst`.
+failure from the log. Its loads, cases and offsets are described in `doc/cells.rst`. The chain of
+boost_s2d starts at the kit flip-flop sg13g2_dfrbpq_1, which drives its static input, and goes on in
+five stages of boost_pp (Entry chain in `doc/cells.rst`).
 
 Each bench run has a time limit, `minutes` in `signoff/stave.toml`, set from a `signoff run --only
 spec` on two cores (`taskset -c 0,1`) beside a clean-clone CI run of commit 94a4d07 on the same two
@@ -164,9 +166,9 @@ START STEP STOP` searches upwards in fixed steps for the highest fclk at which a
 
 ## Status
 
-The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit 404b972
-(the characterisation-budget change), as it did at 377c931 (the chain on extracted loads). drc,
-abutment, lvs, pex, lef, original, logic, liberty, rebuilt and faults pass for every cell, and 55 of the 65 binding spec rows pass. The spec rows of boost_buf,
+The whole `signoff run signoff/stave.toml` ends `SIGNOFF OPEN` in the clean-clone CI of commit 60d4e7f
+(the strap slices), as it did at 404b972 (the characterisation-budget change). drc, abutment, lvs, pex,
+lef, original, logic, liberty, rebuilt and faults pass for every cell, and 58 of the 72 spec items pass. The spec rows of boost_buf,
 boost_pp and boost_xor2 pass at typ and slow, the chain rows at the floor included, except one window
 row. The open items, each a row of `signoff/pending`, are:
 
@@ -177,6 +179,8 @@ row. The open items, each a row of `signoff/pending`, are:
 | spec | the swing rows of boost_maj3 at slow | with FO4 load on its heaviest input it reaches 0.841 of Vphi |
 | spec | the window rows of boost_xor2 and boost_maj3 at slow | 1.55 and 1.73 footer windows at 350 MHz with FO4 load |
 | spec | the stretch rows of boost_maj3 at the floor | they print, and gate nothing; it holds 600 MHz (typ) and 350 MHz (slow), where its held rows pass (`open/chain:maj3_floor`, DR-27) |
+| spec | the drop rows of slice_end | the bench must read the extracted netlist, which holds no resistance, so `tests/test_straps.py` runs it on the built GDS as the own check (a `tool:` row) |
+| own | the drop along a row's rails | about 1.4 % of VSSP in the middle of a 250 um row at typ, an estimate for the place step (`open/array4:rail_drop`) |
 | arcs | energy items | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
 | own | the characterisation budget | 76 to 87 core-minutes for the six cells against 45, and a two-core CI of 90 minutes against 60 (`open/ci:char_budget`, below) |
 | own | the rule of the setup and hold searches | at the slowest PHI edge the trapezoidal rule puts one hold of boost_buf 99 ps before the gear rule (`open/char:constraint_rule`) |
@@ -215,6 +219,13 @@ core-minutes (303d92b, the adder cells) and about 207 (377c931, the chain on ext
 | tile | 5 | not built | | not built | |
 | whole run | 154 | 5,377 s | 167.3 | 1,991 s | 179.6 |
 
+The clean-clone CI of 60d4e7f (slice_end and slice_clkstrap) ran on six cores (`taskset -c 2-7`)
+beside chain runs on the other two. It took 2,280 s and 164.9 core-minutes: characterisation 76.2,
+pytest 3.7 and the sign-off run 83.0. The two strap slices add a second of characterisation and a few
+seconds of benches, and abutment, which now pairs eight row cells, took 150 s. boost_s2d adds 6.9 core-minutes of characterisation at
+typ and slow (a run of `stave char` on four cores) and two chain commands, whose runs took about 130 s
+each (one core beside a CI run), so about 13 more core-minutes in the sign-off run.
+
 In the eight-core run the sign-off run's chain benches took about 58 core-minutes (ten commands at two
 corners, 144 to 564 s each), its swing, window and levels decks about 15, and the checks themselves
 (logic, arcs, abutment, faults and the rest) the other 15, read from the file times of the run folders.
@@ -237,13 +248,12 @@ from the plan's figures where none does:
 |---|---|---|
 | boost_xor3 characterisation | three inputs with four side values each: about 720 setup and hold points a corner (boost_maj3: 560) on a larger netlist, PHI tables as boost_maj3 | about 68 |
 | boost_ao21 characterisation | A with three side values, B and C with one: about 380 points a corner | about 33 |
-| boost_d2s and boost_s2d characterisation | one data input each, as boost_buf_2 | about 11 |
-| slice_end and slice_clkstrap | stated benches of capacitance and resistance | about 1 |
-| chain rows of the new gates and of the boost_ao21 nets | ten more chain commands at the measured 3 to 9 core-minutes each | about 50 |
+| boost_d2s characterisation | one data input, as boost_s2d (6.9 measured) | about 7 |
+| chain rows of the new gates and of the boost_ao21 nets | eight more chain commands at the measured 3 to 9 core-minutes each | about 40 |
 | array4: tile, balance, array Liberty | the plan | 5 |
 | signatures, two regions at two corners | the plan | 17 |
 | faults: three more | the plan | 11 |
-| whole run with every part | 167 to 180 measured here and the rows above | about 360 to 375 |
+| whole run with every part | 165 to 180 measured here, about 20 for boost_s2d, and the rows above | about 365 to 380 |
 
 The projection is about 3.4 to 3.5 times the planned 108 core-minutes and nearly twice the 200 at which a
 two-core run does not land, so the plan's budget needs a design review before the next cells land;
