@@ -649,7 +649,8 @@ boost_maj3 input of the former plan. boost_buf and boost_buf_2 lost 50 MHz to th
 gate reaches the stretch goal of 1 GHz at typ and 650 MHz at slow on its array net.
 
 ``stave compare`` sets every built gate against its kit equivalent at typ and slow and writes the
-report "Boost gates against their kit equivalents". It proves each equivalence on the truth table of
+report "Boost gates against their kit equivalents" to ``build/compare/``, or with ``--out
+reports/kit_compare.md`` over the committed one. It proves each equivalence on the truth table of
 the kit cells' Liberty functions, reads the area from the LEF and the kit Liberty, reads the delay of
 the data arc from both Liberty libraries at one stated input edge and load, and runs both sides in
 ngspice at the floor for the energy per cycle.

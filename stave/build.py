@@ -2,6 +2,7 @@ import contextlib
 import os
 import shutil
 import subprocess
+import time
 
 from . import circuits
 from .corners import BUILD, ROOT, StaveError, pdk_root
@@ -63,6 +64,7 @@ def cell(name, corner=None):
 
     spec = circuits.cell(name)
     preflight()
+    bench = swing_bench(name) if corner else None
     targets = {"schematic": BUILD / "spice" / f"{name}.spice",
                "layout": BUILD / "gds" / f"{name}.gds",
                "site": BUILD / "lef" / "site.lef",
@@ -77,23 +79,40 @@ def cell(name, corner=None):
     for label, path in targets.items():
         print(f"{name:12s} {label:10s} {path.relative_to(ROOT)}")
 
-    if corner and isinstance(spec, circuits.Gate):
-        swing(name, corner)
+    if bench:
+        swing(name, corner, bench)
 
 
-def swing(name, corner):
+def swing_bench(name):
+    """The swing deck that holds the cell's rows; refused before anything is built when it cannot run."""
+    from . import benches
+
+    rows = benches.limits()
+    found = [bench for bench in ("swing", "swing_adder") if any(row[2] == name for row in rows.get(bench, {}).values())]
+    if not found:
+        raise StaveError(f"{name} has no swing row, so --corner has nothing to print; it prints the swing levels of "
+                         f"the cells with rows in the swing decks")
+    missing = [other for other in benches.CELLS if other != name and not (BUILD / "extracted" / f"{other}.spice").is_file()]
+    if missing:
+        raise StaveError(f"the swing bench includes every extracted gate, and {', '.join(missing)} "
+                         f"{'is' if len(missing) == 1 else 'are'} not built; run `stave cell` for "
+                         f"{'it' if len(missing) == 1 else 'each'} first (nothing was built)")
+    return found[0]
+
+
+def swing(name, corner, bench="swing"):
     """Boost-phase levels of the extracted cell at one corner, from the swing bench."""
     from . import benches
 
-    missing = [other for other in benches.CELLS if not (BUILD / "extracted" / f"{other}.spice").is_file()]
-    if missing:
-        raise StaveError(f"the swing bench also needs the extracted {', '.join(missing)}; run `stave cell` for it first")
-    found, failed = benches.run("swing", corner, extracted=BUILD / "extracted")
+    started = time.monotonic()
+    print(f"{name}: running the {bench} bench at {corner.name} on the extracted gates (about a minute on one core)", flush=True)
+    found, failed = benches.run(bench, corner, extracted=BUILD / "extracted")
     if failed:
-        raise StaveError(f"swing bench at {corner.name}: no value for {', '.join(failed)}")
-    rows = benches.limits()["swing"]
+        raise StaveError(f"{bench} bench at {corner.name}: no value for {', '.join(failed)}")
+    rows = benches.limits()[bench]
     for figure in sorted(figure for figure, row in rows.items() if row[2] == name):
         if figure not in found:
-            raise StaveError(f"swing bench at {corner.name}: no value for {figure}")
+            raise StaveError(f"{bench} bench at {corner.name}: no value for {figure}")
         values = found[figure]
         print(f"{name:12s} {figure:10s} {min(values):.3f} to {max(values):.3f} of Vphi at {corner.name}")
+    print(f"{name}: {bench} bench done in {time.monotonic() - started:.0f} s", flush=True)

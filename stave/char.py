@@ -174,7 +174,7 @@ def element(words):
             raise ValueError("needs nodes, then a model, then name=value parameters")
         nodes, model = positional[:-1], positional[-1]
         if (letter == "M" or model.lower().startswith("sg13_")) and len(nodes) != 4:
-            raise ValueError(f"a transistor of {model} needs four nodes, not {len(nodes)}")
+            raise ValueError(f"a transistor of model {model} needs four nodes, not {len(nodes)}")
         values = []
     else:
         raise ValueError("is no capacitor, resistor, transistor or subcircuit")
@@ -197,7 +197,7 @@ def check_netlist(cell, path):
     ports = circuits.cell(cell).ports
     path = Path(path)
     if not path.is_file():
-        raise StaveError(f"{path} is missing; run `signoff extract signoff/stave.toml {cell}` first")
+        raise StaveError(f"{path} is missing; run `stave cell {cell}` first")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -223,7 +223,7 @@ def check_netlist(cell, path):
         try:
             element(words)
         except ValueError as error:
-            raise StaveError(f"{path}:{number}: the element {words[0]} {error}") from None
+            raise StaveError(f"{path}:{number}: element {words[0]}: {error}") from None
     if header is None:
         raise StaveError(f"{path} holds no .subckt {cell}")
     if [port.upper() for port in header] != [port.upper() for port in ports]:
@@ -1280,11 +1280,15 @@ def replay(trials, start, ramp, rounding, wide=None, step=None):
 
 # jobs
 
+def counted(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
 def workers(text=None):
-    """Parallel ngspice runs: STAVE_JOBS, or every core."""
+    """Parallel ngspice runs: STAVE_JOBS, or every core that this process may run on."""
     text = os.environ.get("STAVE_JOBS", "") if text is None else text
     if not text.strip():
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0)) or 1
     try:
         count = int(text)
     except ValueError:
@@ -1472,7 +1476,7 @@ def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BU
         written = [liberty.write_tap(cell, corner, capacitance, path, Path(lib_folder) / corner.name / f"{cell}.lib", area)
                    for corner, capacitance in zip(corners, capacitances)]
         written.append(verilog.write_tap(cell, Path(verilog_folder) / f"{cell}.v"))
-        print(f"{cell}: {len(corners)} corners in {time.monotonic() - started:.1f} s")
+        print(f"{cell}: {counted(len(corners), 'corner')} in {time.monotonic() - started:.1f} s")
         return written
 
     # work on a copy, because extraction of the same cell may rewrite the file during the run
@@ -1497,7 +1501,7 @@ def run(cell, corners, netlist=None, lib_folder=BUILD / "lib", verilog_folder=BU
     else:
         print(f"{cell}: Verilog not written, because its delays come from the {VERILOG_CORNER} corner, which was not run")
     cpu = sum(sum(result.cpu.values()) for result in results)
-    print(f"{cell}: {len(corners)} corners in {time.monotonic() - started:.1f} s, ngspice CPU {cpu:.0f} s "
+    print(f"{cell}: {counted(len(corners), 'corner')} in {time.monotonic() - started:.1f} s, ngspice CPU {cpu:.0f} s "
           f"({cpu / 60:.1f} core-minutes)")
     return results
 

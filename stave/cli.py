@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import circuits
-from .corners import CORNERS_FILE, ROOT, StaveError, corner, corner_list
+from .corners import BUILD, CORNERS_FILE, ROOT, StaveError, corner, corner_list
 
 PENDING = ROOT / "signoff" / "pending"
 PLANNED_CELLS = ("boost_xor3", "boost_d2s")
@@ -99,7 +99,8 @@ def parser():
 
     compare = commands.add_parser("compare", help="area, delay, energy and transistors of every Boost gate against its kit cells")
     compare.add_argument("--corners", default="typ,slow")
-    compare.add_argument("--out", default=str(ROOT / "reports" / "kit_compare.md"))
+    compare.add_argument("--out", default=str(BUILD / "compare" / "kit_compare.md"),
+                         help="where the report goes; the committed one is reports/kit_compare.md")
     compare.set_defaults(run=compare_command)
 
     tile = commands.add_parser("tile", help="the abutted array (not built yet)")

@@ -19,6 +19,7 @@ from .liberty import lef_area
 
 CONFIG = ROOT / "signoff" / "stave.toml"
 REPORT = ROOT / "reports" / "kit_compare.md"
+DRAFT = BUILD / "compare" / "kit_compare.md"
 RUNS = BUILD / "compare"
 
 LATCH = "sg13g2_dlhq_1"
@@ -830,21 +831,21 @@ class Views:
 
 def views(cells, corners, build=BUILD):
     """The built views of every cell; every missing one is named, with the command that builds it."""
-    found, missing = {}, []
+    found, missing = {}, {}
     for cell in cells:
         equivalent(cell)
         item = Views(build / "lef" / f"{cell}.lef", build / "spice" / f"{cell}.spice", build / "extracted" / f"{cell}.spice",
                      {corner.name: build / "lib" / corner.name / f"{cell}.lib" for corner in corners})
-        for path, command in ((item.lef, f"stave cell {cell}"), (item.schematic, f"stave cell {cell}"),
-                              (item.extracted, f"stave cell {cell}"),
-                              *((path, f"stave char {cell} --corners {','.join(corner.name for corner in corners)}")
-                                for path in item.liberty.values())):
+        for path, view in ((item.lef, "lef"), (item.schematic, "schematic"), (item.extracted, "extracted"),
+                           *((path, f"lib/{name}") for name, path in item.liberty.items())):
             if not path.is_file():
-                missing.append(f"{path.relative_to(build.parent) if path.is_relative_to(build.parent) else path} "
-                               f"(run `{command}`)")
+                missing.setdefault(cell, []).append(view)
         found[cell] = item
     if missing:
-        raise StaveError("views are missing, so no comparison was made: " + "; ".join(missing))
+        cells_ = " ".join(missing)
+        lines = [f"{cell}: {', '.join(views_)}" for cell, views_ in missing.items()]
+        raise StaveError(f"no comparison was made, because views are missing under {build}:\n  " + "\n  ".join(lines)
+                         + f"\nbuild them with `make cells char` or `stave cell CELL` and `stave char CELL` ({cells_})")
     for cell, item in found.items():
         check_netlist(cell, item.extracted)
     return found
@@ -1057,7 +1058,7 @@ def report(rows, transistors, command, head, dirty, corners, boost_slew_):
     return "\n".join(lines)
 
 
-def run(corners, out=REPORT, command="stave compare", config=CONFIG, build=BUILD):
+def run(corners, out=DRAFT, command="stave compare", config=CONFIG, build=BUILD):
     started = time.monotonic()
     head, dirty = revision()
     cells = compared_cells(config)

@@ -53,7 +53,14 @@ def corner_list(text):
     names = [name.strip() for name in text.split(",") if name.strip()]
     if not names:
         raise StaveError("no corner given")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise StaveError(f"corner {', '.join(repeated)} is given more than once in {text!r}")
     return [corner(name) for name in names]
+
+
+# a plausible threshold of sg13_lv_nmos; a value outside it is a garbled corner file
+VTH_RANGE = (0.2, 0.8)
 
 
 def vdd_prime(vphi, vth):
@@ -91,9 +98,17 @@ def thresholds(path=CORNERS_FILE):
     found = {}
     for entry in data.get("corner", []):
         try:
-            found[entry["name"]] = float(entry["params"]["vth"])
-        except (KeyError, TypeError, ValueError):
+            value = entry["params"]["vth"]
+        except (KeyError, TypeError):
             raise StaveError(f"{path}: corner entry without params.vth: {entry}") from None
+        name = entry.get("name", "?")
+        try:
+            found[name] = float(value)
+        except (TypeError, ValueError):
+            raise StaveError(f"{path}: params.vth of corner {name} is {value!r}, which is no number") from None
+        if not VTH_RANGE[0] <= found[name] <= VTH_RANGE[1]:
+            raise StaveError(f"{path}: params.vth of corner {name} is {found[name]:g} V, outside "
+                             f"{VTH_RANGE[0]:g} to {VTH_RANGE[1]:g} V; run `stave rails` and `make views` again")
     missing = [name for name in CORNERS if name not in found]
     if missing:
         raise StaveError(f"{path} has no Vth for {', '.join(missing)}")

@@ -4,12 +4,31 @@ from stave import benches, build
 from stave.corners import CORNERS, StaveError
 
 
-def test_swing_needs_every_bench_cell(tmp_path, monkeypatch):
+def test_swing_needs_every_bench_cell_before_building(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "BUILD", tmp_path)
     (tmp_path / "extracted").mkdir()
-    (tmp_path / "extracted" / "boost_buf.spice").write_text("* only one cell\n")
-    with pytest.raises(StaveError, match="boost_pp"):
-        build.swing("boost_buf", CORNERS["typ"])
+    (tmp_path / "extracted" / "boost_buf_2.spice").write_text("* only one other cell\n")
+    with pytest.raises(StaveError, match="boost_pp, .* are not built; .*nothing was built") as caught:
+        build.swing_bench("boost_buf")
+    assert "boost_buf_2" not in str(caught.value)
+
+
+def test_swing_of_a_cell_being_built_is_not_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    (tmp_path / "extracted").mkdir()
+    for cell in benches.CELLS:
+        if cell != "boost_xor2":
+            (tmp_path / "extracted" / f"{cell}.spice").write_text("* stand-in\n")
+    assert build.swing_bench("boost_xor2") == "swing_adder"
+    (tmp_path / "extracted" / "boost_xor2.spice").write_text("* stand-in\n")
+    assert build.swing_bench("boost_buf") == "swing"
+
+
+def test_cell_without_swing_rows_is_refused_before_building(monkeypatch):
+    monkeypatch.setattr(build, "preflight", lambda: None)
+    monkeypatch.setattr(build.circuits, "write_netlist", lambda *arguments: pytest.fail("built before the check"))
+    with pytest.raises(StaveError, match="slice_tap has no swing row"):
+        build.cell("slice_tap", CORNERS["typ"])
 
 
 def test_swing_without_a_row_figure_fails(tmp_path, monkeypatch):

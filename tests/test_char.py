@@ -28,7 +28,7 @@ def small(netlist, folder):
 # netlists
 
 def test_missing_extracted_netlist_fails(tmp_path):
-    with pytest.raises(StaveError, match="signoff extract"):
+    with pytest.raises(StaveError, match="run `stave cell boost_buf` first"):
         char.run("boost_buf", [TYP], netlist=tmp_path / "boost_buf.spice", area=1.0)
 
 
@@ -49,6 +49,15 @@ def test_garbled_netlist_fails(name):
 def test_bad_value_names_the_file_and_line(name, line, words):
     with pytest.raises(StaveError, match=re.escape(f"{name}:{line}:") + ".*" + re.escape(words)):
         char.check_netlist("boost_buf", CASES / name)
+
+
+def test_bad_element_is_named_in_plain_words():
+    with pytest.raises(StaveError, match=r"element X4: a transistor of model sg13_lv_nmos needs four nodes, not 3"):
+        char.check_netlist("boost_buf", CASES / "char_nodes_boost_buf.spice")
+
+
+def test_one_corner_is_one_corner():
+    assert char.counted(1, "corner") == "1 corner" and char.counted(2, "corner") == "2 corners"
 
 
 def test_every_line_form_in_use_is_read():

@@ -30,6 +30,29 @@ def test_bad_corner_file_fails(tmp_path, text):
         thresholds(path)
 
 
+@pytest.mark.parametrize("vth, words", [(5.476, "5.476 V, outside 0.2 to 0.8 V"), (0.199, "outside"), (0.801, "outside"),
+                                        ('"0.45 V"', "which is no number")])
+def test_implausible_vth_names_the_file_and_corner(tmp_path, vth, words):
+    path = tmp_path / "corners.toml"
+    path.write_text(f'[[corner]]\nname = "typ"\nparams = {{vth = {vth}}}\n[[corner]]\nname = "slow"\nparams = {{vth = 0.4475}}\n')
+    with pytest.raises(StaveError, match=f"{path}: params.vth of corner typ is .*{words}"):
+        thresholds(path)
+
+
+@pytest.mark.parametrize("vth", [0.2, 0.8])
+def test_vth_at_the_ends_of_its_range_is_read(tmp_path, vth):
+    path = tmp_path / "corners.toml"
+    path.write_text(f'[[corner]]\nname = "typ"\nparams = {{vth = {vth}}}\n[[corner]]\nname = "slow"\nparams = {{vth = 0.4475}}\n')
+    assert thresholds(path)["typ"] == vth
+
+
+def test_missing_vth_is_named_as_missing(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "typ"\nparams = {}\n')
+    with pytest.raises(StaveError, match="without params.vth"):
+        thresholds(path)
+
+
 def test_missing_corner_file_fails(tmp_path):
     with pytest.raises(StaveError):
         thresholds(tmp_path / "corners.toml")

@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from stave import char, cli
-from stave.corners import ROOT, StaveError
+from stave.corners import ROOT, StaveError, corner_list
 
 
 @pytest.mark.parametrize("name", cli.PLANNED_CELLS)
@@ -50,6 +50,24 @@ def test_bad_job_count_fails(text):
 @pytest.mark.parametrize("text, count", [("1", 1), ("12", 12)])
 def test_job_count_is_read(text, count):
     assert char.workers(text) == count
+
+
+def test_job_count_follows_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.setattr(char.os, "sched_getaffinity", lambda pid: {6, 7})
+    monkeypatch.setattr(char.os, "cpu_count", lambda: 8)
+    assert char.workers("") == 2
+
+
+@pytest.mark.parametrize("text", ["typ,typ", "typ,slow,typ", " slow , slow"])
+def test_repeated_corner_is_refused(text):
+    with pytest.raises(StaveError, match="given more than once"):
+        corner_list(text)
+
+
+def test_repeated_corner_is_refused_by_the_commands(capsys):
+    assert cli.main(["char", "boost_buf", "--corners", "typ,typ"]) == 1
+    assert cli.main(["rails", "--corners", "typ,typ"]) == 1
+    assert capsys.readouterr().err.count("given more than once") == 2
 
 
 def test_bad_job_count_is_an_error_not_a_traceback(monkeypatch, capsys):

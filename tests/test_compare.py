@@ -243,13 +243,14 @@ def test_configuration_without_a_boost_gate_fails():
         compare.compared_cells(CASES / "compare_taps.toml")
 
 
-def test_every_missing_view_is_named(tmp_path):
+def test_every_missing_view_is_named_in_short(tmp_path):
     with pytest.raises(StaveError) as caught:
-        compare.views(["boost_buf"], [TYP, corner("slow")], tmp_path / "build")
-    message = str(caught.value)
-    for part in ("build/lef/boost_buf.lef", "build/spice/boost_buf.spice", "build/extracted/boost_buf.spice",
-                 "build/lib/typ/boost_buf.lib", "build/lib/slow/boost_buf.lib", "stave char boost_buf --corners typ,slow"):
-        assert part in message
+        compare.views(["boost_buf", "boost_pp"], [TYP, corner("slow")], tmp_path / "build")
+    lines = str(caught.value).splitlines()
+    assert "  boost_buf: lef, schematic, extracted, lib/typ, lib/slow" in lines
+    assert "  boost_pp: lef, schematic, extracted, lib/typ, lib/slow" in lines
+    assert "stave cell CELL" in lines[-1] and "boost_buf boost_pp" in lines[-1]
+    assert len(lines) == 4 and max(len(line) for line in lines[1:]) < 120
 
 
 def test_one_missing_corner_fails(tmp_path):
@@ -258,9 +259,16 @@ def test_one_missing_corner_fails(tmp_path):
                          ("lib/typ", "boost_buf.lib")):
         (build / folder).mkdir(parents=True)
         (build / folder / name).write_text((CASES / "char_good_boost_buf.spice").read_text())
-    with pytest.raises(StaveError, match=r"views are missing.*build/lib/slow/boost_buf.lib") as caught:
+    with pytest.raises(StaveError, match=r"views are missing") as caught:
         compare.views(["boost_buf"], [TYP, corner("slow")], build)
-    assert "typ" not in str(caught.value).replace("--corners typ,slow", "")
+    assert "  boost_buf: lib/slow" in str(caught.value).splitlines()
+
+
+def test_report_goes_to_the_build_folder_unless_asked():
+    arguments = cli.parser().parse_args(["compare"])
+    assert Path(arguments.out) == compare.DRAFT and compare.DRAFT.is_relative_to(ROOT / "build")
+    arguments = cli.parser().parse_args(["compare", "--out", "reports/kit_compare.md"])
+    assert arguments.out == "reports/kit_compare.md"
 
 
 def test_cell_without_equivalent_fails(tmp_path, monkeypatch):

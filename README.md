@@ -44,9 +44,9 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 | command | what it does |
 |---|---|
 | `stave rails --corners typ,slow` | measures Vth of sg13_lv_nmos in ngspice and writes `build/rails/corners.toml` with the rails |
-| `stave cell CELL [--corner typ] [--search]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract`; `--search` first searches every arrangement for the narrowest slice and records it in `stave/drawings.toml` |
+| `stave cell CELL [--corner typ] [--search]` | writes the schematic from the PDKMaster circuit, the slice layout and the LEF, and runs `signoff extract`; `--search` first searches every arrangement for the narrowest slice and records it in `stave/drawings.toml`; `--corner` then runs the swing deck that holds the cell's rows (about a minute) and prints its levels, which needs every other Boost gate extracted and is refused before anything is built when one is not |
 | `stave char CELL --corners typ,slow [--full-grid]` | characterises the extracted netlist, writes Liberty per corner and the Verilog model, and prints the CPU time of its ngspice runs by kind; `--full-grid` searches every setup and hold table at all 5 by 5 points with every side value and writes `build/lib/grid/CELL.toml`, from which later runs drop data-slew points where the interpolation test allows (`doc/liberty.rst`) |
-| `stave compare [--corners typ,slow]` | sets every Boost gate of the library against its kit cells (area, delay, energy at the floor and transistor count) from the built views, the kit's Liberty and netlist and its own ngspice runs, and writes `reports/kit_compare.md` |
+| `stave compare [--corners typ,slow]` | sets every Boost gate of the library against its kit cells (area, delay, energy at the floor and transistor count) from the built views, the kit's Liberty and netlist and its own ngspice runs, and writes `build/compare/kit_compare.md`, or the committed report with `--out reports/kit_compare.md` |
 | `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
 | `python -m stave.chain CELL [--input A [--side B=1]] [--offset] [--fclk F \| --fmax START STEP STOP]` | the chain bench on the extracted netlists, on every input and side value at the floor of each corner unless told otherwise, naming the worst case; `--fmax` searches upwards in fixed steps |
 | `python -m stave.sta CHAIN` | times a chain of latches in OpenSTA with PHI and PHI_B as two clocks at the floor (`doc/sta.rst`) |
@@ -68,8 +68,13 @@ Verilog delays always come from the typ corner. A failure names the cell, the co
 run folder under `build/char/`. Characterisation prints each finished run with its count, and the
 benches' fmax search prints each step.
 
-`STAVE_JOBS` sets the number of ngspice runs at once (default: every core). A cell of the request that
-is not built yet is refused with its row of `signoff/pending`.
+`STAVE_JOBS` sets the number of ngspice runs at once (default: every core that the process may run on,
+as `nproc` counts them under `taskset`). `make JOBS=N` sets it for one run and wins over `STAVE_JOBS` in
+the environment, and a JOBS that is no whole number above zero is refused before anything runs. A
+corner named twice in `--corners` is refused. A Vth in the corner file outside 0.2 to 0.8 V, or one that
+is no number, is refused with the file and the corner named. `make views` copies nothing unless every
+view of every cell is built, and lists the missing ones. A cell of the request that is not built yet is
+refused with its row of `signoff/pending`.
 
 ## Corners and rails
 
