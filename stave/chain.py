@@ -1,5 +1,4 @@
 import argparse
-import concurrent.futures
 import dataclasses
 import math
 import os
@@ -7,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import circuits, template
+from . import circuits, spice, template
 from .benches import PREFIXES, limits, number, simulate
 from .char import check_netlist, sensitising, workers
 from .logic import evaluate
@@ -639,7 +638,7 @@ def search(name, chosen, corner_, fclk, offset, extracted):
                                           f"{fclk / 1e6:g}{'_offset' * offset}"
         return chain(name, case, corner_.name, fclk, header, netlists, folder, corner_.vphi, offset)
 
-    with concurrent.futures.ThreadPoolExecutor(min(workers(), len(chosen))) as pool:
+    with spice.pool(min(workers(), len(chosen))) as pool:
         return dict(zip(chosen, pool.map(one, chosen)))
 
 
@@ -718,6 +717,9 @@ def main(argv=None):
     except StaveError as error:
         print(f"stave: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("stave: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

@@ -1314,7 +1314,7 @@ def plan(work):
 def execute(cell, jobs, count):
     """Run every job in a pool, print progress, and name the cell, corner, arc and folder of a failure."""
     done, results, failures = 0, {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=count) as pool:
+    with spice.pool(count) as pool:
         futures = {pool.submit(job): key for key, (_, _, job) in jobs.items()}
         for future in concurrent.futures.as_completed(futures):
             key = futures[future]

@@ -115,16 +115,24 @@ def parser():
     return top
 
 
+def exit_status(command, *arguments):
+    """Run a command and return its exit status, with an error or an interrupt as one line on stderr."""
+    try:
+        command(*arguments)
+    except StaveError as error:
+        print(f"stave: {error}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("stave: interrupted", file=sys.stderr)
+        return 130
+    return 0
+
+
 def main(argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
     arguments = parser().parse_args(words)
     arguments.words = words[1:]
-    try:
-        arguments.run(arguments)
-    except StaveError as error:
-        print(f"stave: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return exit_status(arguments.run, arguments)
 
 
 if __name__ == "__main__":

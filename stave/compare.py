@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import chain, circuits
+from . import chain, circuits, spice
 from .benches import number, simulate
 from .char import check_netlist, waveform, workers
 from .logic import TIES, Expression, evaluate
@@ -902,7 +902,7 @@ def energy_rows(rows, found, folder=RUNS):
             row.cell, row.corner, row.fclk, found[row.cell].extracted.resolve(), where / "boost")
         jobs[cell, corner_name, "kit"] = lambda row=row, where=where: kit_energy(row.cell, row.corner, row.fclk, where / "kit")
     failures, done = [], 0
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+    with spice.pool(min(workers(), len(jobs))) as pool:
         futures = {pool.submit(job): key for key, job in jobs.items()}
         for future in concurrent.futures.as_completed(futures):
             cell, corner_name, side = futures[future]

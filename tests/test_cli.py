@@ -1,5 +1,8 @@
+import os
+import signal
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -62,3 +65,71 @@ def test_python_dash_m_reaches_the_command():
     done = subprocess.run([sys.executable, "-m", "stave", "sweep", "--bits", "4"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert "open/sweep:fmax" in done.stderr
+
+
+# interrupt
+
+STAND_IN = """#!/bin/sh
+trap '' INT
+echo $$ >> "$STARTS"
+exec sleep 30
+"""
+
+POOL = """import sys
+from pathlib import Path
+from stave import char, cli, spice
+
+folder = Path(sys.argv[1])
+jobs = {("typ", index): (f"stand-in run {index}", folder / str(index),
+                         lambda index=index: spice.run(folder / str(index), "deck.sp", "* stand-in\\n", "run.log", 1))
+        for index in range(6)}
+sys.exit(cli.exit_status(char.execute, "boost_buf", jobs, 2))
+"""
+
+
+def started(path):
+    return [int(line) for line in path.read_text().split()] if path.is_file() else []
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    return True
+
+
+def test_interrupt_cancels_the_queue_and_ends_the_runs(tmp_path):
+    # the stand-in ignores SIGINT, so only stave can end it
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(STAND_IN)
+    (tools / "ngspice").chmod(0o755)
+    (tmp_path / "pool.py").write_text(POOL)
+    starts, runs = tmp_path / "starts", tmp_path / "runs"
+    environment = {**os.environ, "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}", "PYTHONPATH": str(ROOT),
+                   "STARTS": str(starts)}
+    child = subprocess.Popen([sys.executable, str(tmp_path / "pool.py"), str(runs)], env=environment,
+                             start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    try:
+        deadline = time.monotonic() + 5
+        while len(started(starts)) < 2 and child.poll() is None and time.monotonic() < deadline:
+            time.sleep(0.05)
+        assert len(started(starts)) == 2, child.poll()
+        time.sleep(0.5)
+
+        os.killpg(child.pid, signal.SIGINT)
+        sent = time.monotonic()
+        _, errors = child.communicate(timeout=5)
+        assert time.monotonic() - sent < 3
+        assert child.returncode == 130
+        assert errors == "stave: interrupted\n"
+        assert len(started(starts)) == 2
+        assert sorted(path.name for path in runs.iterdir()) == ["0", "1"]
+        assert not [pid for pid in started(starts) if alive(pid)]
+    finally:
+        child.kill()
+        child.communicate()
+        for pid in started(starts):
+            if alive(pid):
+                os.kill(pid, signal.SIGKILL)
