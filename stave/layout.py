@@ -6,6 +6,7 @@ import json
 import os
 import random
 import re
+import signal
 import tomllib
 from pathlib import Path
 
@@ -318,6 +319,11 @@ def attempt_drawing(task):
     return dataclasses.replace(one, layout=None, circuit=None), None
 
 
+def ignore_interrupt():
+    """Leave Ctrl-C to the parent, which cancels the queue, so a worker does not print a traceback of its own."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
 def search(name, jobs=None):
     """The narrowest drawing over every arrangement and routing attempt, and the choice that made it.
 
@@ -330,28 +336,32 @@ def search(name, jobs=None):
     spec = checked(name)
     gate = boost_part(spec)
     found, failure, tried = [], None, set()
-    with ProcessPoolExecutor(jobs or workers(), mp_context=get_context("fork")) as pool:
-        for limit, compact, euler in itertools.product(tp.FINGER_LIMITS, (True, False), (False, True)):
-            rows = arrangement(gate, limit, compact, euler)
-            key = repr(sorted((row, place.items) for row, place in rows.items()))
-            if key in tried:
-                continue
-            tried.add(key)
-            span = max(item[2] for place in rows.values() for item in place.items)
-            width = tp.sites_for(2 * tp.EDGE + span * tp.COLUMN) * tp.SITE_WIDTH
-            if found and width > narrowest([one for one, _ in found]).width:
-                continue
-            for extra in range(3):
-                wide = round(width + extra * tp.SITE_WIDTH, 3)
-                tries = [(attempt, True) for attempt in range(ATTEMPTS)] + [(attempt, False) for attempt in range(3)]
-                drawn = pool.map(attempt_drawing, [(gate, rows, wide, attempt, coupled) for attempt, coupled in tries])
-                for (attempt, coupled), (one, error) in zip(tries, drawn):
-                    if one is None:
-                        failure = error
-                        continue
-                    found.append((one, Choice(limit, compact, euler, wide, attempt, coupled)))
-                if found and narrowest([one for one, _ in found]).width <= wide + 1e-9:
-                    break
+    with ProcessPoolExecutor(jobs or workers(), mp_context=get_context("fork"), initializer=ignore_interrupt) as pool:
+        try:
+            for limit, compact, euler in itertools.product(tp.FINGER_LIMITS, (True, False), (False, True)):
+                rows = arrangement(gate, limit, compact, euler)
+                key = repr(sorted((row, place.items) for row, place in rows.items()))
+                if key in tried:
+                    continue
+                tried.add(key)
+                span = max(item[2] for place in rows.values() for item in place.items)
+                width = tp.sites_for(2 * tp.EDGE + span * tp.COLUMN) * tp.SITE_WIDTH
+                if found and width > narrowest([one for one, _ in found]).width:
+                    continue
+                for extra in range(3):
+                    wide = round(width + extra * tp.SITE_WIDTH, 3)
+                    tries = [(attempt, True) for attempt in range(ATTEMPTS)] + [(attempt, False) for attempt in range(3)]
+                    drawn = pool.map(attempt_drawing, [(gate, rows, wide, attempt, coupled) for attempt, coupled in tries])
+                    for (attempt, coupled), (one, error) in zip(tries, drawn):
+                        if one is None:
+                            failure = error
+                            continue
+                        found.append((one, Choice(limit, compact, euler, wide, attempt, coupled)))
+                    if found and narrowest([one for one, _ in found]).width <= wide + 1e-9:
+                        break
+        except KeyboardInterrupt:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
     if not found:
         raise StaveError(f"{name} could not be drawn: {failure}")
     best = narrowest([one for one, _ in found])
