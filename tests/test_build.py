@@ -52,7 +52,8 @@ def test_missing_kit_leaves_the_built_files(tmp_path, monkeypatch):
     assert sorted(path.name for path in tmp_path.rglob("*")) == ["boost_buf.spice", "extracted"]
 
 
-def test_failed_extraction_puts_every_file_back(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stop", [StaveError("magic stopped early"), KeyboardInterrupt()])
+def test_failed_extraction_puts_every_file_back(stop, tmp_path, monkeypatch):
     from stave import circuits, layout, lef
 
     monkeypatch.setattr(build, "BUILD", tmp_path)
@@ -77,10 +78,10 @@ def test_failed_extraction_puts_every_file_back(tmp_path, monkeypatch):
 
     def broken(name):
         (tmp_path / "extracted" / "boost_buf.spice").unlink()
-        raise StaveError("magic stopped early")
+        raise stop
 
     monkeypatch.setattr(build, "extract", broken)
-    with pytest.raises(StaveError, match="magic"):
+    with pytest.raises(type(stop)):
         build.cell("boost_buf")
     assert {name: (tmp_path / name).read_text() for name in old} == old
     assert not (tmp_path / "lef" / "site.lef").exists()
