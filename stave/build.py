@@ -1,13 +1,17 @@
 import contextlib
+import fcntl
 import os
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 from . import circuits
 from .corners import BUILD, ROOT, StaveError, pdk_root
 
 CONFIG = "signoff/stave.toml"
 TOOLS = ("signoff", "magic", "netgen")
+LOCKS = BUILD / "lock"
 
 
 def preflight():
@@ -25,6 +29,27 @@ def signoff_command():
     if not found:
         raise StaveError("the signoff command is not on PATH")
     return found
+
+
+@contextlib.contextmanager
+def locked(name, command, folder=None):
+    """Hold the lock of a cell while a command builds or characterises it, after waiting for any other holder."""
+    path = Path(folder or LOCKS) / f"{name}.lock"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # the file is never removed, because a waiting build holds it open and would lock a file nobody else sees
+    with open(path, "a+") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "another build"
+            print(f"stave: waiting for {holder} to release {name}", file=sys.stderr, flush=True)
+            fcntl.flock(handle, fcntl.LOCK_EX)
+        handle.seek(0)
+        handle.truncate()
+        handle.write(f"{command} (pid {os.getpid()})\n")
+        handle.flush()
+        yield
 
 
 @contextlib.contextmanager

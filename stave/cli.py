@@ -33,6 +33,10 @@ def known_cell(name):
     return circuits.cell(name)
 
 
+def command_line(arguments):
+    return shlex.join(["stave", arguments.command, *arguments.words])
+
+
 def rails_command(arguments):
     corners = corner_list(arguments.corners)
     from . import rails
@@ -47,27 +51,28 @@ def cell_command(arguments):
     spec = known_cell(arguments.cell)
     chosen = corner(arguments.corner) if arguments.corner else None
     from . import build
-    if arguments.search:
-        if not isinstance(spec, circuits.Gate):
-            raise StaveError(f"{arguments.cell} is no Boost gate and has nothing to search")
-        from . import layout
-        choice = layout.record(arguments.cell)
-        print(f"{arguments.cell}: recorded a drawing whose Boost part is {choice.width:g} um wide in {layout.DRAWINGS.relative_to(ROOT)}")
-    build.cell(arguments.cell, chosen)
+    if arguments.search and not isinstance(spec, circuits.Gate):
+        raise StaveError(f"{arguments.cell} is no Boost gate and has nothing to search")
+    with build.locked(arguments.cell, command_line(arguments)):
+        if arguments.search:
+            from . import layout
+            choice = layout.record(arguments.cell)
+            print(f"{arguments.cell}: recorded a drawing whose Boost part is {choice.width:g} um wide in {layout.DRAWINGS.relative_to(ROOT)}")
+        build.cell(arguments.cell, chosen)
 
 
 def char_command(arguments):
     known_cell(arguments.cell)
     corners = corner_list(arguments.corners)
-    from . import char
-    char.run(arguments.cell, corners, full=arguments.full_grid)
+    from . import build, char
+    with build.locked(arguments.cell, command_line(arguments)):
+        char.run(arguments.cell, corners, full=arguments.full_grid)
 
 
 def compare_command(arguments):
     corners = corner_list(arguments.corners)
     from . import compare
-    words = ["stave", "compare", *arguments.words]
-    compare.run(corners, out=Path(arguments.out), command=shlex.join(words))
+    compare.run(corners, out=Path(arguments.out), command=command_line(arguments))
 
 
 def planned_command(arguments):

@@ -1,7 +1,12 @@
+import os
+import subprocess
+import sys
+import time
+
 import pytest
 
 from stave import benches, build
-from stave.corners import CORNERS, StaveError
+from stave.corners import CORNERS, ROOT, StaveError
 
 
 def test_swing_needs_every_bench_cell(tmp_path, monkeypatch):
@@ -86,3 +91,48 @@ def test_failed_extraction_puts_every_file_back(stop, tmp_path, monkeypatch):
     assert {name: (tmp_path / name).read_text() for name in old} == old
     assert not (tmp_path / "lef" / "site.lef").exists()
     assert not list(tmp_path.rglob(".*.kept"))
+
+
+# lock
+
+HOLDER = """import sys
+import time
+from pathlib import Path
+from stave import build, char, cli
+
+build.LOCKS = Path(sys.argv[1])
+events = Path(sys.argv[2])
+
+
+def slow(*arguments, **keywords):
+    with events.open("a") as handle:
+        handle.write(f"{sys.argv[3]} start\\n")
+    time.sleep(1)
+    with events.open("a") as handle:
+        handle.write(f"{sys.argv[3]} end\\n")
+
+
+build.cell = char.run = slow
+sys.exit(cli.main(sys.argv[3:]))
+"""
+
+
+def test_second_build_of_a_cell_waits_for_the_first(tmp_path):
+    (tmp_path / "holder.py").write_text(HOLDER)
+    events = tmp_path / "events"
+    environment = {**os.environ, "PYTHONPATH": str(ROOT)}
+
+    def start(*words):
+        return subprocess.Popen([sys.executable, str(tmp_path / "holder.py"), str(tmp_path / "lock"), str(events), *words],
+                                env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
+    first = start("cell", "boost_buf")
+    deadline = time.monotonic() + 5
+    while not (events.is_file() and events.read_text()) and first.poll() is None and time.monotonic() < deadline:
+        time.sleep(0.05)
+    second = start("char", "boost_buf", "--corners", "typ")
+    outcomes = [process.communicate(timeout=10) for process in (first, second)]
+    assert [first.returncode, second.returncode] == [0, 0]
+    assert events.read_text().split("\n") == ["cell start", "cell end", "char start", "char end", ""]
+    assert outcomes[0][1] == ""
+    assert outcomes[1][1] == f"stave: waiting for stave cell boost_buf (pid {first.pid}) to release boost_buf\n"
