@@ -56,9 +56,10 @@ def locked(name, command, folder=None):
 def kept(paths):
     """Put every file back as it was when the block fails, so that a failed build leaves the last good one."""
     saved = {}
+    # builds of other cells also write site.lef, so each process keeps its own copy
     for path in paths:
         if path.is_file():
-            saved[path] = path.with_name(f".{path.name}.kept")
+            saved[path] = path.with_name(f".{path.name}.{os.getpid()}.kept")
             shutil.copy2(path, saved[path])
     try:
         yield

@@ -13,10 +13,12 @@ class StaveError(Exception):
 
 
 def write_file(path, text):
-    """Write beside the old file and rename, so that a reader never sees half a file."""
+    """Write beside the old file and rename, so that a reader never sees half a file.
+
+    The partial file carries the process id, because builds of two cells write site.lef at the same time."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f".{path.stem}.partial{path.suffix}")
+    partial = path.with_name(f".{path.stem}.{os.getpid()}.partial{path.suffix}")
     partial.write_text(text)
     os.replace(partial, path)
     return path
