@@ -66,7 +66,10 @@ every line of the netlist before it simulates and refuses a value it cannot read
 It writes the Liberty files and the Verilog model only after every corner has succeeded, and the
 Verilog delays always come from the typ corner. A failure names the cell, the corner, the arc and the
 run folder under `build/char/`. Characterisation prints each finished run with its count, and the
-benches' fmax search prints each step.
+benches' fmax search prints each step. Ctrl-C cancels the queued ngspice runs, kills the running ones,
+leaves the built views as they were and ends the command with exit status 130 and the one line
+`stave: interrupted`. `stave cell` and `stave char` hold a lock on the cell (`build/lock/CELL.lock`), and
+a second command on the same cell prints which command it is waiting for and starts when that one ends.
 
 `STAVE_JOBS` sets the number of ngspice runs at once (default: every core). A cell of the request that
 is not built yet is refused with its row of `signoff/pending`.
