@@ -127,8 +127,11 @@ def test_interrupt_cancels_the_queue_and_ends_the_runs(tmp_path):
     starts, runs = tmp_path / "starts", tmp_path / "runs"
     environment = {**os.environ, "PATH": f"{tools}{os.pathsep}{os.environ['PATH']}", "PYTHONPATH": str(ROOT),
                    "STARTS": str(starts)}
+    # a job started in the background of a shell inherits SIGINT ignored, and Python then keeps it ignored, so
+    # the child gets the default disposition back, as a command started from a terminal has it
     child = subprocess.Popen([sys.executable, str(tmp_path / "pool.py"), str(runs)], env=environment,
-                             start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                             start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         deadline = time.monotonic() + 5
         while len(started(starts)) < 2 and child.poll() is None and time.monotonic() < deadline:
