@@ -307,7 +307,8 @@ both clocks and the supplies through them with klayout.db.
 VDDP and VSSP are three times as wide as the other straps, because they carry the ratioed current of
 every gate in the row while PHI is low. The chain of boost_xor2 on its adder net at the floor (20 gates
 with their boost_pp loads, mean over cycles 6 to 18) draws 24.5 uA per gate from VDDP and returns 20.4
-uA to VSSP at typ, and 14.5 and 12.1 uA at slow. For a row of 16 gates, with each strap fed at both
+uA to VSSP at typ, and 14.5 and 12.1 uA at slow. These were read from a copy of the chain deck of B with
+A = 0, with the sources' currents saved and averaged by ``meas``. For a row of 16 gates, with each strap fed at both
 ends of both end columns over the 13 rows of the fast array, ``python -m stave.straps end`` gives:
 
 .. list-table::
