@@ -28,6 +28,10 @@ Ports
      - input
      - Metal2
      - dual-rail data inputs, true and complement (C only on boost_maj3)
+   * - D
+     - input
+     - Metal2
+     - static data input of boost_s2d, at VDD levels
    * - Y, Y_N
      - output
      - Metal2
@@ -47,7 +51,7 @@ Ports
    * - VDD
      - supply
      - Metal3 rail
-     - static supply of the interface cells, passed through
+     - static supply of the interface cells (the inverter of boost_s2d), passed through the others
    * - VSS
      - ground
      - Metal1 rails
@@ -89,6 +93,11 @@ Cell list
      - 18
      - 18
      - sg13g2_xor2_1 and sg13g2_mux2_1 with sg13g2_dlhq_1
+   * - boost_s2d
+     - Y = D, from a static input into dual rail (the array's entry latch)
+     - 12
+     - 10
+     - sg13g2_inv_1 with sg13g2_dlhq_1
    * - slice_tap
      - one ntap1 on VDDP and one ptap1 on VSS
      - 0
@@ -157,6 +166,18 @@ floor. boost_buf_2 misses it on the four boost_pp B inputs of the b operand, and
      - 1.30
      - 4.00
      - 3.00
+   * - boost_s2d
+     - 2.40
+     - 12.00
+     - 1.60
+     - 5.00
+     - 4.00
+
+boost_s2d starts from the sizes of boost_buf_2, because it drives the same b operand net. Its networks
+are D on Y_N and D_N on Y. D_N is made inside the cell by a static inverter on VDD (pMOS 1.20, nMOS
+0.80, fields ``inverter_p_width`` and ``inverter_n_width``), which drives the 2.40 um tree gate. With
+these sizes it holds the floor on the b operand's net at both corners, with offsets too (Entry chain,
+below).
 
 The networks of boost_xor2 are (A & B_N) | (A_N & B) on Y_N and (A & B) | (A_N & B_N) on Y. The networks
 of boost_maj3 are A B + C (A + B) and its complement, so A and B drive two devices a rail and C one.
@@ -171,7 +192,9 @@ choice directly while the sizes are unchanged. Changed sizes without a record ar
 Every slice is 7.56 um high (18 tracks). The area is the ``lvs`` figure of ``signoff run
 signoff/stave.toml`` on the sources of the adder-cell change, and the kit's area is its Liberty area.
 The Boost gates are 2.7 to 5.2 times the area of their kit equivalents, because the sizes are set by
-the frequency floor on the array's nets.
+the frequency floor on the array's nets. boost_s2d is 5.9 times, and 7.2 um of its width is the
+entry section (see the slice template). Its area is the ``lvs`` figure of ``signoff run
+signoff/stave.toml --only drc,lvs,abutment,lef,original`` on the sources of the boost_s2d change.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +229,11 @@ the frequency floor on the array's nets.
      - 203.21 um2
      - sg13g2_xor2_1 and sg13g2_mux2_1 with sg13g2_dlhq_1
      - 63.50 um2
+   * - boost_s2d
+     - 28.32 um (59 sites)
+     - 214.10 um2
+     - sg13g2_inv_1 with sg13g2_dlhq_1
+     - 36.29 um2
    * - slice_tap
      - 1.44 um (3 sites)
      - 10.89 um2
@@ -279,7 +307,8 @@ both clocks and the supplies through them with klayout.db.
 VDDP and VSSP are three times as wide as the other straps, because they carry the ratioed current of
 every gate in the row while PHI is low. The chain of boost_xor2 on its adder net at the floor (20 gates
 with their boost_pp loads, mean over cycles 6 to 18) draws 24.5 uA per gate from VDDP and returns 20.4
-uA to VSSP at typ, and 14.5 and 12.1 uA at slow. For a row of 16 gates, with each strap fed at both
+uA to VSSP at typ, and 14.5 and 12.1 uA at slow. These were read from a copy of the chain deck of B with
+A = 0, with the sources' currents saved and averaged by ``meas``. For a row of 16 gates, with each strap fed at both
 ends of both end columns over the 13 rows of the fast array, ``python -m stave.straps end`` gives:
 
 .. list-table::
@@ -374,6 +403,10 @@ area and fringe capacitance of the least width in the kit's Magic extraction rul
      - one boost_maj3 input and one boost_xor3 input of the next row, plus one row height
      - boost_xor2 on A, standing in for boost_xor3
      - 7.56 um, 0.55 fF
+   * - boost_s2d
+     - the B inputs of four boost_pp in one row, plus four bit pitches
+     - three boost_pp on B, the fourth being the chain's next stage
+     - 215.04 um, 15.7 fF
 
 The adder net follows the fast array, where a sum or a partial product is an adder input that the next
 stage takes into boost_xor2 (t) and boost_pp (g). boost_maj3 serves the single-stage array, and a
@@ -397,6 +430,37 @@ the least high output of boost_buf_2 0.013 of Vphi higher, so the step stays at 
 ``tests/test_chain.py`` runs boost_buf_2 at slow and 475 MHz on a four-bit pattern with both steps and
 holds the move above 0.2 % of Vphi (1.32 % in the run of the characterisation-budget change). The run
 ends half a cycle after the last stage's last sample.
+
+Entry chain
+~~~~~~~~~~~
+
+boost_s2d takes its input from a kit cell, so its chain starts at sg13g2_dfrbpq_1 (RESET_B held high)
+whose D follows the same 16-cycle pattern at VDD levels. The flip-flop's clock is a 50 ps pulse edge at
+every PHI peak, so its output changes while boost_s2d holds and is steady from PHI falling to PHI
+rising. boost_s2d is stage 1 on phase A and drives the b operand's net. Stages 2 to 6 are boost_pp on B
+with A held true, each on its own adder net, and the first of them stands for one of the four boost_pp
+B inputs. Every stage must carry the pattern, one half cycle later at each stage, and the offset rows
+move the devices of boost_s2d alone. ``python -m stave.chain boost_s2d --input D`` gave, as least high
+and greatest low output of the six stages in shares of Vphi:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - typ, 750 MHz
+     - slow, 475 MHz
+   * - without offsets
+     - 0.9834 / 0.0104
+     - 0.9848 / 0.0123
+   * - with 4 sigma offsets
+     - 0.9826 / 0.0104
+     - 0.9837 / 0.0123
+
+The least high output is boost_s2d's own (stage 1, cycle 4) in every run. boost_s2d holds the net on
+which boost_buf_2, with the same Boost sizes, falls to 0.819 of Vphi at slow. The likely cause is the
+input, which the flip-flop and the inverter hold at full VDD swing through the whole evaluation, where
+a Boost input is only as high as the boost stage before it made it. No run separates that from the
+other difference of the two chains, in which boost_buf_2 drives the heavy net on every stage.
 
 Worst input and side value
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -528,7 +592,8 @@ offsets.
 
 The highest frequency on a 50 MHz grid was searched upwards on each gate's worst case without offsets
 (``python -m stave.chain CELL --input PIN --side S --corners C --fmax START 5e7 STOP``), and with
-offsets for the two gates that miss the floor. The figures before the repair are those of the former
+offsets for the two gates that miss the floor. boost_s2d was searched from the floor in steps of 50 MHz
+at typ and 25 MHz at slow. The figures before the repair are those of the former
 bench, with bare-gate loads and the first side value only.
 
 .. list-table::
@@ -569,6 +634,11 @@ bench, with bare-gate loads and the first side value only.
      - 600 MHz
      - 350 MHz
      - 650 / 400 MHz
+   * - boost_s2d
+     - D from sg13g2_dfrbpq_1
+     - 950 MHz
+     - 575 MHz
+     -
    * - boost_maj3, offsets
      - A with B = 1, C = 0
      - 600 MHz
