@@ -46,12 +46,19 @@ Conventions
    * - load index
      - 1, 2.5, 5, 10 and 20 fF, with ``max_capacitance`` 20 fF
    * - arcs
-     - combinational unate arcs from every data pin, and a ``falling_edge`` arc from PHI
+     - combinational unate arcs from every data pin, and a ``falling_edge`` arc from PHI. A PHI arc
+       starts from the old value boosted while PHI is high, with the inputs set to the new state while
+       PHI is high, and PHI then falls on one edge of the input waveform, with PHI_B as its complement,
+       and stays low. Under a sinusoidal PHI, which rises again half a period later, the delays and
+       slews differ from the tables
    * - setup and hold
      - ``setup_rising`` and ``hold_rising`` of every data pin against PHI, indexed on the clock slew and
        the data slew at the lightest load, searched to 2 ps, 5 % of the value or 1 % of the longer edge.
        A table keeps data slews 1, 3 and 5 where the cell's full table shows every dropped point within
-       5 % or 2 ps of the value interpolated from them, and all five otherwise (see Cost below)
+       5 % or 2 ps of the value interpolated from them, and all five otherwise (see Cost below). A trial
+       is one PHI rising edge with PHI_B falling as its complement, and it passes when every output ends
+       within 30 % of its stated swing of the stored value and, for hold, never crosses the middle of
+       that swing
    * - side values
      - where more than one side value sensitises a pin, every side value is searched at the five probe
        points of the table (its corners and its middle) and the other points only for the side values

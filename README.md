@@ -103,6 +103,11 @@ information.
 The table is the output of `stave rails` on the sources of this commit. The first cells used the
 constant-current threshold, whose rails lie about 0.1 V closer together.
 
+The library's figures hold at these two corners, with VDDP and VSSP computed from the Vth of the die at
+its own process and temperature. The slow corner is not the slowest condition: on an ss die at 25 °C and
+1.08 V boost_maj3 fails at 350 MHz and boost_xor2 misses its chain rows at 475 MHz, and with the slow
+corner's rails held there boost_buf, boost_pp, boost_xor2 and boost_maj3 fail.
+
 ## Sign-off
 
 `signoff/stave.toml` configures the library (kind cells, kit ihp-sg13g2) and includes the
