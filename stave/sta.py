@@ -71,9 +71,19 @@ class StagePath:
 
 
 @dataclasses.dataclass(frozen=True)
+class Width:
+    pin: str
+    level: str
+    required: float
+    actual: float
+    slack: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Timing:
     paths: list
     through: list
+    widths: tuple = ()
 
 
 # chain description
@@ -185,7 +195,8 @@ def script(chain, libraries, verilog_path, sdc_path):
                 lines.append(f"report_checks -path_delay {check} -format full -digits {DIGITS} "
                              f"-group_path_count {len(connection.pins)} -endpoint_path_count 1"
                              f"{start} -to [get_pins {{{pins}}}]")
-    lines.append('puts "end of report"')
+    lines += ['puts "section width"', f"report_check_types -min_pulse_width -format end -max_count 1000 -digits {DIGITS}",
+              'puts "end of report"']
     return "\n".join([*lines, ""])
 
 
@@ -240,7 +251,7 @@ def sections(text, expected):
     found, current = {}, None
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["section"] and len(words) == 5:
+        if words[:1] == ["section"] and len(words) in (2, 5):
             current = tuple(words[1:])
             if current in found:
                 raise StaveError(f"the report holds section {' '.join(current)} twice")
@@ -345,6 +356,37 @@ def read_path(lines, connection, check, straight=True):
                      borrowing.get("max time borrow"), steps.get("time given to startpoint", 0.0))
 
 
+WIDTH_HEAD = ("Required Actual", "Pin Width Width Slack")
+WIDTH_ROW = re.compile(rf"^(\w+)/(\w+) \((high|low)\) {VALUE} {VALUE} {VALUE} \((MET|VIOLATED)\)$")
+
+
+def widths(lines, instances):
+    """Every row of the pulse width table of the named instances; the slack must be the actual width less the
+    required one."""
+    if not lines:
+        return ()
+    if tuple(lines[:2]) != WIDTH_HEAD or len(lines) < 3 or not re.fullmatch(r"-+", lines[2]):
+        raise StaveError(f"the width section does not start with the table's head: {lines[:3]}")
+    rows, seen = [], set()
+    for line in lines[3:]:
+        match = WIDTH_ROW.match(line)
+        if not match:
+            raise StaveError(f"unreadable line in the width section: {line}")
+        instance, pin, level = match[1], match[2], match[3]
+        required, actual, slack = float(match[4]), float(match[5]), float(match[6])
+        if instance not in instances or pin not in ("PHI", "PHI_B"):
+            raise StaveError(f"the width section names {instance}/{pin}, which is no clock pin of the chain")
+        if (instance, pin, level) in seen:
+            raise StaveError(f"the width section holds {instance}/{pin} ({level}) twice")
+        seen.add((instance, pin, level))
+        if abs(actual - required - slack) > ROUNDING:
+            raise StaveError(f"width slack {slack} of {instance}/{pin} is not actual {actual} less required {required}")
+        if (slack < 0 and match[7] == "MET") or (slack > 0 and match[7] == "VIOLATED"):
+            raise StaveError(f"width slack {slack} of {instance}/{pin} is marked {match[7]}")
+        rows.append(Width(f"{instance}/{pin}", level, required, actual, slack))
+    return tuple(rows)
+
+
 def worst(paths):
     return min(paths, key=lambda path: (path.slack, path.met))
 
@@ -359,8 +401,8 @@ def parse(text, wanted):
     through another stage; a missing or unreadable path fails."""
     keys = {(kind, connection.driver, connection.receiver, check): connection
             for connection in wanted for kind in KINDS for check in CHECKS}
-    found = sections(text, keys)
-    unknown = [key for key in found if key not in keys]
+    found = sections(text, [*keys, ("width",)])
+    unknown = [key for key in found if key not in keys and key != ("width",)]
     if unknown:
         raise StaveError(f"the report has a section for an unknown connection {' '.join(unknown[0])}")
     direct, through = [], []
@@ -373,7 +415,9 @@ def parse(text, wanted):
             direct.append(worst(paths))
         elif any(crosses(path) for path in paths):
             through.append(worst([path for path in paths if crosses(path)]))
-    return Timing(direct, through)
+    instances = {name for connection in wanted for name in (connection.driver, connection.receiver)}
+    rows = [" ".join(line.split()) for line in found[("width",)] if line.strip()]
+    return Timing(direct, through, widths(rows, instances))
 
 
 def table(paths):
@@ -386,13 +430,37 @@ def table(paths):
     return "\n".join(lines)
 
 
+def width_table(rows):
+    lines = ["| pin | pulse | required | actual | slack |", "|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.pin} | {row.level} | {row.required:.4f} | {row.actual:.4f} | "
+                     f"{row.slack:.4f}{' (fails)' if row.slack < 0 else ''} |")
+    return "\n".join(lines)
+
+
+def faults(corner_name, timing):
+    """A line for each failing path, path through a stage, borrowing path and pulse shorter than its cell needs.
+
+    A Boost gate boosts whatever split it has when PHI rises, so a path that borrows into the next stage's window
+    fails although OpenSTA meets it."""
+    lines = [f"fails: {corner_name} {path.check} {path.driver} to {path.receiver}, slack {path.slack:.4f} ns"
+             for path in timing.paths if path.fails]
+    lines += [f"through: {corner_name} {path.check} {path.driver} to {path.receiver} through {', '.join(crosses(path))}, "
+              f"slack {path.slack:.4f} ns" for path in timing.through]
+    lines += [f"borrows: {corner_name} {path.check} {path.driver} to {path.receiver}, {path.borrowed:.4f} ns"
+              for path in timing.paths if path.borrowed > 0]
+    lines += [f"too narrow: {corner_name} {row.pin} ({row.level}) needs {row.required:.4f} ns, gets {row.actual:.4f} ns"
+              for row in timing.widths if row.slack < 0]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m stave.sta", description="time a chain of Boost gates in OpenSTA")
     parser.add_argument("chain", help="TOML chain description")
     parser.add_argument("--corners", default="typ,slow")
     parser.add_argument("--fclk", type=float, help="phi frequency in Hz (default: the floor of the corner)")
     arguments = parser.parse_args(argv)
-    failing, through = [], []
+    found = []
     try:
         chain = read_chain(arguments.chain)
         for corner in corner_list(arguments.corners):
@@ -403,17 +471,16 @@ def main(argv=None):
             if timing.through:
                 print(f"\n{corner.name}: worst paths through another stage into the same pins\n")
                 print(table(timing.through))
-            failing += [(corner.name, path) for path in timing.paths if path.fails]
-            through += [(corner.name, path) for path in timing.through]
+            if timing.widths:
+                print(f"\n{corner.name}: pulse width of every clock pin\n")
+                print(width_table(timing.widths))
+            found += faults(corner.name, timing)
     except StaveError as error:
         print(f"stave: {error}", file=sys.stderr)
         return 1
-    for corner_name, path in failing:
-        print(f"fails: {corner_name} {path.check} {path.driver} to {path.receiver}, slack {path.slack:.4f} ns")
-    for corner_name, path in through:
-        print(f"through: {corner_name} {path.check} {path.driver} to {path.receiver} through {', '.join(crosses(path))}, "
-              f"slack {path.slack:.4f} ns")
-    return 1 if failing or through else 0
+    for line in found:
+        print(line)
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -175,3 +176,57 @@ def test_bad_chain_fails(tmp_path, old, new, words):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(StaveError, match=words):
         sta.read_chain(path)
+
+
+# pulse width and borrowing
+
+WIDTHS = """section width
+                                      Required    Actual
+Pin                                      Width     Width     Slack
+------------------------------------------------------------------
+s2/PHI (low)                            0.6668    0.6667   -0.0001 (VIOLATED)
+s1/PHI (low)                            0.6667    0.6667    0.0000 (MET)
+s3/PHI (low)                            0.6000    0.6667    0.0667 (MET)
+"""
+
+
+def with_widths(rows=WIDTHS):
+    return report().replace("section width\n", rows)
+
+
+def test_pulse_widths_are_read_and_a_short_one_fails():
+    timing = parse(with_widths())
+    assert [(row.pin, row.slack) for row in timing.widths] == [("s2/PHI", -0.0001), ("s1/PHI", 0.0), ("s3/PHI", 0.0667)]
+    assert sta.faults("typ", sta.Timing([], [], timing.widths)) == [
+        "too narrow: typ s2/PHI (low) needs 0.6668 ns, gets 0.6667 ns"]
+
+
+def test_no_pulse_width_rows_where_the_liberty_has_none():
+    assert parse(report()).widths == ()
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-0.0001 (VIOLATED)", "-0.0001 (MET)"),
+    ("0.0667 (MET)", "0.0767 (MET)"),
+    ("s3/PHI (low)", "s9/PHI (low)"),
+    ("s3/PHI (low)", "s3/A (low)"),
+    ("s3/PHI (low)", "s1/PHI (low)"),
+    ("Pin                                      Width     Width     Slack\n", ""),
+    ("0.6000", "0.6OOO"),
+])
+def test_garbled_pulse_width_fails(old, new):
+    with pytest.raises(StaveError):
+        parse(with_widths(WIDTHS.replace(old, new, 1)))
+
+
+def test_missing_pulse_width_section_fails():
+    with pytest.raises(StaveError, match="no section for width"):
+        parse(report().replace("section width\n", ""))
+
+
+@pytest.mark.parametrize("borrowed, flagged", [(0.0, False), (0.0001, True)])
+def test_borrowing_path_fails(borrowed, flagged):
+    timing = parse(report())
+    path = dataclasses.replace(path_of(timing, "s1", "setup"), borrowed=borrowed)
+    found = sta.faults("slow", sta.Timing([path], [], ()))
+    assert found == ([f"borrows: slow setup s1 to s2, {borrowed:.4f} ns"] if flagged else [])
