@@ -10,7 +10,10 @@ the adder cells were built, and the third review of the plan answered them. DR-2
 review: DR-27 from a second set of chain runs on the extracted cells with decks of their own, and DR-28 to
 DR-32 from a reviewer who worked cases through the plan. DR-33 to DR-35 stand with the cells that wait
 for the review of the CI budget. DR-36 was found while the strap slices were drawn and waits for the next
-review. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it.
+review. DR-37 is a fault of the timing view that a chain run showed, and DR-38 to DR-43 come from the
+review of its fix, by a reviewer who got the request, the plan and the change and worked cases through
+it on the extracted cells. A finding whose part is not built yet names the row of ``signoff/pending``
+that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +293,63 @@ review. A finding whose part is not built yet names the row of ``signoff/pending
        their current and RC.
      - abutment of ``signoff run`` with both strap slices among the row cells; ``tests/test_rows.py``
        with the joins; ``open/array4:tile`` (pending) for the joins themselves.
+   * - DR-37
+     - OpenSTA passed six fan-out-of-one boost_pp at 1.25 GHz typ (setup slack 0.12 ns) while the
+       extracted chain held wrong values, because the latch view borrows into the next window and its
+       PHI arc starts from settled inputs.
+     - high
+     - Each gate's Liberty holds a ``min_pulse_width`` of PHI, the least PHI-low pulse in which it
+       evaluates with its inputs boosted on the opening crossing, and ``python -m stave.sta`` fails on
+       a path that borrows time (``doc/liberty.rst``, Frequency limit). The latch and its arcs stay.
+     - The row ``timing_view_pp`` of the bench ``python -m stave.agreement`` at both corners;
+       ``tests/test_pulse.py``; ``tests/test_sta.py``.
+   * - DR-38
+     - OpenSTA 3.1.0 keeps one low-pulse check of a pin: with one group against Y and one against Y_N it
+       read one group's values at the other's load. boost_buf at 750 MHz typ with 20 fF on Y and 1 fF on
+       Y_N was read at 1 fF (481 ps) and needs 698 ps.
+     - high
+     - The low pulse is checked against the load of Y and the high pulse, which the complementary
+       sinusoids make as long, against the load of Y_N, both with the same table. Unequal loads needed
+       no more than the table at the larger one in every case run.
+     - ``tests/test_agreement.py`` (OpenSTA reads the load of each output on its own pulse).
+   * - DR-39
+     - The tables did not fit the CI budget: at five clock slews, every state at the probes and the
+       slowest states elsewhere, the reviewer put two corners at some 47 core-minutes for each trial a
+       point takes.
+     - medium
+     - The table runs over four clock slews up to the one after the floor's, every change runs at the
+       probes from the widest pulse found there, a search stops at 2 %, and a heavier load than one out
+       of reach runs no trial.
+     - The measured cost in ``doc/liberty.rst`` (Cost) and ``open/ci:char_budget`` (pending).
+   * - DR-40
+     - Coupling between the Y and Y_N nets counts once in the load that OpenSTA reads, while the two
+       swing in opposite directions. With 5 fF to ground and 5 fF between the nets, boost_buf needs
+       706 ps at 750 MHz typ where the check reads 611 ps.
+     - medium
+     - None yet. The routed array's timing must count the pair's coupling twice.
+     - ``open/sta:pair_coupling`` (pending).
+   * - DR-41
+     - The plan's Liberty of the array holds setup and hold of a and b and the clock-to-p delay, and no
+       check on its PHI pins, so a block timed with it passes at any frequency.
+     - medium
+     - The array's Liberty carries a ``min_pulse_width`` on each region's PHI and PHI_B, the largest of
+       its gates at their planned loads.
+     - ``open/array4:liberty`` (pending).
+   * - DR-42
+     - Beyond 20 fF OpenSTA extrapolates the table along a straight line, below the convex curve:
+       boost_buf_2 on 40 fF needs 706 ps at typ where the line gives 692 ps.
+     - low
+     - ``python -m stave.sta`` fails on an output loaded past its ``max_capacitance``, and the b
+       operand's net, which is heavier, is split over two drivers by the plan step (DR-32).
+     - ``tests/test_sta.py``; ``open/chain:array_loads`` (pending).
+   * - DR-43
+     - Some points have no width: at the fastest clock slew the boost stage of boost_pp at typ cannot
+       bring 20 fF to the rails by the peak with any pulse, and a search with an upper bound wrote that
+       bound as a width.
+     - low
+     - The search marks such a point with 10 ns, which no clock of the index meets, and fails where it
+       finds no bracket.
+     - ``tests/test_pulse.py``.
 
 Speed study
 -----------

@@ -5,7 +5,15 @@ Every Boost gate is modelled as a latch that is transparent while PHI is low. Th
 ``latch (IQ, IQN)`` with ``enable : "!PHI & PHI_B"`` and ``data_in`` set to the gate's function with
 each input X read as ``(X & !X_N)``, and Y and Y_N are IQ and IQN. Both rails are then latch data, so a
 timer stops a complement's arcs at the closed latch as it does the true input's (``doc/sta.rst``). The Verilog model in ``verilog/`` is the same latch in behavioural form,
-with a specify block whose delays, setups and holds are taken from the typ Liberty tables.
+with a specify block whose delays, setups, holds and pulse widths are taken from the typ Liberty tables.
+
+The latch describes the logic but not when a Boost output is valid. A gate boosts whatever split its
+outputs hold when PHI rises, and its inputs, the outputs of the other phase, are boosted on the very
+crossing that opens its window. Its evaluation must therefore end inside its own PHI-low pulse, and an
+output never arrives inside the window of the next stage. What bounds the frequency is the
+``min_pulse_width`` of PHI (Frequency limit below), which OpenSTA checks against the clock's pulse.
+A path that borrows time into the next stage's window is a fault of the design even where OpenSTA
+meets it, and ``python -m stave.sta`` fails on it.
 
 boost_s2d has one static input, D, whose complement is made inside the cell. Its ``data_in`` is D, its
 arcs, setup and hold are those of D alone, and the driver of D swings between 0 V and VDD (equal to
@@ -59,6 +67,10 @@ Conventions
        is one PHI rising edge with PHI_B falling as its complement, and it passes when every output ends
        within 30 % of its stated swing of the stored value and, for hold, never crosses the middle of
        that swing
+   * - pulse width
+     - ``min_pulse_width`` of PHI against the clock slew (the first three points of the index) and the
+       load of the related output (the load index); ``fall_constraint`` (the low pulse) related to Y and
+       ``rise_constraint`` (the high pulse) related to Y_N hold the same table (Frequency limit below)
    * - side values
      - where more than one side value sensitises a pin, every side value is searched at the five probe
        points of the table (its corners and its middle) and the other points only for the side values
@@ -95,6 +107,50 @@ At the lightest load the energy of an arc is a small difference of two large ter
 of boost_buf at 1 fF at the fastest PHI edge is -1.930 fJ against -1.911 fJ in the plain transient
 (``tests/test_clock_point.py``, run at the commit that brought in the cost levers below), which the
 test holds within 10 %, while at 20 fF the two agree within 0.1 %.
+
+Frequency limit
+---------------
+
+The ``min_pulse_width`` table gives, at each clock slew and load, the least width of the PHI-low pulse
+between its 50 % crossings with which the gate puts both outputs within the bounds of its chain rows
+(0.9 and 0.1 of Vphi) at the next PHI peak. A trial evaluates and boosts an old input state on quick
+edges, takes the new state while PHI is high, and then runs one low pulse on the table's edges, whose
+raised cosine is half a sine period, so a pulse as wide as the edge's ramp is the sinusoid itself and
+narrower pulses let the edges meet before PHI reaches 0. Both outputs carry the table's load. Every data
+input is the full-swing waveform of the other phase's clock (a 1 is PHI_B and a 0 is PHI), so the
+inputs are boosted on the crossing that opens the window, and while the gate boosts they show the
+opposite value at full swing, which is more than any Boost output does. A static input (D of boost_s2d)
+holds its level. The table is the worst over every change of the output: each state of each output
+value after each state of the other. Every change runs at the five probe points of the table, starting
+from the widest pulse that the changes before it need there, and the changes that need the widest pulse
+at a probe run at the other points. A search ends when its failing and passing trials lie 2 ps or 2 %
+of the passing one apart, and the table takes the passing end.
+
+Where no pulse up to 10 ns gives the bounds, as where the boost stage cannot bring a heavy load to the
+rails by the peak of the fastest edge, the table holds 10 ns, which no clock of the index meets. The
+table runs over four clock slews: the fastest edge of the index (1.5 GHz), the edge of the corner's
+stretch goal (1 GHz typ, 650 MHz slow), the floor's edge and the next edge of the index. The stretch
+goal's edge keeps a point that no pulse reaches at 1.5 GHz from standing next to the floor, where
+OpenSTA would read the line between them. OpenSTA extrapolates slower edges along the line through the
+last two rows. In a run of every gate on the slower edges of the index (164.5 and 323.6 ps typ, 191.6
+and 323.6 ps slow), that line fell up to 16.5 % short of the width needed (boost_buf at typ, 323.6 ps),
+while no gate needed more than 0.72 of the half period of the sinusoid with that edge (boost_maj3 at
+slow, 191.6 ps: 2,165 of 3,000 ps). For a sinusoidal PHI, whose edge sets its period, the line
+therefore cannot pass a clock that the cell fails there.
+
+OpenSTA 3.1.0 keeps one pulse-width check of a pin for each edge, and with two low-pulse groups it
+reads one group's values at the other's load. The table is therefore written twice with the same
+values: on the low pulse against the load of Y and on the high pulse against the load of Y_N, which
+the complementary sinusoids make as long as the low one. A gate whose outputs carry unequal loads
+needed no more than the table at the larger one in every case run for the design review (DR-38).
+Coupling between the Y and Y_N nets counts once in the load that OpenSTA reads, while the two swing in
+opposite directions (``open/sta:pair_coupling``).
+
+The sign-off ``arcs`` check would re-simulate the pulse width with its own settled inputs and its own
+pass test, under which the cell works at narrower pulses and at points marked 10 ns, so ``[models]
+differs`` names the pulse width as taken another way and the check prints it as not compared.
+``tests/test_pulse.py`` holds one point of boost_pp against a plain transient instead: the cell meets
+the bounds at the table's width and misses them at 0.97 of it.
 
 Cost
 ----
@@ -197,6 +253,15 @@ rule of the searches and the gear rule disagree: the hold of boost_buf's A falli
 and data slew 2, is -152.8 ps by one rule and -53.9 ps by the other, two search resolutions apart, and a
 scan of the gap passes and fails in more than one band there. ``tests/test_grid.py`` keeps this point
 as a listed miss (``open/char:constraint_rule``).
+
+The pulse-width tables of the six gates took 15.9 core-minutes of ngspice CPU at typ and slow, out of
+51.1 for the whole characterisation, in one ``make char JOBS=5`` beside a three-core run of other work
+(the pulse-width change): boost_xor2 5.4, boost_maj3 4.6, boost_s2d 2.6, boost_pp 1.5, boost_buf_2
+1.4 and boost_buf 0.5. A trial took 0.14 s (boost_buf at typ, 129 trials in 18 s) to 0.57 s (boost_xor2
+at typ, 345 trials in 196 s, on an extracted netlist of 72 transistor fingers), and a point took about
+five trials from a forecast (boost_pp at typ: 71 trials for 15 points) and ten from the edge's ramp.
+Several changes of boost_xor2 come within a few per cent of each other, so three of its eight changes
+are worst at some probe: at typ its probes took 115 trials and the other points 230 for those three.
 
 A failed characterisation names the cell, the corner, the arc and its run folder. No Liberty file or
 Verilog model is written unless every corner succeeded, and the Verilog delays are read from the typ

@@ -51,8 +51,17 @@ its own phase is refused.
 
 ``python -m stave.sta CHAIN [--corners typ,slow] [--fclk F]`` writes the Verilog netlist, the SDC and
 the Tcl script under ``build/sta/CORNER/``, runs ``sta`` in batch mode on one thread, and prints the
-worst setup and hold path of every connection. It exits with 1 when a path fails or a path runs through
-a stage.
+worst setup and hold path of every connection, the pulse-width check of every PHI pin and the load of
+every output. It exits with 1 when a path fails, a path runs through a stage, a path borrows time, a
+PHI pulse is shorter than its cell needs, or an output carries more than its ``max_capacitance``.
+
+What bounds the frequency of a chain is the pulse-width check. Each gate must evaluate inside its own
+PHI-low pulse, because its boost stage resolves whatever split there is when PHI rises, and its Liberty
+states the least pulse in which it does so with its inputs boosted on the opening crossing
+(``doc/liberty.rst``, Frequency limit). The latch paths time the launch at PHI falling against the
+next stage's window, from arcs taken with settled inputs, and would let a late stage borrow into that
+window, which a Boost gate cannot do. A borrowing path is therefore a failure, although OpenSTA meets
+it.
 
 Clocks
 ------
@@ -107,6 +116,80 @@ The latch arcs from A to Y_N are built with the edges of a positive arc (``^ -> 
 although the Liberty states ``negative_unate``, so a path launched through a data pin pairs the wrong
 edge of Y_N with the input edge (``open/sta:latch_qn_edges``).
 
+Pulse width and load
+--------------------
+
+OpenSTA checks each PHI pin's low pulse against the ``min_pulse_width`` table at the load of the
+gate's Y and its high pulse against the same table at the load of Y_N (``report_check_types
+-min_pulse_width``). The phi and phi_b clocks of the SDC have 50 % duty, so both pulses are half the
+period. Beyond ``max_capacitance`` OpenSTA extrapolates the table along a straight line, below the
+width that the load needs, so ``report_check_types -max_capacitance`` is read too and a load past the
+limit fails.
+
+The timing view is held against the extracted cells on one chain by ``python -m stave.agreement``:
+seven boost_pp on alternating phases, each stage's outputs on the next stage's A and A_N alone, B held
+high, and stage 0 on the full-swing waveform of the other phase's clock. The chain is timed in OpenSTA
+with the built Liberty and simulated in ngspice on the extracted netlist with sinusoidal PHI and PHI_B
+through 2 ohm, and the bench prints ``unsafe = 1`` when OpenSTA passes and the cells miss the chain
+rows' bounds at a PHI peak. Its row ``timing_view_pp`` runs at 1.25 GHz (typ) and 800 MHz (slow).
+
+The committed Liberty of the pulse-width change gives, with ``python -m stave.agreement --corners
+CORNER --fclk F --liberty lib`` at each frequency:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Frequency
+     - OpenSTA, least pulse-width slack
+     - Extracted cells
+   * - typ
+     - 900 MHz
+     - passes, 0.0309 ns
+     - hold, least high 0.975 of Vphi
+   * - typ
+     - 950 MHz
+     - passes, 0.0138 ns
+     - hold, 0.959
+   * - typ
+     - 1.0 GHz
+     - fails, -0.0016 ns
+     - hold, 0.925
+   * - typ
+     - 1.05 GHz
+     - fails, -0.0192 ns
+     - fail, 0.864
+   * - typ
+     - 1.25 GHz
+     - fails, -0.0809 ns (setup 0.1189 ns, hold 0.0382 ns)
+     - fail, 20 of 96 samples wrong
+   * - slow
+     - 475 MHz
+     - passes, 0.1187 ns
+     - hold, 0.988
+   * - slow
+     - 550 MHz
+     - passes, 0.0339 ns
+     - hold, 0.976
+   * - slow
+     - 600 MHz
+     - fails, -0.0115 ns
+     - hold, 0.934
+   * - slow
+     - 650 MHz
+     - fails, -0.0500 ns
+     - fail, 0.818
+   * - slow
+     - 800 MHz
+     - fails, -3.0644 ns (setup 0.1779 ns, hold 0.0889 ns)
+     - fail, 24 of 96 samples wrong
+
+OpenSTA fails the chain one step of 50 MHz below the cells at each corner, because the table's inputs
+are harsher than a Boost output (``doc/liberty.rst``, Frequency limit). With the Liberty before this
+change OpenSTA passed the chain at 1.25 GHz and 800 MHz with the setup and hold slacks above, and at
+typ up to 1.6 GHz (hold slack 0.0028 ns), failing it first at 1.65 GHz on hold, where 42 of 96 samples
+of the cells were wrong.
+
 Reports
 -------
 
@@ -115,4 +198,6 @@ from the driver cell to the receiver pins on the driver's nets, and once to the 
 start. The first gives the direct paths, of which the worst is kept. The second gives the paths that
 run through another stage. A report is read line by line, and the run fails on an unknown line, a
 missing section or path, a slack that is not required time against arrival time, a direct path whose
-start or route is not the driver, or any error or warning of ``sta``.
+start or route is not the driver, or any error or warning of ``sta``. The pulse-width and capacitance
+tables follow in their own sections, and a row whose slack is not the difference of its two figures,
+or whose pin is no PHI pin or output of the chain, fails too.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import circuits, liberty, spice, verilog
+from . import circuits, liberty, pulse, spice, verilog
 from .corners import BUILD, ROOT, StaveError, model_lines, osdi_lines, rails, write_file
 from .logic import evaluate
 from .thresholds import LOWER, MIDDLE, UPPER
@@ -517,6 +517,9 @@ class Result:
     seconds: float = 0.0
     area: float = None
     searches: list = dataclasses.field(default_factory=list)
+    # least PHI-low width over (clock slew, load), worst over output values and input states
+    width: object = None
+    width_slews: tuple = ()
     # what the Liberty comment says of the constraint tables' points and side values
     notes: list = dataclasses.field(default_factory=list)
     full: bool = False
@@ -1303,6 +1306,7 @@ def plan(work):
     corner = work.corner.name
     found = {(corner, "clock"): ("PHI to Y and Y_N", work.folder / "clock", work.clock),
              (corner, "extras"): ("capacitance, leakage and clock energy", work.folder / "extras", work.extras)}
+    found[corner, "width"] = ("least PHI-low width", work.folder / "width", lambda: pulse.table(work))
     for pin in work.spec.inputs:
         stem = f"data_{node(pin)}"
         found[corner, "data", pin] = (f"{pin} to Y and Y_N", work.folder / stem,
@@ -1392,6 +1396,9 @@ def assemble(work, found):
                      f"{guess * 1e12:.4g} ps)")
         result.notes.append(text)
     result.capacitance, result.clock_energy, result.leakage = found[corner, "extras"]
+    result.width, result.width_slews = found[corner, "width"], pulse.slews(work)
+    if np.isnan(result.width).any():
+        raise StaveError(f"{work.cell} at {corner}: the least PHI-low width was not searched at every point")
     result.searches = list(work.searches)
     result.notes = sorted(result.notes) + sorted(work.notes)
     result.full = work.full
@@ -1422,7 +1429,8 @@ def characterise(cell, corners, netlist, count=None, config=CONFIG, full=False):
     return results
 
 
-KINDS = {"setup": "setup and hold", "hold": "setup and hold", "clock": "PHI tables", "data": "data tables"}
+KINDS = {"setup": "setup and hold", "hold": "setup and hold", "clock": "PHI tables", "data": "data tables",
+         "width": "PHI-low width"}
 
 
 def cpu_by_kind(folder):

@@ -33,6 +33,8 @@ class Corner:
     kit_liberty: str
     # the phi frequency that every gate of the fast array must hold at this corner (the frequency floor)
     floor: float
+    # the stretch goal above the floor, which the sweep measures
+    stretch: float
 
     @property
     def section(self):
@@ -40,8 +42,8 @@ class Corner:
 
 
 CORNERS = {
-    "typ": Corner("typ", "tt", 1.20, 25.0, "sg13g2_stdcell_typ_1p20V_25C", 750e6),
-    "slow": Corner("slow", "ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C", 475e6),
+    "typ": Corner("typ", "tt", 1.20, 25.0, "sg13g2_stdcell_typ_1p20V_25C", 750e6, 1e9),
+    "slow": Corner("slow", "ss", 1.08, 125.0, "sg13g2_stdcell_slow_1p08V_125C", 475e6, 650e6),
 }
 
 

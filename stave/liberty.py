@@ -77,7 +77,7 @@ def latch_data(spec):
                   spec.function)
 
 
-def header(name, corner, levels, netlist, clock_slews, data_slews, loads, widths=(), remarks=()):
+def header(name, corner, levels, netlist, clock_slews, data_slews, loads, widths=(), remarks=(), width_slews=()):
     vphi = corner.vphi
     lower, middle, upper = (round(100 * share) for share in (LOWER, MIDDLE, UPPER))
     notes = (
@@ -94,6 +94,15 @@ def header(name, corner, levels, netlist, clock_slews, data_slews, loads, widths
         "which while PHI is low includes the ratioed current of the logic stage. "
         "Setup and hold are the passing end of a bisection on the stored value with PHI rising, at the lightest load."
     )
+    if clock_slews is not None:
+        notes += (
+            " The min_pulse_width of PHI is the least width of its low pulse, between its 50 % crossings, with which "
+            "both outputs reach their chain rows' bounds at the next PHI peak from the other value, worst over every "
+            "change of the inputs, with every data input driven at full swing by the waveform of the other phase's "
+            "clock and both outputs at the load of the table. The same table is checked on the low pulse against the "
+            "load of Y and on the high pulse, which the complementary sinusoids make as long, against the load of Y_N. "
+            "A width of 10 ns marks a point that no pulse reaches."
+        )
     if clock_slews is not None:
         notes += (
             " The clock slew index holds the edge of a sinusoidal PHI at the corner's frequency floor. "
@@ -161,6 +170,9 @@ def header(name, corner, levels, netlist, clock_slews, data_slews, loads, widths
         lines += [
             "  power_lut_template (clock_energy_template) {",
             "    variable_1 : input_transition_time;", f"    index_1 ({clock_index});", "  }",
+            "  lu_table_template (width_template) {",
+            "    variable_1 : related_pin_transition;", "    variable_2 : related_out_total_output_net_capacitance;",
+            f'    index_1 ("{numbers(width_slews, 1e-9)}");', f"    index_2 ({load_index});", "  }",
         ]
     return lines
 
@@ -203,7 +215,7 @@ def write(result, path):
         notes.insert(0, "this file comes from a full-grid run, so every setup and hold table keeps all five data "
                         "slews and every side value was searched at every point")
     lines = header(f"stave_{result.cell}_{corner.name}", corner, levels, result.netlist, result.clock_slews,
-                   result.data_slews, result.loads, widths, notes)
+                   result.data_slews, result.loads, widths, notes, result.width_slews)
     lines += [f"  cell ({result.cell}) {{", f"    area : {area:.6g};", *pg_pins()]
 
     # leakage
@@ -226,6 +238,13 @@ def write(result, path):
         if name in ("PHI", "PHI_B"):
             lines.append("      clock : true;")
         if name == "PHI":
+            # OpenSTA 3.1.0 keeps one pulse-width check of a pin for each edge, so the check at the load of Y_N
+            # stands on the high pulse, which the complementary sinusoids make as long as the low one
+            for output, edge in (("Y", "fall"), ("Y_N", "rise")):
+                lines += ["      timing () {", '        related_pin : "PHI";', f'        related_output_pin : "{output}";',
+                          "        timing_type : min_pulse_width;"]
+                lines += table(f"{edge}_constraint", "width_template", result.width, 1e-9, 8)
+                lines.append("      }")
             lines += ["      internal_power () {"]
             lines += table("rise_power", "clock_energy_template", result.clock_energy["rise"], 1e-15, 8)
             lines += table("fall_power", "clock_energy_template", result.clock_energy["fall"], 1e-15, 8)

@@ -80,10 +80,19 @@ class Width:
 
 
 @dataclasses.dataclass(frozen=True)
+class Load:
+    pin: str
+    limit: float
+    capacitance: float
+    slack: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Timing:
     paths: list
     through: list
     widths: tuple = ()
+    loads: tuple = ()
 
 
 # chain description
@@ -196,6 +205,7 @@ def script(chain, libraries, verilog_path, sdc_path):
                              f"-group_path_count {len(connection.pins)} -endpoint_path_count 1"
                              f"{start} -to [get_pins {{{pins}}}]")
     lines += ['puts "section width"', f"report_check_types -min_pulse_width -format end -max_count 1000 -digits {DIGITS}",
+              'puts "section capacitance"', f"report_check_types -max_capacitance -format end -max_count 1000 -digits {DIGITS}",
               'puts "end of report"']
     return "\n".join([*lines, ""])
 
@@ -387,6 +397,29 @@ def widths(lines, instances):
     return tuple(rows)
 
 
+LOAD_HEAD = ("max capacitance", "Pin Limit Cap Slack")
+LOAD_ROW = re.compile(rf"^(\w+)/(Y|Y_N) {VALUE} {VALUE} {VALUE} \((MET|VIOLATED)\)$")
+
+
+def loads(lines, instances):
+    """Every output's load against its max_capacitance; the slack must be the limit less the load."""
+    if not lines:
+        return ()
+    if tuple(lines[:2]) != LOAD_HEAD or len(lines) < 3 or not re.fullmatch(r"-+", lines[2]):
+        raise StaveError(f"the capacitance section does not start with the table's head: {lines[:3]}")
+    rows, seen = [], set()
+    for line in lines[3:]:
+        match = LOAD_ROW.match(line)
+        if not match or match[1] not in instances or (match[1], match[2]) in seen:
+            raise StaveError(f"unreadable line in the capacitance section: {line}")
+        seen.add((match[1], match[2]))
+        limit, capacitance, slack = float(match[3]), float(match[4]), float(match[5])
+        if abs(limit - capacitance - slack) > ROUNDING or (slack < 0) != (match[6] == "VIOLATED") and slack != 0:
+            raise StaveError(f"capacitance slack {slack} of {match[1]}/{match[2]} does not fit limit {limit} and load {capacitance}")
+        rows.append(Load(f"{match[1]}/{match[2]}", limit, capacitance, slack))
+    return tuple(rows)
+
+
 def worst(paths):
     return min(paths, key=lambda path: (path.slack, path.met))
 
@@ -401,8 +434,8 @@ def parse(text, wanted):
     through another stage; a missing or unreadable path fails."""
     keys = {(kind, connection.driver, connection.receiver, check): connection
             for connection in wanted for kind in KINDS for check in CHECKS}
-    found = sections(text, [*keys, ("width",)])
-    unknown = [key for key in found if key not in keys and key != ("width",)]
+    found = sections(text, [*keys, ("width",), ("capacitance",)])
+    unknown = [key for key in found if key not in keys and key not in (("width",), ("capacitance",))]
     if unknown:
         raise StaveError(f"the report has a section for an unknown connection {' '.join(unknown[0])}")
     direct, through = [], []
@@ -416,8 +449,8 @@ def parse(text, wanted):
         elif any(crosses(path) for path in paths):
             through.append(worst([path for path in paths if crosses(path)]))
     instances = {name for connection in wanted for name in (connection.driver, connection.receiver)}
-    rows = [" ".join(line.split()) for line in found[("width",)] if line.strip()]
-    return Timing(direct, through, widths(rows, instances))
+    rows = {key: [" ".join(line.split()) for line in found[(key,)] if line.strip()] for key in ("width", "capacitance")}
+    return Timing(direct, through, widths(rows["width"], instances), loads(rows["capacitance"], instances))
 
 
 def table(paths):
@@ -451,6 +484,9 @@ def faults(corner_name, timing):
               for path in timing.paths if path.borrowed > 0]
     lines += [f"too narrow: {corner_name} {row.pin} ({row.level}) needs {row.required:.4f} ns, gets {row.actual:.4f} ns"
               for row in timing.widths if row.slack < 0]
+    # beyond max_capacitance OpenSTA extrapolates the pulse-width table, and the width grows faster than that
+    lines += [f"overloaded: {corner_name} {row.pin} drives {row.capacitance:.4f} fF, above {row.limit:.4f} fF"
+              for row in timing.loads if row.slack < 0]
     return lines
 
 

@@ -5,6 +5,8 @@ from .corners import StaveError, write_file
 from .liberty import clock_direction
 
 POINT = (0, 3)
+# the pulse width at the floor's PHI edge, because the fastest edge of the index leaves heavy loads out of reach
+WIDTH_POINT = (2, 3)
 
 
 def entry(values, point):
@@ -68,6 +70,8 @@ def write(result, path):
     holds = {item.pin: item for item in result.constraints if item.kind == "hold"}
     for pin in setups:
         lines.append(f"    $setuphold(posedge PHI, {pin}, {constraint_value(setups[pin]) * 1e9:.4f}, {constraint_value(holds[pin]) * 1e9:.4f});")
+    width = pick(result.width, WIDTH_POINT) * 1e9
+    lines += [f"    $width(negedge PHI, {width:.4f});", f"    $width(posedge PHI, {width:.4f});"]
     lines += ["  endspecify", "endmodule", ""]
     return write_file(path, "\n".join(lines))
 

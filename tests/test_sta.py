@@ -1,4 +1,5 @@
 import dataclasses
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -230,3 +231,63 @@ def test_borrowing_path_fails(borrowed, flagged):
     path = dataclasses.replace(path_of(timing, "s1", "setup"), borrowed=borrowed)
     found = sta.faults("slow", sta.Timing([path], [], ()))
     assert found == ([f"borrows: slow setup s1 to s2, {borrowed:.4f} ns"] if flagged else [])
+
+
+LOADS = """section capacitance
+max capacitance
+
+Pin                                      Limit       Cap     Slack
+------------------------------------------------------------------
+s2/Y                                   20.0000   20.0001   -0.0001 (VIOLATED)
+
+s1/Y_N                                 20.0000   20.0000    0.0000 (MET)
+
+s3/Y                                   20.0000    3.5244   16.4756 (MET)
+"""
+
+
+def test_loads_are_read_and_one_past_max_capacitance_fails():
+    timing = parse(report().replace("section capacitance\n", LOADS))
+    assert [(row.pin, row.slack) for row in timing.loads] == [("s2/Y", -0.0001), ("s1/Y_N", 0.0), ("s3/Y", 16.4756)]
+    assert sta.faults("typ", sta.Timing([], [], (), timing.loads)) == [
+        "overloaded: typ s2/Y drives 20.0001 fF, above 20.0000 fF"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-0.0001 (VIOLATED)", "-0.0001 (MET)"),
+    ("16.4756 (MET)", "16.4856 (MET)"),
+    ("s3/Y ", "s9/Y "),
+    ("s3/Y ", "s3/A "),
+    ("max capacitance\n", ""),
+])
+def test_garbled_load_fails(old, new):
+    with pytest.raises(StaveError):
+        parse(report().replace("section capacitance\n", LOADS.replace(old, new, 1)))
+
+
+# each output's load on its own pulse, on the committed Liberty
+
+def pulse_widths(tmp_path, net):
+    """The pulse-width rows of the three-stage chain at the typ floor with 15 fF more on one net."""
+    folder = tmp_path / net
+    paths = sta.libraries(THREE, "typ")
+    netlist = sta.write_file(folder / "chain.v", sta.verilog(THREE))
+    constraints = sta.write_file(folder / "chain.sdc", sta.sdc(THREE, sta.FLOORS["typ"]) + f"set_load 15 [get_nets {net}]\n")
+    lines = [*(f"read_liberty {path}" for path in paths), f"read_verilog {netlist}", "link_design chain",
+             f"read_sdc {constraints}", "report_check_types -min_pulse_width -format end -max_count 100 -digits 4"]
+    script = sta.write_file(folder / "width.tcl", "\n".join(lines) + "\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=120)
+    assert done.returncode == 0 and "Warning" not in done.stdout + done.stderr
+    rows = [" ".join(line.split()) for line in done.stdout.splitlines() if line.strip()]
+    return {(row.pin, row.level): row.required for row in sta.widths(rows, {"s1", "s2", "s3"})}
+
+
+def test_each_output_load_is_read_on_its_own_pulse(tmp_path):
+    plain = pulse_widths(tmp_path, "s1_y")
+    heavy = pulse_widths(tmp_path, "s2_y_n")
+    # 15 fF more on s1's Y raises its low-pulse check alone, and on s2's Y_N its high-pulse check alone
+    assert plain[("s1/PHI", "low")] > plain[("s1/PHI", "high")]
+    assert heavy[("s2/PHI", "high")] > heavy[("s2/PHI", "low")]
+    assert heavy[("s2/PHI", "low")] == plain[("s2/PHI", "low")]
+    assert heavy[("s1/PHI", "low")] < plain[("s1/PHI", "low")]

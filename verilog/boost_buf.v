@@ -22,5 +22,7 @@ module boost_buf (A, A_N, PHI, PHI_B, Y, Y_N);
     (A_N => Y_N) = (0.0645, 0.1762);
     $setuphold(posedge PHI, A, 0.1360, -0.0779);
     $setuphold(posedge PHI, A_N, 0.1360, -0.0779);
+    $width(negedge PHI, 0.6016);
+    $width(posedge PHI, 0.6016);
   endspecify
 endmodule

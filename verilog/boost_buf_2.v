@@ -22,5 +22,7 @@ module boost_buf_2 (A, A_N, PHI, PHI_B, Y, Y_N);
     (A_N => Y_N) = (0.0879, 0.1060);
     $setuphold(posedge PHI, A, 0.1253, 0.0294);
     $setuphold(posedge PHI, A_N, 0.1253, 0.0294);
+    $width(negedge PHI, 0.5354);
+    $width(posedge PHI, 0.5354);
   endspecify
 endmodule

@@ -34,5 +34,7 @@ module boost_maj3 (A, A_N, B, B_N, C, C_N, PHI, PHI_B, Y, Y_N);
     $setuphold(posedge PHI, B_N, 0.1520, -0.0687);
     $setuphold(posedge PHI, C, 0.1462, 0.0294);
     $setuphold(posedge PHI, C_N, 0.1462, 0.0294);
+    $width(negedge PHI, 0.7167);
+    $width(posedge PHI, 0.7167);
   endspecify
 endmodule

@@ -28,5 +28,7 @@ module boost_pp (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
     $setuphold(posedge PHI, A_N, 0.1306, 0.0325);
     $setuphold(posedge PHI, B, 0.1413, 0.0294);
     $setuphold(posedge PHI, B_N, 0.1413, 0.0294);
+    $width(negedge PHI, 0.6013);
+    $width(posedge PHI, 0.6013);
   endspecify
 endmodule

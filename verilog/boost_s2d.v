@@ -19,5 +19,7 @@ module boost_s2d (D, PHI, PHI_B, Y, Y_N);
     (negedge PHI => (Y_N +: D)) = (0.2205, 0.1862);
     (D => Y_N) = (0.0622, 0.0980);
     $setuphold(posedge PHI, D, 0.1520, 0.0294);
+    $width(negedge PHI, 0.3730);
+    $width(posedge PHI, 0.3730);
   endspecify
 endmodule

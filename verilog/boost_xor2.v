@@ -28,5 +28,7 @@ module boost_xor2 (A, A_N, B, B_N, PHI, PHI_B, Y, Y_N);
     $setuphold(posedge PHI, A_N, 0.0973, 0.0525);
     $setuphold(posedge PHI, B, 0.1253, 0.0059);
     $setuphold(posedge PHI, B_N, 0.1253, 0.0059);
+    $width(negedge PHI, 0.5577);
+    $width(posedge PHI, 0.5577);
   endspecify
 endmodule

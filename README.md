@@ -49,7 +49,8 @@ The command is `.venv/bin/stave`, or `python -m stave` with the virtual environm
 | `stave compare [--corners typ,slow]` | sets every Boost gate of the library against its kit cells (area, delay, energy at the floor and transistor count) from the built views, the kit's Liberty and netlist and its own ngspice runs, and writes `build/compare/kit_compare.md`, or the committed report with `--out reports/kit_compare.md` |
 | `stave tile`, `stave block`, `stave sweep` | not built yet; each names its row of `signoff/pending` and exits with 1 |
 | `python -m stave.chain CELL [--input A [--side B=1]] [--offset] [--fclk F \| --fmax START STEP STOP]` | the chain bench on the extracted netlists, on every input and side value at the floor of each corner unless told otherwise, naming the worst case; `--fmax` searches upwards in fixed steps |
-| `python -m stave.sta CHAIN` | times a chain of latches in OpenSTA with PHI and PHI_B as two clocks at the floor (`doc/sta.rst`) |
+| `python -m stave.sta CHAIN` | times a chain of Boost gates in OpenSTA with PHI and PHI_B as two clocks at the floor, with the pulse width of every PHI pin and the load of every output, and fails on a path that borrows time (`doc/sta.rst`) |
+| `python -m stave.agreement [--corners typ,slow] [--fclk F] [--liberty DIR]` | times a chain of seven boost_pp in OpenSTA with the built Liberty and simulates it on the extracted cells, and says whether OpenSTA passes a chain that the cells fail (`doc/sta.rst`) |
 
 Built files go under `build/`. Characterisation, the benches and `signoff` read the committed corner
 file `signoff/corners.toml`, not the one that `stave rails` writes. `make views` copies the built views
@@ -130,6 +131,7 @@ sign-off command cannot judge the design, with the project's own check named bes
 | chain | `python -m stave.chain CELL --input PIN --side S --signoff` | least high and greatest low output of six stages on the gate's heaviest array net of extracted cells at every PHI peak, as shares of Vphi, on the worst input and side value at 750 MHz (typ) and 475 MHz (slow) | high at least 0.9, low at most 0.1 |
 | chain with offsets | the same with `--offset` | the same with 4 sigma offsets against each decision | the same |
 | supply straps | `python -m stave.straps end` | resistance of each slice_end strap and its join to the rail over one row, and the largest drop of each supply over the 13 rows of the fast array at the stated row currents | at most 1 % of the supply |
+| timing view | `python -m stave.agreement --signoff` | whether OpenSTA with the built Liberty passes the chain of seven boost_pp (setup, hold and pulse width) while its extracted cells miss the chain rows' bounds, at 1.25 GHz (typ) and 800 MHz (slow) | 0 |
 | clock straps | `python -m stave.straps clock` | capacitance of the phi and phi_b straps of slice_clkstrap alone in R0 and mirrored, and their resistance over one row | within 2 % of each other; at most 1.5 ohm |
 
 The adder cells have their own swing and window decks, so that the decks of the earlier cells keep their
@@ -157,7 +159,9 @@ were timed on two cores (`taskset -c 0,1`) shared with two more chains and with 
 core: one run of boost_buf_2 took 252 s (93 s of CPU), its offset pair 456 s, and the offset pair of
 boost_maj3, the largest netlist, 595 s (273 s of CPU), so the chain limits are 10 minutes and 15
 minutes with offsets. The strap benches took 0.5 s (`end`) and 1.7 s (`clock`, two Magic extractions) on
-two cores (`taskset -c 0,1`) beside a pytest run, so their limit is 1 minute.
+two cores (`taskset -c 0,1`) beside a pytest run, so their limit is 1 minute. One run of the timing view
+(OpenSTA and one ngspice run) took 13.5 s at typ and 12.5 s at slow on two cores (`taskset -c 0,1`,
+`signoff sim`) beside other work, so its limit is 3 minutes.
 
 The decks of the swing and window benches solve with KLU and save only the nets that they sample, where
 this kept every figure within 0.2 % of Vphi (levels) or of the footer window (evaluation times) of the
@@ -197,6 +201,12 @@ row. The open items, each a row of `signoff/pending`, are:
 | arcs | energy items | the check counts the fixed supplies only, not the power clocks, so its energy items cannot judge a Boost gate whether they pass or fail (a `tool:` row) |
 | own | the characterisation budget | 76 to 87 core-minutes for the six cells against 45, and a two-core CI of 90 minutes against 60 (`open/ci:char_budget`, below) |
 | own | the rule of the setup and hold searches | at the slowest PHI edge the trapezoidal rule puts one hold of boost_buf 99 ps before the gear rule (`open/char:constraint_rule`) |
+
+Each gate's Liberty bounds its frequency with a `min_pulse_width` of PHI, taken with its inputs boosted
+on the crossing that opens its window, and the timing view is held against the extracted cells by the
+row `timing_view_pp` (`doc/liberty.rst`, Frequency limit, and `doc/sta.rst`). The sign-off `arcs`
+check does not compare the pulse width, whose stimulus differs from its own (`[models] differs`), and
+`tests/test_pulse.py` holds one point against a plain transient instead.
 
 The arcs delay and slew items pass, but with `levels` on the outputs they accept a range of ngspice
 values too wide to catch a factor of 2, which is the `tool:` row `open/tool:arcs_levels`. One data point
@@ -267,6 +277,10 @@ from the plan's figures where none does:
 | signatures, two regions at two corners | the plan | 17 |
 | faults: three more | the plan | 11 |
 | whole run with every part | 165 to 180 measured here, about 20 for boost_s2d, and the rows above | about 365 to 380 |
+
+The pulse-width tables of the timing view (DR-37) add 15.9 core-minutes of characterisation for the six
+gates, and the bench `agreement_pp` about 0.5 core-minutes to the sign-off run (`doc/liberty.rst`, Cost).
+No clean-clone CI with them has been timed on two cores.
 
 The projection is about 3.4 to 3.5 times the planned 108 core-minutes and nearly twice the 200 at which a
 two-core run does not land, so the plan's budget needs a design review before the next cells land;
