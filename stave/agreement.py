@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from .benches import number, simulate
 from .char import check_netlist, workers
 from .corners import BUILD, StaveError, corner_list, write_file
 from .logic import evaluate
-from .sta import Width, widths
+from .sta import widths
 
 CELL = "boost_pp"
 # the frequency of each corner: the extracted chain holds wrong values there, and OpenSTA on the Liberty
@@ -209,33 +208,13 @@ def script(liberty, netlist, constraints):
 
 
 def sections(text):
-    """{section: its non-blank lines} between the markers that the script prints."""
-    found, current = {}, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "section" and len(words) == 2:
-            if words[1] not in SECTIONS:
-                raise StaveError(f"the report has an unknown section {words[1]}")
-            if words[1] in found:
-                raise StaveError(f"the report holds section {words[1]} twice")
-            current = words[1]
-            found[current] = []
-        elif words == ["end", "of", "report"]:
-            current = "end"
-        elif current == "end":
-            raise StaveError(f"the report goes on after its end: {line.strip()}")
-        elif current:
-            found[current].append(" ".join(words))
-        else:
-            raise StaveError(f"the report starts with an unknown line: {line.strip()}")
-    if current != "end":
-        raise StaveError("the report stops before its end")
-    missing = [section for section in SECTIONS if section not in found]
-    if missing:
-        raise StaveError(f"the report has no section {', '.join(missing)}")
-    return found
+    """{section: its non-blank lines, with single spaces} between the markers that the script prints."""
+    keys = [(section,) for section in SECTIONS]
+    found = sta.sections(text, keys)
+    unknown = [key for key in found if key not in keys]
+    if unknown:
+        raise StaveError(f"the report has an unknown section {' '.join(unknown[0])}")
+    return {key[0]: [" ".join(line.split()) for line in lines if line.strip()] for key, lines in found.items()}
 
 
 def worst_slack(lines, section):
@@ -284,16 +263,7 @@ def timing(corner_name, fclk, folder, liberty=LIBERTY):
     netlist = write_file(folder / "chain.v", sta.verilog(found))
     constraints = write_file(folder / "chain.sdc", sta.sdc(found, fclk))
     commands = write_file(folder / "agreement.tcl", script(path, netlist, constraints))
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(commands)],
-                              cwd=folder, capture_output=True, text=True, timeout=sta.MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise StaveError(f"sta ran past {sta.MINUTES} minutes on {commands}") from None
-    log = done.stdout + done.stderr
-    write_file(folder / "sta.log", log)
-    problems = [line.strip() for line in log.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
-    if done.returncode or problems:
-        raise StaveError(f"sta failed on {commands}: {problems[0] if problems else f'exit code {done.returncode}'}")
+    log = sta.execute(commands, folder)
     try:
         return parse(log, checked)
     except StaveError as error:

@@ -228,17 +228,23 @@ def run(chain, corner_name, frequency=None, folder=None, liberty=LIBERTY):
     netlist = write_file(folder / "chain.v", verilog(chain))
     constraints = write_file(folder / "chain.sdc", sdc(chain, frequency))
     commands = write_file(folder / "chain.tcl", script(chain, paths, netlist, constraints))
+    return parse(execute(commands, folder), connections(chain))
+
+
+def execute(commands, folder):
+    """Run sta in batch mode on one thread in the folder and return its log, which is kept as sta.log; an error
+    or warning line, a non-zero exit and a time-out fail."""
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(commands)],
                               cwd=folder, capture_output=True, text=True, timeout=MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise StaveError(f"sta ran past {MINUTES} minutes on {commands}") from None
     log = done.stdout + done.stderr
-    write_file(folder / "sta.log", log)
+    write_file(Path(folder) / "sta.log", log)
     problems = [line.strip() for line in log.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
     if done.returncode or problems:
         raise StaveError(f"sta failed on {commands}: {problems[0] if problems else f'exit code {done.returncode}'}")
-    return parse(log, connections(chain))
+    return log
 
 
 # report

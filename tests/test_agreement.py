@@ -188,8 +188,8 @@ def test_report_without_width_checks():
 def test_report_with_width_checks():
     timing = agreement.parse(case("agreement_width.txt"), True)
     assert len(timing.widths) == 14
-    assert timing.widths[0] == agreement.Width("s0/PHI", "high", 0.33, 0.4, 0.07)
-    assert timing.widths[6] == agreement.Width("s6/PHI", "high", 0.2879, 0.4, 0.1121)
+    assert timing.widths[0] == sta.Width("s0/PHI", "high", 0.33, 0.4, 0.07)
+    assert timing.widths[6] == sta.Width("s6/PHI", "high", 0.2879, 0.4, 0.1121)
     assert timing.width == 0.07
 
 
