@@ -102,9 +102,6 @@ def header(name, corner, levels, netlist, clock_slews, data_slews, loads, widths
             "clock and both outputs at the load of the table. The same table is checked on the low pulse against the "
             "load of Y and on the high pulse, which the complementary sinusoids make as long, against the load of Y_N. "
             "A width of 10 ns marks a point that no pulse reaches."
-        )
-    if clock_slews is not None:
-        notes += (
             " The clock slew index holds the edge of a sinusoidal PHI at the corner's frequency floor. "
             "A setup or hold table keeps data slews 1, 3 and 5 of the index where the cell's full 5 by 5 table "
             "(lib/grid) shows every dropped point within 5 % or 2 ps of the value interpolated from the kept ones, "

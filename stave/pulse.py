@@ -156,6 +156,7 @@ def deck(work, target, points, known=None, ceilings=None):
         body += [f"alter @vfalling[pwl] = [ {falling} ]",
                  *(f"alter cload_{char.node(pin)} = {load:.6g}" for pin in work.bench.outputs),
                  "let trials = 0", "let checked = 0"]
+        # each branch below opens the block that the search's last "end" closes
         if ceiling is None:
             body += [f"let lower = {lower}", f"let upper = {upper}",
                      # a forecast from a point out of reach starts wide

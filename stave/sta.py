@@ -420,7 +420,8 @@ def loads(lines, instances):
             raise StaveError(f"unreadable line in the capacitance section: {line}")
         seen.add((match[1], match[2]))
         limit, capacitance, slack = float(match[3]), float(match[4]), float(match[5])
-        if abs(limit - capacitance - slack) > ROUNDING or (slack < 0) != (match[6] == "VIOLATED") and slack != 0:
+        marked = (slack < 0) == (match[6] == "VIOLATED") or slack == 0
+        if abs(limit - capacitance - slack) > ROUNDING or not marked:
             raise StaveError(f"capacitance slack {slack} of {match[1]}/{match[2]} does not fit limit {limit} and load {capacitance}")
         rows.append(Load(f"{match[1]}/{match[2]}", limit, capacitance, slack))
     return tuple(rows)
