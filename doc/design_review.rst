@@ -350,6 +350,12 @@ that holds it.
      - The search marks such a point with 10 ns, which no clock of the index meets, and fails where it
        finds no bracket.
      - ``tests/test_pulse.py``.
+   * - DR-44
+     - OpenSTA fails hold on chains of boost_buf, boost_xor2, boost_maj3 and boost_pp (typ) on their
+       array nets below the frequencies at which their chain rows pass.
+     - low
+     - None. The documents state it.
+     - ``doc/sta.rst``, Hold check.
 
 Speed study
 -----------

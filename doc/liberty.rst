@@ -10,8 +10,10 @@ with a specify block whose delays, setups, holds and pulse widths are taken from
 The latch describes the logic but not when a Boost output is valid. A gate boosts whatever split its
 outputs hold when PHI rises, and its inputs, the outputs of the other phase, are boosted on the very
 crossing that opens its window. Its evaluation must therefore end inside its own PHI-low pulse, and an
-output never arrives inside the window of the next stage. What bounds the frequency is the
-``min_pulse_width`` of PHI (Frequency limit below), which OpenSTA checks against the clock's pulse.
+output never arrives inside the window of the next stage. The ``min_pulse_width`` of PHI (Frequency
+limit below), which OpenSTA checks against the clock's pulse, states the least such pulse. On several
+chains on their array nets OpenSTA's hold check fails first, below the frequencies at which the
+extracted cells hold (``doc/sta.rst``, Hold check).
 A path that borrows time into the next stage's window is a fault of the design even where OpenSTA
 meets it, and ``python -m stave.sta`` fails on it.
 

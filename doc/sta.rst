@@ -55,13 +55,17 @@ worst setup and hold path of every connection, the pulse-width check of every PH
 every output. It exits with 1 when a path fails, a path runs through a stage, a path borrows time, a
 PHI pulse is shorter than its cell needs, or an output carries more than its ``max_capacitance``.
 
-What bounds the frequency of a chain is the pulse-width check. Each gate must evaluate inside its own
-PHI-low pulse, because its boost stage resolves whatever split there is when PHI rises, and its Liberty
-states the least pulse in which it does so with its inputs boosted on the opening crossing
+The pulse-width check keeps each gate's evaluation inside its own PHI-low pulse, which the gate needs
+because its boost stage resolves whatever split there is when PHI rises. Its Liberty states the least
+pulse in which it does so with its inputs boosted on the opening crossing
 (``doc/liberty.rst``, Frequency limit). The latch paths time the launch at PHI falling against the
 next stage's window, from arcs taken with settled inputs, and would let a late stage borrow into that
 window, which a Boost gate cannot do. A borrowing path is therefore a failure, although OpenSTA meets
 it.
+
+The hold check is pessimistic. On their array nets OpenSTA fails chains of boost_buf, boost_xor2 and
+boost_maj3 on hold below the frequencies at which their extracted cells hold, and boost_pp at typ (Hold
+check below), so the view cannot sign off such chains there.
 
 Clocks
 ------
@@ -189,6 +193,83 @@ are harsher than a Boost output (``doc/liberty.rst``, Frequency limit). With the
 change OpenSTA passed the chain at 1.25 GHz and 800 MHz with the setup and hold slacks above, and at
 typ up to 1.6 GHz (hold slack 0.0028 ns), failing it first at 1.65 GHz on hold, where 42 of 96 samples
 of the cells were wrong.
+
+Hold check
+----------
+
+Each chain below is six stages of one gate on alternating phases, driven through the input that its
+chain rows drive, with its side inputs as chain inputs. Every stage but the last drives, beside the next
+stage, the loads of the array net that its chain rows run on (``doc/cells.rst``, Chain on the array's
+nets), with that net's Metal2 as a ``set_load`` on both output nets, and the last outputs carry 2 fF.
+The clocks are those above, and a pass needs setup, hold, pulse width and ``max_capacitance`` met and no
+borrowing. The runs stepped the frequency by 1 MHz from 100 MHz to 1.6 GHz in OpenSTA 3.1.0 with the
+Liberty of commit 0762a02, and each chain passed every step up to its limit and failed every step above
+it. The netlists and scripts were written for this study and are not in the repository, because
+``python -m stave.sta`` takes boost_buf and boost_pp only, without loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Corner
+     - Chain rows pass at
+     - OpenSTA there, worst hold slack
+     - Worst hold at
+     - OpenSTA passes up to
+   * - boost_buf on A
+     - typ
+     - 750 MHz
+     - -0.0362 ns
+     - next stage, A_N
+     - 698 MHz
+   * - boost_buf on A
+     - slow
+     - 475 MHz
+     - -0.0246 ns
+     - next stage, A_N
+     - 460 MHz
+   * - boost_pp on A
+     - typ
+     - 750 MHz
+     - -0.0030 ns
+     - boost_xor2 beside, A_N
+     - 745 MHz
+   * - boost_pp on A
+     - slow
+     - 475 MHz
+     - 0.0104 ns
+     - boost_xor2 beside, A_N
+     - 480 MHz
+   * - boost_xor2 on B
+     - typ
+     - 750 MHz
+     - -0.0072 ns
+     - boost_pp beside, A
+     - 740 MHz
+   * - boost_xor2 on B
+     - slow
+     - 475 MHz
+     - -0.0472 ns
+     - next stage, B_N
+     - 454 MHz
+   * - boost_maj3 on A
+     - typ
+     - 600 MHz
+     - -0.2814 ns
+     - boost_xor2 beside, A_N
+     - 369 MHz
+   * - boost_maj3 on A
+     - slow
+     - 350 MHz
+     - -0.3336 ns
+     - next stage, A_N
+     - 263 MHz
+
+Every chain fails first on hold, except boost_pp at slow, which fails first on a pulse width at
+481 MHz. boost_maj3 on its array net also fails the pulse-width check at 600 MHz (-0.0664 ns) and at
+350 MHz (-0.0522 ns). With fan-out of one and no wire, boost_xor2 on A passes at typ up to 752 MHz but
+fails at slow (hold -0.0342 ns at 475 MHz, passing up to 458 MHz), and boost_maj3 on A passes up to
+484 MHz (typ) and 277 MHz (slow) and fails at 600 and 350 MHz on hold alone (-0.1300 and -0.2104 ns).
 
 Reports
 -------
